@@ -82,6 +82,7 @@ run: netlist
 	rm -rf $(RUN_TT)
 	mkdir -p $(RUN_TT)
 	cp $(SPICEINIT) $(RUN_TT)/
+	echo 'set num_threads=1' >> $(RUN_TT)/.spiceinit
 	cd $(RUN_TT) && ngspice -b ../../../benches/loop.sp > run.log 2>&1 \
 	  || { tail -n 40 run.log >&2; echo "ngspice failed, log in $(RUN_TT)/run.log" >&2; exit 1; }
 	@grep -E '^\s*[A-Za-z_][A-Za-z0-9_]*\s*=\s*[-+]?[0-9.]+([eE][-+]?[0-9]+)?\s*$$' $(RUN_TT)/run.log || true

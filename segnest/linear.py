@@ -8,7 +8,6 @@ the generalised eigenvalues of its nodal matrices."""
 import math
 import os
 import re
-import shutil
 import subprocess
 import tomllib
 from dataclasses import dataclass, field
@@ -106,7 +105,9 @@ def spiceinit(folder):
     kit = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "ngspice" / ".spiceinit"
     if not kit.exists():
         raise LinearError(f"the kit's .spiceinit is missing: {kit}")
-    shutil.copy(kit, Path(folder) / ".spiceinit")
+    # One thread per ngspice run, because workers already fill the cores.
+    text = kit.read_text()
+    Path(folder, ".spiceinit").write_text(text + ("" if text.endswith("\n") else "\n") + "set num_threads=1\n")
 
 
 def run_ngspice(deck, folder, name):
