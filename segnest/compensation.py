@@ -14,7 +14,9 @@ from pathlib import Path
 
 import numpy
 
+from segnest import corners as kit_corners
 from segnest import linear
+from segnest.units import spice_number
 
 CORNERS = ("tt", "ss_cold", "ff_hot")
 CROSSINGS = [("ss", "bcs"), ("ff", "wcs"), ("sf", "typ"), ("fs", "typ")]
@@ -36,29 +38,32 @@ def loop_post():
 # ----------------------------------------------------------------------------
 
 def resized(text, name, **sizes):
-    def change(match):
-        line = match[0]
-        for key, value in sizes.items():
-            line = re.sub(rf"\b{key}=\S+", f"{key}={value}", line)
-        return line
-    changed = re.sub(rf"(?m)^x{name}\s.*$", change, text)
-    if changed == text:
-        raise linear.LinearError(f"variant: no device x{name} to resize")
+    """The netlist with new values for some .param sizes of one device."""
+    changed = text
+    for key, value in sizes.items():
+        changed, found = re.subn(rf"(?m)^(\.param\b.*\b{name}_{key}=)\S+", rf"\g<1>{value}", changed)
+        if found != 1:
+            raise linear.LinearError(f"variant: no size {name}_{key} to change")
     return changed
 
 
 def without(text, *names):
-    kept = [line for line in text.splitlines() if not any(re.match(rf"x{name}\s", line) for name in names)]
-    if len(kept) != len(text.splitlines()) - len(names):
-        raise linear.LinearError(f"variant: not every one of {names} is in the netlist")
-    return "\n".join(kept) + "\n"
+    """The netlist with the devices taken out, and their size lines with them."""
+    def kept(line):
+        return not any(re.match(rf"x{name}\s", line) or re.match(rf"\.param\s+{name}_\w+=", line) for name in names)
+    lines = text.splitlines()
+    remaining = [line for line in lines if kept(line)]
+    if len(remaining) != len(lines) - 2 * len(names):
+        raise linear.LinearError(f"variant: not every one of {names} is in the netlist with its sizes")
+    return "\n".join(remaining) + "\n"
 
 
 def size_of(text, name, key):
-    match = re.search(rf"(?m)^x{name}\s.*\b{key}=(\S+)", text)
+    """A size of a device in um, from its .param line."""
+    match = re.search(rf"(?m)^\.param\b.*\b{name}_{key}=(\S+)", text)
     if not match:
         raise linear.LinearError(f"variant: x{name} has no {key}")
-    return linear.spice_number(match[1]) * 1e6
+    return spice_number(match[1]) * 1e6
 
 
 def variants(text):
@@ -226,7 +231,7 @@ def report(netlist, folder):
     for process, passives in CROSSINGS:
         for temp in (-40, 125):
             name = f"{process}_{passives}_{'cold' if temp < 0 else 'hot'}"
-            result = study(text, linear.Corner(name, process, temp, 1.2, passives, passives), Path(folder) / "crossings" / name)
+            result = study(text, kit_corners.parse(name), Path(folder) / "crossings" / name)
             figures, pair = result["figures"], least_damped(result["open_eigen"])
             shown = "none" if pair is None else f"{pair[0] / 1e6:.0f} MHz, zeta {pair[1]:.2f}"
             lines.append(f"| {name} | {figures['a0_db']:.1f} | {figures['ugf_mhz']:.1f} | {figures['pm_deg']:.1f} | {figures['gm_db']:.1f} | {shown} |")

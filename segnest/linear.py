@@ -6,23 +6,23 @@ the poles of the linear model with ngspice .pz and, as a second method, with
 the generalised eigenvalues of its nodal matrices."""
 
 import math
-import os
 import re
-import subprocess
-import tomllib
 from dataclasses import dataclass, field
 from pathlib import Path
 
 import numpy
 
+from segnest import spice
+from segnest.block import CL_F, IBIAS_A, PORTS, VCM_V
+from segnest.corners import from_limits
+
 ROOT = Path(__file__).resolve().parent.parent
 LIMITS = ROOT / "signoff" / "amp3.limits.toml"
-PORTS = ["VDD", "VSS", "INP", "INN", "OUT", "IBIAS"]
 MOS_PARAMETERS = ["ids", "gm", "gds", "gmb", "vgs", "vds", "vth", "vdss", "cgsol", "cgdol", "cjs", "cjd",
                   *(f"c{i}{j}" for i in "gdsb" for j in "gdsb")]
 
 
-class LinearError(RuntimeError):
+class LinearError(spice.SpiceError):
     pass
 
 
@@ -30,30 +30,8 @@ class LinearError(RuntimeError):
 # Corners
 # ----------------------------------------------------------------------------
 
-@dataclass
-class Corner:
-    name: str
-    process: str
-    temp: float
-    vdd: float = 1.2
-    res: str = "typ"
-    cap: str = "typ"
-
-    def libraries(self):
-        return [f".lib cornerMOSlv.lib mos_{self.process}",
-                f".lib cornerCAP.lib cap_{self.cap}",
-                f".lib cornerRES.lib res_{self.res}"]
-
-
 def corners(path=LIMITS):
-    table = tomllib.loads(Path(path).read_text())
-    found = {}
-    for entry in table.get("corner", []):
-        found[entry["name"]] = Corner(entry["name"], entry["process"], float(entry["temp"]),
-                                      float(entry["vdd"]), entry.get("res", "typ"), entry.get("cap", "typ"))
-    if not found:
-        raise LinearError(f"{path}: no [[corner]] entries")
-    return found
+    return from_limits(path)
 
 
 # ----------------------------------------------------------------------------
@@ -69,8 +47,8 @@ class Device:
 
 
 def parse_subckt(text, cell="amp3"):
-    """The devices and ports of one subcircuit of a flat netlist."""
-    lines, inside, ports, devices = text.replace("\n+", " ").splitlines(), False, None, []
+    """The devices and ports of one subcircuit of a flat netlist, with its .param values put in."""
+    lines, inside, ports, devices, values = text.replace("\n+", " ").splitlines(), False, None, [], {}
     for line in lines:
         words = line.split()
         if not words or words[0].startswith("*"):
@@ -80,47 +58,32 @@ def parse_subckt(text, cell="amp3"):
             continue
         if inside and words[0].lower().startswith(".ends"):
             break
-        if inside:
+        if inside and words[0].lower() == ".param":
+            values.update(word.lower().split("=", 1) for word in words[1:])
+        elif inside:
             positional = [word for word in words[1:] if "=" not in word]
             params = dict(word.lower().split("=", 1) for word in words[1:] if "=" in word)
+            for key, value in params.items():
+                if value.startswith("{"):
+                    name = value.strip("{}")
+                    if name not in values:
+                        raise LinearError(f"{words[0]}: {key}={value} names no .param of {cell}")
+                    params[key] = values[name]
             devices.append(Device(words[0].lower(), positional[:-1], positional[-1].lower(), params))
     if ports is None:
         raise LinearError(f"no .subckt {cell} in the netlist")
     return ports, devices
 
 
-def spice_number(text):
-    scale = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
-    match = re.fullmatch(r"([-+0-9.eE]+)(meg|[fpnumkg])?", text.strip().lower())
-    if not match:
-        raise LinearError(f"not a number: {text}")
-    return float(match[1]) * scale.get(match[2] or "", 1.0)
-
-
 # ----------------------------------------------------------------------------
 # Operating point
 # ----------------------------------------------------------------------------
 
-def spiceinit(folder):
-    kit = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "ngspice" / ".spiceinit"
-    if not kit.exists():
-        raise LinearError(f"the kit's .spiceinit is missing: {kit}")
-    # One thread per ngspice run, because workers already fill the cores.
-    text = kit.read_text()
-    Path(folder, ".spiceinit").write_text(text + ("" if text.endswith("\n") else "\n") + "set num_threads=1\n")
-
-
 def run_ngspice(deck, folder, name):
-    folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    spiceinit(folder)
-    (folder / f"{name}.sp").write_text(deck)
-    environment = dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
-    done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True, env=environment)
-    (folder / f"{name}.log").write_text(done.stdout + done.stderr)
-    if done.returncode != 0 or re.search(r"(?m)^(Error|ERROR)", done.stdout + done.stderr):
-        raise LinearError(f"ngspice failed in {folder / name}.sp, see {name}.log")
-    return done.stdout
+    try:
+        return spice.run(deck, folder, name)
+    except spice.SpiceError as error:
+        raise LinearError(str(error)) from None
 
 
 def run_bench(name, netlist, folder, corner=None):
@@ -159,12 +122,12 @@ def operating_point(netlist_text, corner, folder, cell="amp3"):
         "* operating point for the linear model",
         *corner.libraries(),
         netlist_text,
-        f".temp {corner.temp}",
+        f".temp {corner.temp:g}",
         f"vdd   vdd   0     {corner.vdd}",
-        "vin   inp   0     0.6",
-        "ib    vdd   ibias 10u",
+        f"vin   inp   0     {VCM_V:g}",
+        f"ib    vdd   ibias {IBIAS_A:g}",
         f"xdut  vdd   0     inp   out   out   ibias {cell}",
-        "cl    out   0     10p",
+        f"cl    out   0     {CL_F:g}",
         *extra,
         ".control",
         "op",
@@ -270,7 +233,7 @@ def linear_subckt(ports, elements, cell="amp3_lin"):
 def bench_lines(loop, cell="amp3_lin"):
     """Supplies are AC grounds and the reference is an ideal current source, so IBIAS is left open."""
     inn = "out" if loop == "closed" else "0"
-    return [f"xdut 0 0 inp {inn} out ibias {cell}", "cl out 0 10p", "vin inp 0 dc 0 ac 1", "rib ibias 0 1e12"]
+    return [f"xdut 0 0 inp {inn} out ibias {cell}", f"cl out 0 {CL_F:g}", "vin inp 0 dc 0 ac 1", "rib ibias 0 1e12"]
 
 
 def pz_ngspice(subckt, folder, loop):
@@ -298,7 +261,7 @@ def nodal_matrices(elements, grounded, alias=None):
         return index.setdefault(name, len(index))
 
     stamps = [(kind, [node(n) for n in nodes], value) for kind, _, nodes, value in elements]
-    stamps.append(("C", [node("OUT"), None], 10e-12))
+    stamps.append(("C", [node("OUT"), None], CL_F))
     size = len(index)
     conductance, capacitance = numpy.zeros((size, size)), numpy.zeros((size, size))
     for kind, nodes, value in stamps:

@@ -56,6 +56,27 @@ def column(text, width):
     return str(text).ljust(width - 1) + " "
 
 
+def parameter(sizes, key):
+    return f"{sizes['name']}_{key}"
+
+
+def sized(sizes):
+    """Size keywords of a device line, each a reference to its .param."""
+    return "".join(column(f"{key}={{{parameter(sizes, key)}}}", 12) for key in SIZES[sizes["type"]]).rstrip()
+
+
+def parameter_lines(devices):
+    """One .param line per device, in the order of the sizes file, values in columns."""
+    lines = []
+    for sizes in devices.values():
+        words = []
+        for key in SIZES[sizes["type"]]:
+            value = sizes[key] if key == "ng" else micron(sizes[key])
+            words.append(column(f"{parameter(sizes, key)}={value}", 14))
+        lines.append(".param " + "".join(words).rstrip())
+    return "\n".join(lines)
+
+
 # ----------------------------------------------------------------------------
 # Sizes file
 # ----------------------------------------------------------------------------
@@ -93,6 +114,7 @@ def read_sizes(path):
             errors.append(f"{name}: device {device}: not a plain name")
         elif checked is not None:
             devices[device] = checked
+            checked["name"] = device
 
     if errors:
         raise RenderError("\n".join(errors))
@@ -171,6 +193,7 @@ def render(path):
     )
     environment.filters["um"] = micron
     environment.filters["column"] = column
+    environment.filters["sized"] = sized
 
     used = set()
 
@@ -186,7 +209,8 @@ def render(path):
         return sizes
 
     try:
-        body = environment.get_template(template_name).render(cell=cell, device=device)
+        body = environment.get_template(template_name).render(cell=cell, device=device,
+                                                              params=parameter_lines(devices))
     except jinja2.TemplateError as error:
         raise RenderError(f"{template_path}: {error}") from None
 

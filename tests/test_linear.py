@@ -9,6 +9,7 @@ import numpy
 import pytest
 
 from segnest import compensation, linear
+from segnest.units import UnitError, spice_number
 
 ROOT = Path(__file__).resolve().parent.parent
 NETLIST = (ROOT / "netlists" / "amp3.spice").read_text()
@@ -72,8 +73,8 @@ def test_missing_subcircuit_fails():
 
 
 def test_garbled_number_fails():
-    with pytest.raises(linear.LinearError):
-        linear.spice_number("2uu")
+    with pytest.raises(UnitError):
+        spice_number("2uu")
 
 
 def test_unknown_device_has_no_linear_model():

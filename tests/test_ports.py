@@ -7,6 +7,7 @@ from pathlib import Path
 import pytest
 
 from segnest import render as renderer
+from segnest import units
 
 ROOT    = Path(__file__).resolve().parent.parent
 PORTS   = ["VDD", "VSS", "INP", "INN", "OUT", "IBIAS"]
@@ -14,19 +15,15 @@ GROUND  = "0"
 LOAD_F  = 10e-12
 IBIAS_A = 10e-6
 
-SUFFIX = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "mil": 25.4e-6,
-          "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
-NUMBER = re.compile(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|mil|[tgkmunpf])?[a-z]*$")
-
 
 # ----------------------------------------------------------------------------
 # Deck reading
 # ----------------------------------------------------------------------------
 def spice_number(text):
-    match = NUMBER.fullmatch(text.lower())
-    if not match:
+    try:
+        return units.spice_number(text)
+    except units.UnitError:
         return None
-    return float(match.group(1)) * SUFFIX.get(match.group(2), 1.0)
 
 
 def statements(text):

@@ -42,10 +42,12 @@ def test_amp3_header():
 
 def test_amp3_device_lines():
     lines = renderer.render("sizes/amp3.toml").splitlines()
-    assert "xmb1  IBIAS IBIAS VSS  VSS  sg13_lv_nmos w=8u   l=2u   ng=2" in lines
-    assert "xm8   OUT   v2    VDD  VDD  sg13_lv_pmos w=40u  l=0.4u ng=10" in lines
-    assert "xcc   v1    v3    cap_cmim w=36u l=36u" in lines
-    assert "xrd   v3    vx    VSS  rppd w=1u l=11u" in lines
+    assert "xmb1  IBIAS IBIAS VSS  VSS  sg13_lv_nmos w={mb1_w}   l={mb1_l}   ng={mb1_ng}" in lines
+    assert "xm8   OUT   v2    VDD  VDD  sg13_lv_pmos w={m8_w}    l={m8_l}    ng={m8_ng}" in lines
+    assert ".param mb1_w=8u      mb1_l=2u      mb1_ng=2" in lines
+    assert ".param m8_w=40u      m8_l=0.4u     m8_ng=10" in lines
+    assert ".param cc_w=36u      cc_l=36u" in lines
+    assert ".param rd_w=1u       rd_l=11u" in lines
 
 
 def test_header_holds_no_machine_path(tmp_path):
@@ -100,12 +102,12 @@ def test_micron(value, text):
 # ----------------------------------------------------------------------------
 def test_lower_limits_render():
     lines = renderer.render("tests/cases/sizes_good_low.toml").splitlines()
-    assert "xm1   d1    INP   tail VSS  sg13_lv_nmos w=0.3u l=0.13u ng=2" in lines
+    assert ".param m1_w=0.3u     m1_l=0.13u    m1_ng=2" in lines
 
 
 def test_upper_limits_render():
     lines = renderer.render("tests/cases/sizes_good_high.toml").splitlines()
-    assert "xm7   OUT   IBIAS VSS  VSS  sg13_lv_nmos w=100u l=10u  ng=10" in lines
+    assert ".param m7_w=100u     m7_l=10u      m7_ng=10" in lines
 
 
 # ----------------------------------------------------------------------------

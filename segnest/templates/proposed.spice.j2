@@ -6,22 +6,23 @@
    --------------------------------------------------------------------------- #}
 {% macro mos(kind, name, drain, gate, source, bulk) %}
 {% set size = device(name, kind) %}
-{{ ("x" ~ name)|column(6) }}{{ drain|column(6) }}{{ gate|column(6) }}{{ source|column(5) }}{{ bulk|column(5) }}sg13_lv_{{ kind }} {{ ("w=" ~ size.w|um)|column(7) }}{{ ("l=" ~ size.l|um)|column(7) }}ng={{ size.ng }}
+{{ ("x" ~ name)|column(6) }}{{ drain|column(6) }}{{ gate|column(6) }}{{ source|column(5) }}{{ bulk|column(5) }}sg13_lv_{{ kind }} {{ size|sized }}
 {%- endmacro %}
 {% macro nmos(name, drain, gate, source, bulk) %}{{ mos("nmos", name, drain, gate, source, bulk) }}{% endmacro %}
 {% macro pmos(name, drain, gate, source, bulk) %}{{ mos("pmos", name, drain, gate, source, bulk) }}{% endmacro %}
 {% macro cmim(name, plus, minus) %}
 {% set size = device(name, "cmim") %}
-{{ ("x" ~ name)|column(6) }}{{ plus|column(6) }}{{ minus|column(6) }}cap_cmim w={{ size.w|um }} l={{ size.l|um }}
+{{ ("x" ~ name)|column(6) }}{{ plus|column(6) }}{{ minus|column(6) }}cap_cmim {{ size|sized }}
 {%- endmacro %}
 {% macro rppd(name, plus, minus, bulk) %}
 {% set size = device(name, "rppd") %}
-{{ ("x" ~ name)|column(6) }}{{ plus|column(6) }}{{ minus|column(6) }}{{ bulk|column(5) }}rppd w={{ size.w|um }} l={{ size.l|um }}
+{{ ("x" ~ name)|column(6) }}{{ plus|column(6) }}{{ minus|column(6) }}{{ bulk|column(5) }}rppd {{ size|sized }}
 {%- endmacro %}
 {# ---------------------------------------------------------------------------
    Block
    --------------------------------------------------------------------------- #}
 .subckt {{ cell }} VDD VSS INP INN OUT IBIAS
+{{ params }}
 * bias
 {{ nmos("mb1",  "IBIAS", "IBIAS", "VSS",  "VSS") }}
 {{ nmos("mb2",  "pb",    "IBIAS", "VSS",  "VSS") }}

@@ -1,0 +1,78 @@
+# ============================================================================
+# runner.py   One ngspice run in its own folder
+# ============================================================================
+import math
+import os
+import re
+import shutil
+import subprocess
+from pathlib import Path
+
+KIT = "ihp-sg13g2"
+
+FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
+ERROR  = re.compile(r"(?m)^\s*(Error|ERROR)\b")
+
+
+class SpiceError(RuntimeError):
+    pass
+
+
+def kit_spiceinit():
+    return Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / KIT / "libs.tech" / "ngspice" / ".spiceinit"
+
+
+def prepare(folder, extra=()):
+    """A run folder with the kit's .spiceinit, one thread per run and any extra lines."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    kit = kit_spiceinit()
+    if not kit.is_file():
+        raise SpiceError(f"the kit's .spiceinit is missing: {kit}")
+    text = kit.read_text()
+    if not text.endswith("\n"):
+        text += "\n"
+
+    # One thread per ngspice run, because workers already fill the cores.
+    lines = ["set num_threads=1", *extra]
+    (folder / ".spiceinit").write_text(text + "\n".join(lines) + "\n")
+    return folder
+
+
+def run(deck, folder, name, extra=()):
+    """Write deck as NAME.sp in folder, run ngspice in batch and return what it printed."""
+    folder = prepare(folder, extra)
+    if shutil.which("ngspice") is None:
+        raise SpiceError(f"{folder}: ngspice is not on PATH")
+    (folder / f"{name}.sp").write_text(deck)
+    environment = dict(os.environ, PDK=KIT, OMP_NUM_THREADS="1")
+    done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True,
+                          env=environment)
+    text = done.stdout + done.stderr
+    (folder / f"{name}.log").write_text(text)
+    if done.returncode != 0:
+        raise SpiceError(f"{folder}: ngspice exited with {done.returncode} on {name}.sp, see {name}.log")
+    error = ERROR.search(text)
+    if error:
+        line = text[error.start():].splitlines()[0].strip()
+        raise SpiceError(f"{folder}: ngspice reported an error on {name}.sp: {line}")
+    return done.stdout
+
+
+def figures(text, names, where="ngspice"):
+    """The value of each 'name = number' line for names; an error for one missing or unparsed."""
+    found = {}
+    for line in text.splitlines():
+        match = FIGURE.match(line)
+        if match and match[1] in names:
+            try:
+                value = float(match[2])
+            except ValueError:
+                raise SpiceError(f"{where}: {match[1]} is not a number: {match[2]!r}") from None
+            if not math.isfinite(value):
+                raise SpiceError(f"{where}: {match[1]} is not finite: {match[2]!r}")
+            found[match[1]] = value
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise SpiceError(f"{where}: printed no {', '.join(missing)}")
+    return found
