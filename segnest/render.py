@@ -4,6 +4,7 @@
 import math
 import os
 import re
+import sys
 import tomllib
 from decimal import Decimal
 from pathlib import Path
@@ -234,3 +235,29 @@ def write(text, output):
         os.replace(partial, output)
     finally:
         partial.unlink(missing_ok=True)
+
+
+# ----------------------------------------------------------------------------
+# Command
+# ----------------------------------------------------------------------------
+def describe(parser):
+    parser.add_argument("sizes", help="sizes file (TOML)")
+    parser.add_argument("-o", "--output", help="netlist to write (default: standard output)")
+
+
+def command(arguments):
+    try:
+        text = render(arguments.sizes)
+        if arguments.output:
+            write(text, arguments.output)
+        else:
+            sys.stdout.write(text)
+    except RenderError as error:
+        for line in str(error).splitlines():
+            print(f"segnest render: error: {line}", file=sys.stderr)
+        return 1
+    except OSError as error:
+        print(f"segnest render: error: {arguments.output}: cannot be written ({error.strerror})",
+              file=sys.stderr)
+        return 1
+    return 0
