@@ -12,19 +12,17 @@ VENV        ?= .venv
 BASE_PYTHON ?= python3
 PYTHON      ?= $(VENV)/bin/python
 
-SIZES        = sizes/amp3.toml
-NETLIST      = netlists/amp3.spice
+CELLS        = amp3 nmc nmcnr rnmc
+SPEC         = specs/amp3.toml
 GDS          = build/gds/amp3.gds
-RUN_TT       = build/run/tt
 SIGNOFF     ?= signoff
-SPICEINIT    = $(PDK_ROOT)/$(PDK)/libs.tech/ngspice/.spiceinit
 
 # Install the package only when PYTHON is the project's own environment.
 ifeq ($(PYTHON),$(VENV)/bin/python)
 PYTHON_READY = $(VENV)/.installed
 endif
 
-.PHONY: venv netlist netlist-check layout unit study signoff run pending test clean
+.PHONY: venv netlist netlist-check layout gmid unit study evaluate signoff run pending test clean
 
 # ----------------------------------------------------------------------------
 # Python environment
@@ -40,13 +38,17 @@ $(VENV)/.installed: pyproject.toml
 # Netlist and layout
 # ----------------------------------------------------------------------------
 netlist: $(PYTHON_READY)
-	$(PYTHON) -m segnest render $(SIZES) -o $(NETLIST)
+	for cell in $(CELLS); do \
+	  $(PYTHON) -m segnest render sizes/$$cell.toml -o netlists/$$cell.spice; \
+	done
 
-# The netlist is committed, so a fresh render must match it exactly.
+# The netlists are committed, so a fresh render must match each exactly.
 netlist-check: $(PYTHON_READY)
-	$(PYTHON) -m segnest render $(SIZES) -o build/netlist/amp3.spice
-	@diff -u $(NETLIST) build/netlist/amp3.spice \
-	  || { echo "$(NETLIST) is out of date with $(SIZES), run make netlist" >&2; exit 1; }
+	@status=0; for cell in $(CELLS); do \
+	  $(PYTHON) -m segnest render sizes/$$cell.toml -o build/netlist/$$cell.spice || { status=1; continue; }; \
+	  diff -u netlists/$$cell.spice build/netlist/$$cell.spice \
+	    || { echo "netlists/$$cell.spice is out of date with sizes/$$cell.toml, run make netlist" >&2; status=1; }; \
+	done; exit $$status
 
 # Remove the old GDS first, so a script that writes nothing cannot pass on a stale file.
 layout:
@@ -54,6 +56,10 @@ layout:
 	mkdir -p $(dir $(GDS))
 	KLAYOUT_PATH=$(PDK_ROOT)/$(PDK)/libs.tech/klayout klayout -zz -r layout/amp3.py
 	@test -s $(GDS) || { echo "layout/amp3.py wrote no $(GDS)" >&2; exit 1; }
+
+# gm/ID tables of every corner of the specification, rebuilt from the kit's models
+gmid: $(PYTHON_READY)
+	$(PYTHON) -m segnest gmid $(SPEC) -o build/gmid
 
 # ----------------------------------------------------------------------------
 # Checks
@@ -66,6 +72,10 @@ unit: $(PYTHON_READY)
 study: $(PYTHON_READY)
 	$(PYTHON) -m segnest.compensation --folder build/compensation --output build/compensation/compensation.md > /dev/null
 
+# Current sizes at every corner. The report is committed, so CI writes its own copy under build/.
+evaluate: $(PYTHON_READY)
+	$(PYTHON) -m segnest evaluate $(SPEC) --folder build/evaluate/amp3 -o build/evaluate/amp3/proposed.md
+
 signoff:
 	$(SIGNOFF) run signoff/amp3.toml
 
@@ -75,18 +85,10 @@ pending:
 	@cat signoff/pending
 
 # ----------------------------------------------------------------------------
-# Main job: amp3 at tt with the loop bench
+# Main job: amp3 at every corner of its specification
 # ----------------------------------------------------------------------------
-# The post script runs under python3, as it does in signoff.
-run: netlist
-	rm -rf $(RUN_TT)
-	mkdir -p $(RUN_TT)
-	cp $(SPICEINIT) $(RUN_TT)/
-	echo 'set num_threads=1' >> $(RUN_TT)/.spiceinit
-	cd $(RUN_TT) && ngspice -b ../../../benches/loop.sp > run.log 2>&1 \
-	  || { tail -n 40 run.log >&2; echo "ngspice failed, log in $(RUN_TT)/run.log" >&2; exit 1; }
-	@grep -E '^\s*[A-Za-z_][A-Za-z0-9_]*\s*=\s*[-+]?[0-9.]+([eE][-+]?[0-9]+)?\s*$$' $(RUN_TT)/run.log || true
-	python3 benches/loop_post.py $(RUN_TT)
+run: $(PYTHON_READY)
+	$(PYTHON) -m segnest evaluate $(SPEC)
 
 # ----------------------------------------------------------------------------
 # Everything from source
@@ -104,8 +106,10 @@ test:
 	}; \
 	stage netlist-check || build=1; \
 	stage layout        || build=1; \
+	stage gmid          || true; \
 	stage unit          || true; \
 	stage study         || true; \
+	stage evaluate      || true; \
 	if [ $$build = 0 ]; then stage signoff || true; \
 	else echo "==== signoff        skipped, the build failed"; status=1; fi; \
 	$(MAKE) --no-print-directory pending || status=1; \

@@ -132,7 +132,7 @@ REFUSED = [
     ("unknown_type",   "device m10",  "unknown type 'npn'"),
     ("wrong_type",     "device m11",  "type pmos, the proposed template needs it as nmos"),
     ("extra_key",      "device cd",   "unknown key 'ng' for type cmim"),
-    ("no_template",    "",            "topology 'nmc' has no template"),
+    ("no_template",    "",            "topology 'foldedmiller' has no template"),
     ("no_cell",        "",            "no cell"),
 ]
 

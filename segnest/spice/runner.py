@@ -11,15 +11,20 @@ from pathlib import Path
 KIT = "ihp-sg13g2"
 
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
-ERROR  = re.compile(r"(?m)^\s*(Error|ERROR)\b")
+ERROR  = re.compile(r"(?m)^\s*(Error|ERROR)\b|^\S+: no such command available in ngspice")
 
 
 class SpiceError(RuntimeError):
     pass
 
 
+def kit_root():
+    """The kit's folder, under PDK_ROOT or the machine's default /opt/pdk as in the Makefile."""
+    return Path(os.environ.get("PDK_ROOT") or "/opt/pdk") / KIT
+
+
 def kit_spiceinit():
-    return Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / KIT / "libs.tech" / "ngspice" / ".spiceinit"
+    return kit_root() / "libs.tech" / "ngspice" / ".spiceinit"
 
 
 def prepare(folder, extra=()):

@@ -1,8 +1,8 @@
 # ============================================================================
-# sizes_no_template.toml   topology nmc, which has no template yet
+# sizes_no_template.toml   topology foldedmiller, which has no template
 # ============================================================================
 cell     = "amp3"
-topology = "nmc"
+topology = "foldedmiller"
 
 [device]
 mb1 = {type = "nmos", w = 2.0,  l = 2.0, ng = 1}

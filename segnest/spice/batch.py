@@ -1,0 +1,255 @@
+# ============================================================================
+# batch.py   Many candidates per ngspice process, one per corner
+# ============================================================================
+import os
+import re
+import subprocess
+import sys
+from concurrent.futures import ThreadPoolExecutor, as_completed
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from segnest.spice import runner
+
+ROOT = Path(__file__).resolve().parent.parent.parent
+
+BEGIN = "@@begin"
+END   = "@@end"
+
+# With ngdebug set, ngspice prints this once for every deck it reads with its libraries,
+# and never for a reset, so the count in the log is the number of library reads.
+READ = re.compile(r"(?m)^max line length \d+, max subst\. per line \d+, number of lines \d+")
+
+PARAMETER = re.compile(r"[a-z][a-z0-9_]*")
+VALUE     = re.compile(r"[-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?[a-z]*")
+NAME      = re.compile(r"[A-Za-z0-9][A-Za-z0-9_.-]*")
+
+
+class BatchError(runner.SpiceError):
+    pass
+
+
+# ----------------------------------------------------------------------------
+# Inputs
+# ----------------------------------------------------------------------------
+@dataclass(frozen=True)
+class Candidate:
+    """.param values of the cell that differ from the netlist; the rest keep the netlist's values."""
+    name: str
+    params: dict = field(default_factory=dict)
+
+    def __post_init__(self):
+        if not NAME.fullmatch(self.name):
+            raise BatchError(f"candidate name {self.name!r} is not a plain name")
+        for key, value in self.params.items():
+            if not PARAMETER.fullmatch(str(key)) or not VALUE.fullmatch(str(value).lower()):
+                raise BatchError(f"candidate {self.name}: {key}={value!r} is not a parameter assignment")
+
+
+@dataclass(frozen=True)
+class Bench:
+    """A deck of benches/ with the figures its control block prints and an optional post script."""
+    name: str
+    figures: tuple
+    post: str = None
+    post_figures: tuple = ()
+    deck: Path = None
+
+    @property
+    def path(self):
+        return Path(self.deck) if self.deck else ROOT / "benches" / f"{self.name}.sp"
+
+
+LOOP = Bench("loop", ("idd_ua",), "benches/loop_post.py", ("a0_db", "ugf_mhz", "pm_deg", "gm_db"))
+PSRR = Bench("psrr", ("psrr_10k_db", "psrr_1meg_db"))
+BENCHES = {bench.name: bench for bench in (LOOP, PSRR)}
+
+
+@dataclass(frozen=True)
+class Job:
+    bench: Bench
+    netlist: Path
+    cell: str
+    corner: object
+    candidates: tuple
+    folder: Path
+
+
+@dataclass
+class Result:
+    job: Job
+    figures: dict
+    reads: int
+    notes: dict
+
+
+# ----------------------------------------------------------------------------
+# Deck
+# ----------------------------------------------------------------------------
+def shown_path(path):
+    path = Path(path).resolve()
+    return path.relative_to(ROOT).as_posix() if path.is_relative_to(ROOT) else path.name
+
+
+def split_bench(text, where):
+    """The circuit lines and the control lines of a bench deck."""
+    start = [index for index, line in enumerate(text.splitlines()) if line.strip().lower() == ".control"]
+    stop = [index for index, line in enumerate(text.splitlines()) if line.strip().lower() == ".endc"]
+    if len(start) != 1 or len(stop) != 1 or stop[0] < start[0]:
+        raise BatchError(f"{where}: needs exactly one .control block")
+    lines = text.splitlines()
+    return lines[:start[0]], lines[start[0] + 1:stop[0]]
+
+
+def circuit_lines(lines, netlist, cell, corner, where):
+    """The bench's circuit on the given netlist and cell, at the corner's libraries, temperature and supply."""
+    kept, included, instances = [], 0, 0
+    for line in lines:
+        words = line.split()
+        low = line.strip().lower()
+        if low.startswith(".lib ") or low.startswith(".temp"):
+            continue
+        if low.startswith(".include") and low.endswith("amp3.spice"):
+            kept.append(f".include {Path(netlist).resolve()}")
+            included += 1
+        elif re.fullmatch(r"\.param\s+vdd\s*=\s*\S+", low):
+            kept.append(f".param vdd={corner.vdd:g}")
+        elif words and words[0].lower() == "xdut":
+            if words[-1].lower() != "amp3":
+                raise BatchError(f"{where}: xdut is not an instance of amp3")
+            kept.append(" ".join([*words[:-1], cell]))
+            instances += 1
+        else:
+            kept.append(line)
+    if included != 1 or instances != 1:
+        raise BatchError(f"{where}: needs one .include of amp3.spice and one xdut, found {included} and {instances}")
+    return [*kept, *corner.header()]
+
+
+def cell_parameters(text, cell):
+    """The .param values inside the cell's subcircuit, in netlist order."""
+    values, inside = {}, False
+    for line in text.replace("\n+", " ").splitlines():
+        words = line.split()
+        if not words or words[0].startswith("*"):
+            continue
+        if words[0].lower() == ".subckt" and len(words) > 1 and words[1].lower() == cell.lower():
+            inside = True
+        elif inside and words[0].lower().startswith(".ends"):
+            break
+        elif inside and words[0].lower() == ".param":
+            for word in words[1:]:
+                key, _, value = word.lower().partition("=")
+                if not PARAMETER.fullmatch(key) or not VALUE.fullmatch(value):
+                    raise BatchError(f"{cell}: .param {word!r} is not an assignment of a number")
+                values[key] = value
+    if not inside:
+        raise BatchError(f"the netlist has no subcircuit {cell}")
+    if not values:
+        raise BatchError(f"{cell} has no .param sizes to alter")
+    return values
+
+
+def batch_deck(bench, netlist, cell, corner, candidates):
+    where = shown_path(bench.path)
+    if not bench.path.is_file():
+        raise BatchError(f"{where}: no such bench")
+    if not candidates:
+        raise BatchError(f"{where}: no candidates")
+    names = [candidate.name for candidate in candidates]
+    if len(set(names)) != len(names):
+        raise BatchError(f"{where}: candidate names repeat")
+    circuit, control = split_bench(bench.path.read_text(), where)
+    defaults = cell_parameters(Path(netlist).read_text(), cell)
+    for candidate in candidates:
+        unknown = sorted(set(candidate.params) - set(defaults))
+        if unknown:
+            raise BatchError(f"candidate {candidate.name}: {cell} has no parameter {unknown[0]}")
+    lines = [*circuit_lines(circuit, netlist, cell, corner, where), ".control"]
+
+    # Each candidate runs in its own folder, so files that the bench writes are kept apart.
+    for candidate in candidates:
+        lines.append(f"echo {BEGIN} {candidate.name}")
+        lines.append(f"cd {candidate.name}")
+
+        # Every parameter is set and the circuit reset for every candidate, because alterparam
+        # values and alter commands of the bench outlive the candidate that made them.
+        values = {**defaults, **candidate.params}
+        lines += [f"alterparam {cell} {key}={value}" for key, value in values.items()]
+        lines.append("reset")
+        lines.append("shell rm -f debug-out*.txt")
+        lines += control
+        lines.append("cd ..")
+        lines.append(f"echo {END} {candidate.name}")
+    lines += [".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+# ----------------------------------------------------------------------------
+# Run
+# ----------------------------------------------------------------------------
+def sections(text, names, folder):
+    """The output of each candidate between its markers; an error for one that did not finish."""
+    found = {}
+    for match in re.finditer(rf"(?ms)^{BEGIN} (\S+)\s*$(.*?)^{END} \1\s*$", text):
+        found[match[1]] = match[2]
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise BatchError(f"{folder}: ngspice did not finish candidate {missing[0]}"
+                         f" ({len(missing)} of {len(names)} unfinished)")
+    return found
+
+
+def post_figures(bench, folder):
+    done = subprocess.run([sys.executable, str(ROOT / bench.post), str(folder)], capture_output=True, text=True)
+    if done.returncode != 0:
+        reason = (done.stderr.strip() or f"exit {done.returncode}").splitlines()[-1]
+        raise BatchError(f"{folder}: {bench.post} failed: {reason}")
+    notes = [line[len("note: "):] for line in done.stdout.splitlines() if line.startswith("note: ")]
+    return runner.figures(done.stdout, bench.post_figures, where=f"{folder}: {bench.post}"), notes
+
+
+def run(job):
+    """One ngspice process: the job's libraries read once, then every candidate altered and reset."""
+    folder = Path(job.folder)
+    for candidate in job.candidates:
+        (folder / candidate.name).mkdir(parents=True, exist_ok=True)
+    deck = batch_deck(job.bench, job.netlist, job.cell, job.corner, job.candidates)
+    try:
+        text = runner.run(deck, folder, job.bench.name, extra=["set ngdebug"])
+    except runner.SpiceError as error:
+        raise BatchError(str(error)) from None
+    reads = len(READ.findall(text))
+    if reads != 1:
+        raise BatchError(f"{folder}: ngspice read the libraries {reads} times, expected once")
+
+    figures, notes = {}, {}
+    parts = sections(text, [candidate.name for candidate in job.candidates], folder)
+    for candidate in job.candidates:
+        where = f"{folder / candidate.name}"
+        figures[candidate.name] = runner.figures(parts[candidate.name], job.bench.figures, where=where)
+        if job.bench.post:
+            more, notes[candidate.name] = post_figures(job.bench, folder / candidate.name)
+            figures[candidate.name].update(more)
+    return Result(job, figures, reads, notes)
+
+
+def workers(requested=None):
+    count = os.cpu_count() or 1
+    return max(1, min(requested or count, count))
+
+
+def run_all(jobs, jobs_at_once=None, progress=None):
+    """Every job, up to jobs_at_once ngspice processes in parallel; results in the order of jobs."""
+    folders = [Path(job.folder).resolve() for job in jobs]
+    if len(set(folders)) != len(folders):
+        raise BatchError("two jobs share a run folder")
+    results = [None] * len(jobs)
+    with ThreadPoolExecutor(max_workers=workers(jobs_at_once)) as pool:
+        pending = {pool.submit(run, job): index for index, job in enumerate(jobs)}
+        for done, future in enumerate(as_completed(pending), 1):
+            index = pending[future]
+            results[index] = future.result()
+            if progress:
+                progress(done, len(jobs), results[index])
+    return results

@@ -2,7 +2,9 @@
 
 ## 1. Design
 
-Segnest is a Python sizing tool for three-stage CMOS amplifiers on IHP SG13G2 with the 1.2 V sg13_lv devices. From a sizes file it writes a SPICE netlist through a Jinja2 template per topology, and it is proved by `amp3`, a three-stage amplifier with single-capacitor compensation that is laid out, checked and simulated again after extraction. The sizes of amp3 are held in `sizes/amp3.toml`, and its netlist `netlists/amp3.spice` is generated from them and committed.
+Segnest is a Python sizing tool for three-stage CMOS amplifiers on IHP SG13G2 with the 1.2 V sg13_lv devices. A TOML specification (`specs/amp3.toml`) names the topology, the operating conditions, the corners and the target rows. From a sizes file Segnest writes a SPICE netlist through a Jinja2 template per topology (nmc, nmcnr, rnmc and proposed), with every size a `.param` of the subcircuit, and simulates it at every corner in batch ngspice. It is proved by `amp3`, the proposed scheme with single-capacitor compensation, which is laid out, checked and simulated again after extraction.
+
+The sizes are held in `sizes/<cell>.toml`, and the netlists `netlists/<cell>.spice` are generated from them and committed. The cells are `amp3` (proposed) and the reference schemes `nmc`, `nmcnr` and `rnmc`.
 
 ## 2. Use
 
@@ -10,12 +12,23 @@ The two commands below cover normal work. Both run from the root of the reposito
 
 | command | action |
 |---------|--------|
-| `make venv run` | sets up the Python environment in `.venv/`, renders the netlist and simulates amp3 at tt with the loop testbench |
-| `.ci/run` | installs what is missing and runs `make test`, which builds every netlist and layout from source, runs the unit tests, the damping study and the sign-off, and prints the pending list |
+| `make venv run` | sets up the Python environment in `.venv/` and runs `segnest evaluate specs/amp3.toml`, which simulates the current sizes of amp3 with the loop and psrr testbenches at the seven corners of the specification and writes `reports/amp3/proposed.md` |
+| `.ci/run` | installs what is missing and runs `make test`, which renders every netlist, builds the layout and the gm/ID tables from source, runs the unit tests, the damping study, the evaluation and the sign-off, and prints the pending list |
+
+The report gives each figure at each corner, then the worst corner of each row: the least value for a min row and the greatest for a max row. One ngspice process per corner and testbench reads the kit's libraries once and runs every candidate of its batch, each set with `alterparam` and `reset`. The processes run in parallel up to the core count (`--jobs` sets fewer).
+
+The commands of the package are listed in the following table.
+
+| command | action |
+|---------|--------|
+| `segnest render SIZES -o NETLIST` | writes a sized netlist from a sizes file |
+| `segnest gmid SPEC -o build/gmid` | sweeps sg13_lv_nmos and sg13_lv_pmos at every corner of the specification into gm/ID tables |
+| `segnest evaluate SPEC` | simulates the current sizes at every corner and writes the report per corner |
+| `python -m segnest.spice.speed` | times a batch of 50 candidates in one ngspice process against one ngspice start per candidate |
 
 `make study` repeats the inner-loop damping study of amp3 (poles of the linear model with ngspice `.pz`, and the ring testbench) at tt, ss_cold and ff_hot, and fails when a pair is damped below 0.5 or the loop rings. Its committed report is `reports/amp3/compensation.md`, written by `python -m segnest.compensation`.
 
-`make test` alone does the same as `.ci/run` on a machine that is already set up. `make netlist` renders `netlists/amp3.spice` again after a change to the sizes, and `make test` fails while the committed netlist differs from a fresh render.
+`make test` alone does the same as `.ci/run` on a machine that is already set up. `make netlist` renders every netlist again after a change to the sizes, and `make test` fails while a committed netlist differs from a fresh render.
 
 ## 3. Tools
 
