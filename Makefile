@@ -22,7 +22,7 @@ ifeq ($(PYTHON),$(VENV)/bin/python)
 PYTHON_READY = $(VENV)/.installed
 endif
 
-.PHONY: venv netlist netlist-check layout gmid unit study evaluate signoff run pending test clean
+.PHONY: venv netlist netlist-check layout gmid unit routh-check study routh-sample equations evaluate signoff run pending test clean
 
 # ----------------------------------------------------------------------------
 # Python environment
@@ -67,10 +67,24 @@ gmid: $(PYTHON_READY)
 unit: $(PYTHON_READY)
 	$(PYTHON) -m pytest -q
 
+# Routh–Hurwitz tests alone, also the catch of the routh_reversed fault in signoff
+routh-check: $(PYTHON_READY)
+	$(PYTHON) -m pytest -q -p no:cacheprovider tests/test_routh.py
+
 # Inner-loop damping of the linear model and the ring bench at tt, ss_cold and ff_hot.
 # The report is committed, so CI writes its own copy under build/.
 study: $(PYTHON_READY)
 	$(PYTHON) -m segnest.compensation --folder build/compensation --output build/compensation/compensation.md > /dev/null
+
+# Routh–Hurwitz verdicts of 200 sampled candidates per topology against closed-loop .pz,
+# then the equation models against the benches at tt. Both reports are committed, so CI
+# writes its own copies under build/.
+routh-sample: $(PYTHON_READY)
+	$(PYTHON) -m segnest.sizing.sample --folder build/routh/sample --misses build/routh/routh_misses.csv
+
+equations: routh-sample
+	$(PYTHON) -m segnest.sizing.equations --folder build/equations/report --output build/equations/equations.md \
+	  --misses build/routh/routh_misses.csv
 
 # Current sizes at every corner. The report is committed, so CI writes its own copy under build/.
 evaluate: $(PYTHON_READY)
@@ -109,6 +123,7 @@ test:
 	stage gmid          || true; \
 	stage unit          || true; \
 	stage study         || true; \
+	stage equations     || true; \
 	stage evaluate      || true; \
 	if [ $$build = 0 ]; then stage signoff || true; \
 	else echo "==== signoff        skipped, the build failed"; status=1; fi; \

@@ -44,9 +44,11 @@ The findings are listed below, most severe first.
        at zeta 0.64 or more at tt, ss_cold and ff_hot, and the variant without
        the branch shows a right-half-plane pair and rings at 717 mV. The ring
        bench in sign-off at every corner, held by two goals at 1 mV. The loop
-       bench's decay check (C1). ``spec:gm`` at every corner. The H(s)
-       comparison to 10 GHz and the screen per candidate are pending
-       (``segnest:equations:proposed``, ``segnest:optimiser:loop``).
+       bench's decay check (C1). ``spec:gm`` at every corner.
+       ``tests/test_equations.py``: the derived H(s) of the proposed scheme
+       against ngspice AC of the same small-signal netlist up to 10 GHz, and
+       the rebuild without the branch at a damping ratio under 0.5. The
+       screen per candidate is pending (``segnest:optimiser:loop``).
    * - R2
      - critical
      - The start rule written as gm10 = n·gm8 puts the zero 25 times above the
@@ -56,8 +58,9 @@ The findings are listed below, most severe first.
        4 um fingers) with a fifth of the fingers, and CC is 1.95 pF for
        CL = 10 pF.
      - ``tests/test_hand_check.py`` holds the loop bench's UGF to
-       gm1·gm8/(2π·gm10·CL)·(1 + CD/CC) from the operating point. The check
-       against the paper's Table 1 is pending (``segnest:equations:table1``).
+       gm1·gm8/(2π·gm10·CL)·(1 + CD/CC) from the operating point.
+       ``tests/test_equations.py`` holds the model's UGF under cancellation
+       to gm1·gm8/(2π·gm10·CL) and, with Table 1, to 12.31 MHz within 10 %.
    * - R3
      - major
      - With an inner resonance, |T| crosses 0 dB three times, and the first
@@ -74,8 +77,10 @@ The findings are listed below, most severe first.
      - major
      - ``alter`` of a width leaves the kit's junction capacitances stale.
      - Sizes are ``.param`` values set by ``alterparam`` and ``reset``.
-     - Pending (``segnest:spice:alterparam``, ``segnest:spice:batch``); the
-       batch runner is not built.
+     - ``tests/test_batch.py``: a candidate set by ``alterparam`` and
+       ``reset`` equals a fresh parse of the same sizes, junction
+       capacitances included, and the libraries are read once per process,
+       counted from ngspice's log.
    * - R5
      - major
      - A 500 mV step at the follower's input drives the input pair out of its
@@ -88,8 +93,8 @@ The findings are listed below, most severe first.
        30 dB less PSRR at 10 kHz.
      - M8 and M10 are both PMOS with their sources on VDD.
      - The psrr bench in sign-off at every corner: 58.6 dB or more at 10 kHz
-       after extraction. The unit case with the opposite polarity is pending
-       (``segnest:equations:proposed``).
+       after extraction. ``tests/test_equations.py``: the model with an NMOS M10
+       feeding a PMOS mirror predicts under 50 dB at 10 kHz.
    * - R7
      - major
      - Cutting M10's width alone moves gm10 only to 0.65, and a true quarter
