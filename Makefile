@@ -72,9 +72,11 @@ routh-check: $(PYTHON_READY)
 	$(PYTHON) -m pytest -q -p no:cacheprovider tests/test_routh.py
 
 # Inner-loop damping of the linear model and the ring bench at tt, ss_cold and ff_hot.
-# The report is committed, so CI writes its own copy under build/.
+# The report is committed, so CI writes its own copy under build/ and fails on a difference.
 study: $(PYTHON_READY)
-	$(PYTHON) -m segnest.compensation --folder build/compensation --output build/compensation/compensation.md > /dev/null
+	$(PYTHON) -m segnest.compensation --folder build/compensation --output build/compensation/compensation.md
+	@diff -u reports/amp3/compensation.md build/compensation/compensation.md \
+	  || { echo "reports/amp3/compensation.md differs from a fresh run of the study, shown above" >&2; exit 1; }
 
 # Routh–Hurwitz verdicts of 200 sampled candidates per topology against closed-loop .pz,
 # then the equation models against the benches at tt. Both reports are committed, so CI

@@ -38,8 +38,10 @@ The findings are listed below, most severe first.
        of RD (rppd, about 3 kohm) in series with CD (cap_cmim, 1.5 pF) ties V3
        to ground. This branch is a departure from the paper. V3 is set by
        M9 against M12. Both currents follow the output stage's bias, because
-       MB2 feeds M9's mirror at nearly M7's drain voltage, and V3 sits
-       between 0.61 V and 0.65 V at the seven corners.
+       MB2 feeds M9's mirror at nearly M7's drain voltage. V3 sits between
+       0.610 V and 0.649 V at the seven corners and between 0.579 V and
+       0.677 V at the crossings (schematic, Section 5 of the damping study
+       report).
      - ``make study`` (in CI): the least damped pair of the linear model is
        at zeta 0.64 or more at tt, ss_cold and ff_hot, and the variant without
        the branch shows a right-half-plane pair and rings at 717 mV. The ring
@@ -151,9 +153,112 @@ The cases below were first checked with the shortest run that shows them.
      - The crossings run only each block's shortest bench, which measures no
        binding row, so a miss of PM or GM at a crossing would ship.
      - Not built yet. Rule for the crossings: at every crossing the loop and
-       psrr benches run on the extracted netlist. A first look at schematic
+       psrr benches run on the extracted netlist. The crossings are ss with
+       res and cap at bcs, ff with res and cap at wcs, sf and fs, each at
+       -40 and 125 °C, and ff at 125 °C with VDD at 1.14 V. A first look at schematic
        level (Section 6 of the damping study, the linear model of the
        operating point at ss with bcs passives, ff with wcs, sf and fs, each
        at -40 and 125 °C) gave PM 72 deg or more, GM 19.1 dB or more and
        damping 0.63 or more. It is not the rule's run.
      - Pending (``segnest:crossings:amp3``).
+
+4. Repairs after the review of main
+-----------------------------------
+
+A review of main at commit 2f43bc4 made one-line edits to copies of the
+project's own checks and found 16 that no test caught. Each was made again on
+a copy, and the test below fails on that copy and passes on the product. The
+repairs are listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 45 45
+
+   * - item
+     - repair
+     - test
+   * - P10
+     - Fallback GM is read only above the UGF.
+     - ``tests/test_loop_post.py::test_fallback_least_phase_above_ugf``
+   * - P12
+     - Decay reference is the middle of the late window.
+     - ``tests/test_loop_post.py::test_decay_reference_mid_band``
+   * - P14
+     - Decay window starts at the first INP edge.
+     - ``tests/test_loop_post.py::test_decay_window_from_first_edge``
+   * - P15
+     - Late window is the last quarter after the step.
+     - ``tests/test_loop_post.py::test_late_window_is_last_quarter``
+   * - crossing limits
+     - 0 dB crossings 0.01 dB either side of the sweep's ends, least phase
+       0.1 deg either side of -180 deg, decay ratio either side of its limit.
+     - ``tests/test_loop_post.py`` (limit cases), ``test_decay_limit``
+   * - R04
+     - The netlist reaches its target only through the partial file.
+     - ``tests/test_render.py::test_failed_rename_keeps_old_netlist``,
+       ``test_full_disk_keeps_old_netlist``
+   * - R05, R06, R07, R09
+     - Unknown top-level key, cell or topology name with a space or a dot,
+       device name with a space or a dot, empty device table.
+     - ``tests/test_render.py::test_refused`` (cases ``top_key``,
+       ``cell_space``, ``cell_dot``, ``topology_space``, ``topology_dot``,
+       ``device_space``, ``device_dot``, ``device_empty``)
+   * - L03
+     - The eigenvalue method closes the loop.
+     - ``tests/test_linear.py::test_eigenvalue_pole_of_each_loop``,
+       ``tests/test_compensation.py::test_pz_and_eigenvalues_agree_on_the_drawn_circuit``
+   * - L04
+     - ``.pz`` poles are returned in Hz.
+     - ``tests/test_linear.py::test_pz_pole_of_each_loop_in_hz``
+   * - L05
+     - An ``Error`` line fails a run that exits 0.
+     - ``tests/test_linear.py::test_error_line_of_a_clean_exit_fails``,
+       ``tests/test_runner.py::test_error_line_with_exit_zero_fails``
+   * - L07
+     - Inner pairs are judged below 1 GHz. The limit has no default, so every
+       caller passes it.
+     - ``tests/test_linear.py::test_pair_at_or_past_the_limit_is_left_out``,
+       ``tests/test_compensation.py`` (pairs at and past the limit)
+   * - C02 to C05
+     - The study's verdict is the pure function ``compensation.verdict``, and
+       a pair that either method drops is a disagreement.
+     - ``tests/test_compensation.py`` (damping, stability, agreement and
+       ringing each just past its limit, a dropped pair)
+   * - stretch rows
+     - Missed or unmeasured stretch rows stand as ``segnest:stretch:NAME``
+       with the best figure and its run. The met rows psrr_1meg and area are
+       quoted with their run in ``reports/amp3/signoff.md``.
+     - ``signoff lock`` (pending list against the locked one)
+   * - templates row
+     - All four templates are written, so ``segnest:netlist:templates`` is
+       dropped.
+     - ``tests/test_templates.py``
+   * - figures and runs
+     - The damping study report prints V3, CC, CD, RD and the supply current
+       at every corner it runs, and this table quotes it.
+     - ``make study``
+   * - study in CI
+     - ``make study`` compares a fresh report with the committed one and
+       fails on a difference, which it shows.
+     - ``make study`` in ``make test``
+   * - ring limits
+     - The study reads the ring limits from ``signoff/amp3.toml``.
+     - ``tests/test_compensation.py::test_ring_limits_are_read_by_row_name``
+       and the garbled cases
+   * - limits by count
+     - No test has a time-out, and every ngspice run has one thread through
+       the runner's ``.spiceinit``.
+     - ``tests/test_runner.py::test_figures_are_read``
+   * - linear model range
+     - The linear model is held to the transistor circuit up to 1 GHz.
+     - ``tests/test_linear.py`` (0.1 dB and 1 deg to 1 GHz at tt, ss_cold and
+       ff_hot)
+   * - crossings
+     - ff at 125 °C with VDD at 1.14 V is among the crossings of C3.
+     - Pending (``segnest:crossings:amp3``)
+   * - one runner
+     - ngspice is started and its output parsed in ``segnest/spice/runner.py``.
+       Pins, CL and IBIAS are defined in ``segnest/block.py`` and SPICE
+       numbers are parsed in ``segnest/units.py`` only.
+     - ``tests/test_runner.py`` (missing ngspice, ``Error`` line, unknown
+       command, missing vector, a deck that prints nothing)

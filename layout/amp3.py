@@ -3,9 +3,15 @@
 # ============================================================================
 
 import os
+import sys
 import tomllib
+from pathlib import Path
 
 import pya
+
+# The pins come from the package, so the layout and the netlists share one list.
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from segnest.block import PORTS  # noqa: E402
 
 SIZES_PATH = os.environ.get("AMP3_SIZES", "sizes/amp3.toml")
 GDS_PATH   = os.environ.get("AMP3_GDS", "build/gds/amp3.gds")
@@ -40,8 +46,6 @@ CC_NETS = ("v1", "v3")
 CD_NETS = ("vx", "VSS")
 # the two ends of rd, its body is the substrate
 RD_NETS = ("v3", "vx")
-
-PORTS = ("VDD", "VSS", "INP", "INN", "OUT", "IBIAS")
 
 # left to right: (NMOS row, PMOS row), with the compensation between
 # the second stage and the output stage

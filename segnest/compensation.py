@@ -8,22 +8,28 @@ the same corners, and a short report."""
 import argparse
 import importlib.util
 import math
+import numbers
 import re
 import sys
+import tomllib
 from pathlib import Path
 
 import numpy
 
 from segnest import corners as kit_corners
-from segnest import linear
+from segnest import linear, spice
 from segnest.units import spice_number
 
-CORNERS = ("tt", "ss_cold", "ff_hot")
-CROSSINGS = [("ss", "bcs"), ("ff", "wcs"), ("sf", "typ"), ("fs", "typ")]
+CORNERS     = ("tt", "ss_cold", "ff_hot")
+CROSSINGS   = [("ss", "bcs"), ("ff", "wcs"), ("sf", "typ"), ("fs", "typ")]
 DAMPING_MIN = 0.5
-BELOW_HZ = 1e9
-AGREEMENT = 1e-3
-RING_MAX_MV = 1.0
+BELOW_HZ    = 1e9
+AGREEMENT   = 1e-3
+
+# Ring limits are the sign-off rows, by row name and the ring bench's figure
+SIGNOFF      = linear.ROOT / "signoff" / "amp3.toml"
+RING_ROWS    = {"ring_v1": "ring_v1_mv", "ring_v2": "ring_v2_mv"}
+RING_FIGURES = tuple(RING_ROWS.values())
 
 
 def loop_post():
@@ -102,26 +108,50 @@ def study(text, corner, folder):
     ports, devices, op = linear.operating_point(text, corner, folder)
     elements = linear.linear_elements(devices, op)
     subckt = linear.linear_subckt(ports, elements)
-    result = {"v3": op["nodes"].get("v3"), "idd_ua": op["idd"] * 1e6}
+    if "v3" not in op["nodes"]:
+        raise linear.LinearError(f"{folder}: the netlist has no node v3")
+    result = {"v3": op["nodes"]["v3"], "idd_ua": op["idd"] * 1e6, "devices": devices, "op": op,
+              "passives": passives(devices, op)}
     for loop in ("open", "closed"):
         poles = linear.pz_ngspice(subckt, folder, loop)
         second = linear.pz_matrices(ports, elements, loop)
         result[f"{loop}_poles"] = poles
         result[f"{loop}_eigen"] = second
-        result[f"{loop}_agreement"] = max(agreement(poles, second), agreement(second, poles))
+        result[f"{loop}_agreement"] = disagreement(poles, second)
     frequencies = numpy.logspace(0, 10, 1001)
-    figures, notes = loop_post().margins(list(frequencies), list(linear.open_loop_response(ports, elements, frequencies)))
-    result["figures"], result["notes"] = figures, notes
+    post = loop_post()
+    try:
+        result["figures"], result["notes"] = post.margins(list(frequencies),
+                                                          list(linear.open_loop_response(ports, elements, frequencies)))
+    except post.MeasurementError as error:
+        raise linear.LinearError(f"{folder}: loop figures of the linear model: {error}") from None
     return result
+
+
+def passives(devices, op):
+    """Value of each capacitor in F and resistor in ohm, by device name without its x."""
+    found = {}
+    for device in devices:
+        values = op["devices"][device.name]
+        if device.model == "cap_cmim":
+            found[device.name[1:].upper()] = values["c"]
+        elif device.model == "rppd":
+            found[device.name[1:].upper()] = values["r"]
+    return found
 
 
 def agreement(first, second):
     """Largest relative distance from each pole under 1 GHz to the nearest of the other list."""
     worst = 0.0
     for pole in [p for p in first if abs(p) < BELOW_HZ]:
-        nearest = min(abs(pole - other) for other in second)
+        nearest = min((abs(pole - other) for other in second), default=math.inf)
         worst = max(worst, nearest / abs(pole))
     return worst
+
+
+def disagreement(pz, eigen):
+    """Agreement taken both ways, so a pole that either method drops counts."""
+    return max(agreement(pz, eigen), agreement(eigen, pz))
 
 
 def least_damped(poles):
@@ -135,11 +165,108 @@ def least_damped(poles):
 
 def ring(netlist, corner, folder):
     text = linear.run_bench("ring", netlist, folder, corner)
-    values = dict(re.findall(r"(?m)^(ring_v[12]_mv|v3_closed_v|v3_open_v) = (\S+)", text))
-    missing = {"ring_v1_mv", "ring_v2_mv", "v3_closed_v"} - set(values)
-    if missing:
-        raise linear.LinearError(f"{folder}: the ring bench printed no {', '.join(sorted(missing))}")
-    return {key: float(value) for key, value in values.items()}
+    try:
+        return spice.figures(text, [*RING_FIGURES, "v3_closed_v"], where=f"{folder}: the ring bench")
+    except spice.SpiceError as error:
+        raise linear.LinearError(str(error)) from None
+
+
+def ring_limits(path=SIGNOFF):
+    """Greatest ringing in mV of each ring figure, from the max of its [[spec]] row in the sign-off configuration."""
+    try:
+        table = tomllib.loads(Path(path).read_text())
+    except (OSError, ValueError) as error:
+        raise linear.LinearError(f"{path}: {error}") from None
+    rows = table.get("spec", [])
+    if not isinstance(rows, list) or not all(isinstance(row, dict) for row in rows):
+        raise linear.LinearError(f"{path}: spec is not a list of [[spec]] tables")
+
+    limits = {}
+    for name, figure in RING_ROWS.items():
+        found = [row for row in rows if row.get("name") == name]
+        if len(found) != 1:
+            raise linear.LinearError(f"{path}: {len(found)} [[spec]] rows named {name}, expected one")
+        row = found[0]
+        if row.get("figure") != f"ring.{figure}":
+            raise linear.LinearError(f"{path}: spec {name} holds {row.get('figure')!r}, expected 'ring.{figure}'")
+        if row.get("unit", "mV") != "mV":
+            raise linear.LinearError(f"{path}: spec {name} is in {row['unit']!r}, expected mV")
+        value = row.get("max")
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) or value <= 0:
+            raise linear.LinearError(f"{path}: spec {name} has no positive finite max ({value!r})")
+        limits[figure] = float(value)
+    return limits
+
+
+# ----------------------------------------------------------------------------
+# Verdict
+# ----------------------------------------------------------------------------
+
+def _number(value):
+    if isinstance(value, bool) or not isinstance(value, numbers.Real):
+        raise TypeError(f"{value!r} is not a number")
+    return float(value)
+
+
+def _damping_misses(figures):
+    pair = figures["open_pair"]
+    if pair is None:
+        return []
+    frequency, zeta = (_number(value) for value in pair)
+    if zeta >= DAMPING_MIN:
+        return []
+    return [f"open-loop pair at {frequency / 1e6:.0f} MHz damped at {zeta:.4g}, under {DAMPING_MIN:g}"]
+
+
+def _stability_misses(figures):
+    poles = [complex(pole) for pole in figures["closed_poles"]]
+    if not poles:
+        return ["no closed-loop poles"]
+    right = [pole for pole in poles if not pole.real < 0]
+    if not right:
+        return []
+    worst = max(right, key=lambda pole: (math.isnan(pole.real), pole.real))
+    return [f"closed loop unstable, pole at {worst.real / 1e6:.3g} MHz {worst.imag / 1e6:+.3g}j MHz"]
+
+
+def _agreement_misses(figures):
+    value = _number(figures["agreement"])
+    if value < AGREEMENT:
+        return []
+    return [f".pz and the eigenvalues differ by {value:.1e}, not under {AGREEMENT:g}"]
+
+
+def _ring_misses(figures, ring_max):
+    found = []
+    for figure in RING_FIGURES:
+        if figure not in ring_max:
+            found.append(f"no limit for {figure}")
+            continue
+        value, limit = _number(figures[figure]), _number(ring_max[figure])
+        if not value <= limit:
+            found.append(f"{figure} {value:.4g} mV, over {limit:g} mV")
+    return found
+
+
+def verdict(figures, ring_max):
+    """Pass or fail of the drawn circuit, with one reason per miss.
+
+    figures maps each corner to its least damped open-loop pair (Hz, zeta) or
+    None, its closed-loop poles, the disagreement of .pz with the eigenvalues
+    and the ring figures in mV. Every corner of CORNERS must be there, and a
+    figure that is missing or not a number is a miss."""
+    reasons = []
+    for name in dict.fromkeys([*CORNERS, *figures]):
+        if name not in figures:
+            reasons.append(f"{name}: not run")
+            continue
+        checks = [_damping_misses, _stability_misses, _agreement_misses, lambda found: _ring_misses(found, ring_max)]
+        for check in checks:
+            try:
+                reasons += [f"{name}: {reason}" for reason in check(figures[name])]
+            except (KeyError, TypeError, ValueError) as error:
+                reasons.append(f"{name}: unreadable figures ({type(error).__name__}: {error})")
+    return not reasons, reasons
 
 
 # ----------------------------------------------------------------------------
@@ -151,30 +278,82 @@ def pole_text(poles):
     return ", ".join(f"{abs(p) / 1e6:.3g} MHz" + (f" (zeta {linear.damping(p):.2f})" if p.imag > 0 else "") for p in shown)
 
 
+def pair_text(pair):
+    return "none" if pair is None else f"{pair[0] / 1e6:.0f} MHz, zeta {pair[1]:.2f}"
+
+
+def judged(result):
+    """Least damped pairs and stability of one study, from .pz where it agrees with the eigenvalues."""
+    agreed = max(result["open_agreement"], result["closed_agreement"]) < AGREEMENT
+    source = "poles" if agreed else "eigen"
+    return {"agreed": agreed,
+            "open_pair": least_damped(result[f"open_{source}"]),
+            "closed_pair": least_damped(result[f"closed_{source}"]),
+            "closed_poles": result[f"closed_{source}"],
+            "unstable": any(not p.real < 0 for p in result[f"closed_{source}"])}
+
+
+def run(text, folder):
+    """Every study and ring run of the report, the drawn circuit once per corner."""
+    corners = linear.corners()
+    absent = [name for name in CORNERS if name not in corners]
+    if absent:
+        raise linear.LinearError(f"the sign-off limits have no corner {', '.join(absent)}")
+    folder = Path(folder)
+    found = {"corners": corners, "variants": variants(text), "ring_max": ring_limits()}
+
+    found["drawn"] = {name: study(text, corner, folder / "drawn" / name) for name, corner in corners.items()}
+    found["studies"] = {(0, name): found["drawn"][name] for name in CORNERS}
+    for number, (label, variant) in list(enumerate(found["variants"]))[1:]:
+        for name in CORNERS:
+            found["studies"][number, name] = study(variant, corners[name], folder / f"variant{number}" / name)
+
+    found["rings"] = {}
+    for number, (label, variant) in list(enumerate(found["variants"]))[:2]:
+        place = folder / "ring" / f"variant{number}"
+        place.mkdir(parents=True, exist_ok=True)
+        (place / "amp3.spice").write_text(variant)
+        for name in CORNERS:
+            found["rings"][number, name] = ring(place / "amp3.spice", corners[name], place / name)
+
+    found["crossings"] = {}
+    for process, passive in CROSSINGS:
+        for temp in ("cold", "hot"):
+            name = f"{process}_{passive}_{temp}"
+            found["crossings"][name] = study(text, kit_corners.parse(name), folder / "crossings" / name)
+
+    found["attempts"] = {"drawn": list(found["drawn"].values())}
+    for label, variant in gain_attempts(text):
+        place = folder / "attempts" / re.sub(r"\W+", "_", label)
+        found["attempts"][label] = [study(variant, corner, place / name) for name, corner in corners.items()]
+    return found
+
+
 def report(netlist, folder):
     text = Path(netlist).read_text()
-    corners = linear.corners()
+    found = run(text, folder)
+    corners, drawn, studies, rings, ring_max = (found[key] for key in ("corners", "drawn", "studies", "rings", "ring_max"))
+
+    # Verdict of the drawn circuit
+    figures = {}
+    for name in CORNERS:
+        seen = judged(studies[0, name])
+        figures[name] = {"open_pair": seen["open_pair"], "closed_poles": seen["closed_poles"],
+                         "agreement": max(studies[0, name]["open_agreement"], studies[0, name]["closed_agreement"]),
+                         **{figure: rings[0, name][figure] for figure in RING_FIGURES}}
+    passed, reasons = verdict(figures, ring_max)
+
     lines = ["<!-- Generated by python -m segnest.compensation from netlists/amp3.spice, do not edit -->", "",
              "# amp3 inner-loop damping", ""]
-    rows, verdict = [], True
-    for number, (label, variant) in enumerate(variants(text)):
-        for name in CORNERS:
-            result = study(variant, corners[name], Path(folder) / f"variant{number}" / name)
-            # .pz can drop a pair, so the eigenvalues decide where the two disagree
-            agreed = max(result["open_agreement"], result["closed_agreement"]) < AGREEMENT
-            source = "poles" if agreed else "eigen"
-            pair = least_damped(result[f"open_{source}"])
-            closed = least_damped(result[f"closed_{source}"])
-            unstable = any(p.real > 0 for p in result[f"closed_{source}"])
-            result["agreed"] = agreed
-            figures = result["figures"]
-            rows.append((number, label, name, pair, closed, unstable, figures, result))
-            if number == 0:
-                verdict &= bool(pair is None or pair[1] >= DAMPING_MIN) and not unstable and agreed
+    limit_text = " and ".join(f"{ring_max[figure]:g} mV on {name[5:].upper()}" for name, figure in RING_ROWS.items())
     lines += ["## 1. Result", "",
-              f"The drawn circuit {'holds' if verdict else 'does not hold'} a damping ratio of at least {DAMPING_MIN} "
-              f"for every complex pole pair under 1 GHz of the open-loop linear model, with a stable closed loop and "
-              f"no ringing above {RING_MAX_MV:g} mV in the ring bench, at {', '.join(CORNERS)}.", ""]
+              f"The drawn circuit {'holds' if passed else 'does not hold'} a damping ratio of at least {DAMPING_MIN} "
+              f"for every complex pole pair under 1 GHz of the open-loop linear model, with a stable closed loop, "
+              f".pz in agreement with the nodal eigenvalues to {AGREEMENT:g}, and no ringing above {limit_text} "
+              f"in the ring bench (the ring_v1 and ring_v2 rows of the sign-off configuration), at {', '.join(CORNERS)}.", ""]
+    if reasons:
+        lines += ["The misses are listed below.", "", *[f"- {reason}" for reason in reasons], ""]
+
     lines += ["## 2. Variants", "",
               "Each variant was linearised at its own operating point in the unity-gain follower. The table gives the least damped "
               "complex pair under 1 GHz of the open-loop model (outer loop opened at INN) and of the closed follower, "
@@ -182,73 +361,80 @@ def report(netlist, folder):
               "Where ngspice `.pz` and the nodal eigenvalues disagree, the row says so and gives the eigenvalues.", "",
               "| variant | corner | open-loop pair | closed-loop pair | closed loop | UGF (MHz) | PM (deg) | GM (dB) | V3 (V) | poles from |",
               "|---------|--------|----------------|------------------|-------------|-----------|----------|---------|--------|------------|"]
-    for number, label, name, pair, closed, unstable, figures, result in rows:
-        def show(p):
-            return "none" if p is None else f"{p[0] / 1e6:.0f} MHz, zeta {p[1]:.2f}"
-        lines.append(f"| {number}: {label} | {name} | {show(pair)} | {show(closed)} | {'unstable' if unstable else 'stable'} "
-                     f"| {figures['ugf_mhz']:.1f} | {figures['pm_deg']:.1f} | {figures['gm_db']:.1f} | {result['v3']:.3f} "
-                     f"| {'.pz' if result['agreed'] else 'eigenvalues, .pz missed poles'} |")
+    for number, (label, _) in enumerate(found["variants"]):
+        for name in CORNERS:
+            result = studies[number, name]
+            seen, loop = judged(result), result["figures"]
+            lines.append(f"| {number}: {label} | {name} | {pair_text(seen['open_pair'])} | {pair_text(seen['closed_pair'])} "
+                         f"| {'unstable' if seen['unstable'] else 'stable'} "
+                         f"| {loop['ugf_mhz']:.1f} | {loop['pm_deg']:.1f} | {loop['gm_db']:.1f} | {result['v3']:.3f} "
+                         f"| {'.pz' if seen['agreed'] else 'eigenvalues, .pz missed poles'} |")
+
     lines += ["", "## 3. Poles of the drawn circuit", "",
               "All poles under 1 GHz from ngspice `.pz` on the linear model. The eigenvalues of the nodal matrices were computed beside "
               "them, and the column gives the largest relative distance between the two sets.", "",
               "| corner | loop | poles | .pz against eigenvalues |", "|--------|------|-------|--------------------------|"]
-    for number, label, name, pair, closed, unstable, figures, result in rows:
-        if number == 0:
-            for loop in ("open", "closed"):
-                lines.append(f"| {name} | {loop} | {pole_text(result[f'{loop}_poles'])} | {result[f'{loop}_agreement']:.1e} |")
+    for name in CORNERS:
+        for loop in ("open", "closed"):
+            result = studies[0, name]
+            lines.append(f"| {name} | {loop} | {pole_text(result[f'{loop}_poles'])} | {result[f'{loop}_agreement']:.1e} |")
+
     lines += ["", "## 4. Ring bench", "",
               "The ring bench was run on the transistor netlists of the drawn circuit and of variant 1 at the same corners "
               "(peak-to-peak in the window 1.5 us to 2 us, the larger of the closed follower and the loop opened at AC).", "",
               "| circuit | corner | ring_v1_mv | ring_v2_mv | V3, closed (V) |", "|---------|--------|------------|------------|----------------|"]
-    for number, (label, variant) in list(enumerate(variants(text)))[:2]:
-        place = Path(folder) / "ring" / f"variant{number}"
-        place.mkdir(parents=True, exist_ok=True)
-        (place / "amp3.spice").write_text(variant)
-        for name in CORNERS:
-            figures = ring(place / "amp3.spice", corners[name], place / name)
-            ringing = figures["ring_v1_mv"] > RING_MAX_MV or figures["ring_v2_mv"] > RING_MAX_MV
-            if number == 0:
-                verdict &= not ringing
-            lines.append(f"| {number} | {name} | {figures['ring_v1_mv']:.4g} | {figures['ring_v2_mv']:.4g} | {figures['v3_closed_v']:.3f} |")
-    lines += ["", "## 5. Operating point at tt", "",
-              "The sizes were set from the operating point of the unity-gain follower at tt, then checked at every corner. "
-              "The table gives each transistor's bias.", "",
+    for (number, name), values in rings.items():
+        lines.append(f"| {number} | {name} | {values['ring_v1_mv']:.4g} | {values['ring_v2_mv']:.4g} | {values['v3_closed_v']:.3f} |")
+
+    lines += ["", "## 5. Operating point", "",
+              "The drawn circuit was biased in the unity-gain follower at every corner that the study runs. The table gives V3 and "
+              "the values of CC, CD and RD as the kit's devices give them at each corner (the cmim capacitance at 1 MHz, "
+              "the rppd resistance at DC), with the supply current from the 10 uA reference.", "",
+              "| corner | V3 (V) | CC (pF) | CD (pF) | RD (kohm) | supply (uA) |",
+              "|--------|--------|---------|---------|-----------|-------------|"]
+    for name, result in [*drawn.items(), *found["crossings"].items()]:
+        values = result["passives"]
+        missing = {"CC", "CD", "RD"} - set(values)
+        if missing:
+            raise linear.LinearError(f"{name}: the drawn circuit has no {', '.join(sorted(missing))}")
+        lines.append(f"| {name} | {result['v3']:.3f} | {values['CC'] * 1e12:.3f} | {values['CD'] * 1e12:.3f} "
+                     f"| {values['RD'] / 1e3:.3f} | {result['idd_ua']:.1f} |")
+    lines += ["", "The sizes were set from the operating point at tt, then checked at every corner. "
+              "The table below gives each transistor's bias at tt.", "",
               "| device | ID (uA) | gm (uS) | gds (uS) | gm/ID (1/V) | VGS (V) | VDS (V) | VDSAT (V) |",
               "|--------|---------|---------|----------|-------------|---------|---------|-----------|"]
-    _, devices, op = linear.operating_point(text, corners["tt"], Path(folder) / "op")
-    for device in devices:
-        values = op["devices"][device.name]
+    typical = drawn["tt"]
+    for device in typical["devices"]:
+        values = typical["op"]["devices"][device.name]
         if "gm" in values:
             current = abs(values["ids"])
             lines.append(f"| {device.name[1:].upper()} | {current * 1e6:.2f} | {values['gm'] * 1e6:.1f} | {values['gds'] * 1e6:.2f} "
                          f"| {values['gm'] / current:.1f} | {abs(values['vgs']):.3f} | {abs(values['vds']):.3f} | {abs(values['vdss']):.3f} |")
-    lines += ["", f"The supply current is {op['idd'] * 1e6:.1f} uA with the 10 uA reference, and V3 sits at {op['nodes']['v3']:.3f} V.", ""]
+    lines += ["", f"The supply current is {typical['idd_ua']:.1f} uA with the 10 uA reference, and V3 sits at {typical['v3']:.3f} V.", ""]
+
     lines += ["## 6. Crossings at schematic level", "",
               "The crossings that the sign-off corners leave out were run on the linear model of the schematic's operating point. "
               "This is a first look only, because the crossings count as closed only with the loop and psrr benches on the extracted netlist.", "",
               "| crossing | A0 (dB) | UGF (MHz) | PM (deg) | GM (dB) | least damped pair |",
               "|----------|---------|-----------|----------|---------|-------------------|"]
-    for process, passives in CROSSINGS:
-        for temp in (-40, 125):
-            name = f"{process}_{passives}_{'cold' if temp < 0 else 'hot'}"
-            result = study(text, kit_corners.parse(name), Path(folder) / "crossings" / name)
-            figures, pair = result["figures"], least_damped(result["open_eigen"])
-            shown = "none" if pair is None else f"{pair[0] / 1e6:.0f} MHz, zeta {pair[1]:.2f}"
-            lines.append(f"| {name} | {figures['a0_db']:.1f} | {figures['ugf_mhz']:.1f} | {figures['pm_deg']:.1f} | {figures['gm_db']:.1f} | {shown} |")
+    for name, result in found["crossings"].items():
+        loop = result["figures"]
+        lines.append(f"| {name} | {loop['a0_db']:.1f} | {loop['ugf_mhz']:.1f} | {loop['pm_deg']:.1f} | {loop['gm_db']:.1f} "
+                     f"| {pair_text(least_damped(result['open_eigen']))} |")
     lines.append("")
+
     lines += ["## 7. Attempts at the a0_stretch row", "",
               "The drawn circuit misses the stretch row of 90 dB. Each attempt below lengthens, at the same W/L, an NMOS whose output "
               "conductance sets a stage's gain, and gives the least figure over the seven corners of the linear model "
               "(the greatest for the supply current).", "",
               "| attempt | A0 (dB) | PM (deg) | GM (dB) | least damping | supply (uA) |",
               "|---------|---------|----------|---------|---------------|-------------|"]
-    for label, variant in [("drawn", text), *gain_attempts(text)]:
-        results = [study(variant, corner, Path(folder) / "attempts" / re.sub(r"\W+", "_", label) / name) for name, corner in corners.items()]
+    for label, results in found["attempts"].items():
         zetas = [pair[1] for result in results if (pair := least_damped(result["open_eigen"]))]
         lines.append(f"| {label} | {min(r['figures']['a0_db'] for r in results):.1f} | {min(r['figures']['pm_deg'] for r in results):.1f} "
                      f"| {min(r['figures']['gm_db'] for r in results):.1f} | {min(zetas, default=1.0):.2f} | {max(r['idd_ua'] for r in results):.1f} |")
     lines.append("")
-    return "\n".join(lines), verdict
+    return "\n".join(lines), passed, reasons
 
 
 def main(argv=None):
@@ -258,14 +444,16 @@ def main(argv=None):
     parser.add_argument("--output", default="reports/amp3/compensation.md")
     args = parser.parse_args(argv)
     try:
-        text, verdict = report(args.netlist, args.folder)
-    except linear.LinearError as error:
+        text, passed, reasons = report(args.netlist, args.folder)
+    except (linear.LinearError, kit_corners.CornerError) as error:
         print(f"compensation: {error}", file=sys.stderr)
         return 1
     Path(args.output).parent.mkdir(parents=True, exist_ok=True)
     Path(args.output).write_text(text)
     print(text)
-    return 0 if verdict else 1
+    for reason in reasons:
+        print(f"compensation: {reason}", file=sys.stderr)
+    return 0 if passed else 1
 
 
 if __name__ == "__main__":

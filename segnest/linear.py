@@ -16,8 +16,10 @@ from segnest import spice
 from segnest.block import CL_F, IBIAS_A, PORTS, VCM_V
 from segnest.corners import from_limits
 
-ROOT = Path(__file__).resolve().parent.parent
+ROOT   = Path(__file__).resolve().parent.parent
 LIMITS = ROOT / "signoff" / "amp3.limits.toml"
+POLE   = re.compile(r"pole\((\d+)\) = (\S+),(\S+)")
+
 MOS_PARAMETERS = ["ids", "gm", "gds", "gmb", "vgs", "vds", "vth", "vdss", "cgsol", "cgdol", "cjs", "cjd",
                   *(f"c{i}{j}" for i in "gdsb" for j in "gdsb")]
 
@@ -141,9 +143,15 @@ def operating_point(netlist_text, corner, folder, cell="amp3"):
     text = run_ngspice(deck, folder, f"op_{corner.name}")
     values = {}
     for key, value in re.findall(r"(?m)^(\S+) = (\S+)", text):
-        values[key.lower()] = float(value.split(",")[-1]) if "," in value else float(value)
-    result = {"nodes": {node: values[f"v(xdut.{node})"] for node in nodes}, "idd": -values["i(vdd)"], "devices": {}}
-    result["nodes"]["out"] = values["v(out)"]
+        try:
+            values[key.lower()] = float(value.split(",")[-1]) if "," in value else float(value)
+        except ValueError:
+            raise LinearError(f"{folder}: {key} is not a number: {value!r}") from None
+    try:
+        result = {"nodes": {node: values[f"v(xdut.{node})"] for node in nodes}, "idd": -values["i(vdd)"], "devices": {}}
+        result["nodes"]["out"] = values["v(out)"]
+    except KeyError as missing:
+        raise LinearError(f"{folder}: ngspice printed no {missing}") from None
     for device in devices:
         if device.model.startswith("sg13_lv_"):
             inner = f"@n.xdut.{device.name}.n{device.model}"
@@ -152,10 +160,20 @@ def operating_point(netlist_text, corner, folder, cell="amp3"):
             except KeyError as missing:
                 raise LinearError(f"{folder}: ngspice printed no {missing} for {device.name}") from None
         elif device.model == "cap_cmim":
-            result["devices"][device.name] = {"c": abs(values[f"imag(i(vc_{device.name}))/(2*pi*1e6)"])}
+            # ngspice counts a source's current into its + terminal, so the charging current reads negative
+            result["devices"][device.name] = {"c": -_measured(values, f"imag(i(vc_{device.name}))/(2*pi*1e6)", -1, folder)}
         elif device.model == "rppd":
-            result["devices"][device.name] = {"r": 0.1 / values[f"-i(vr_{device.name})"]}
+            result["devices"][device.name] = {"r": 0.1 / _measured(values, f"-i(vr_{device.name})", 1, folder)}
     return ports, devices, result
+
+
+def _measured(values, key, sign, folder):
+    if key not in values:
+        raise LinearError(f"{folder}: ngspice printed no {key}")
+    value = values[key]
+    if not (math.isfinite(value) and value * sign > 0):
+        raise LinearError(f"{folder}: {key} = {value:g} is not a passive's value")
+    return value
 
 
 # ----------------------------------------------------------------------------
@@ -240,7 +258,23 @@ def pz_ngspice(subckt, folder, loop):
     deck = "\n".join(["* poles of the linear model", subckt, *bench_lines(loop), ".control",
                       "pz inp 0 out 0 vol pol", "print all", ".endc", ".end", ""])
     text = run_ngspice(deck, folder, f"pz_{loop}")
-    poles = [complex(float(re), float(im)) for re, im in re_pairs(text, "pole")]
+    lines = [line.strip() for line in text.splitlines() if line.strip().startswith("pole")]
+
+    # print all names the only vector of a one-pole plot "all", not "pole(1)"
+    if not lines:
+        lines = ["pole(1)" + line.strip()[3:] for line in text.splitlines() if line.strip().startswith("all = ")]
+    poles = []
+    for number, line in enumerate(lines, start=1):
+        match = POLE.fullmatch(line)
+        try:
+            if not match or int(match[1]) != number:
+                raise ValueError
+            pole = complex(float(match[2]), float(match[3]))
+        except ValueError:
+            raise LinearError(f"{folder}: unparsed .pz line {line!r}") from None
+        if not (math.isfinite(pole.real) and math.isfinite(pole.imag)):
+            raise LinearError(f"{folder}: .pz pole {line!r} is not finite")
+        poles.append(pole)
     if not poles:
         raise LinearError(f"{folder}: .pz gave no poles")
     return [pole / (2 * math.pi) for pole in poles]
@@ -293,8 +327,8 @@ def damping(pole):
     return -pole.real / magnitude if magnitude else float("nan")
 
 
-def complex_pairs(poles, below_hz=5e9):
-    """One entry per conjugate pair: (natural frequency in Hz, damping), lowest frequency first."""
+def complex_pairs(poles, below_hz):
+    """One entry per conjugate pair under below_hz: (natural frequency in Hz, damping), lowest frequency first."""
     pairs = [(abs(p), damping(p)) for p in poles if p.imag > 1e-6 * abs(p) and abs(p) < below_hz]
     return sorted(pairs)
 

@@ -11,6 +11,8 @@ from pathlib import Path
 
 import jinja2
 
+from segnest.block import PORTS
+
 TEMPLATES       = Path(__file__).resolve().parent / "templates"
 TEMPLATE_FOLDER = "segnest/templates"
 
@@ -210,7 +212,7 @@ def render(path):
         return sizes
 
     try:
-        body = environment.get_template(template_name).render(cell=cell, device=device,
+        body = environment.get_template(template_name).render(cell=cell, device=device, ports=" ".join(PORTS),
                                                               params=parameter_lines(devices))
     except jinja2.TemplateError as error:
         raise RenderError(f"{template_path}: {error}") from None

@@ -10,6 +10,7 @@ from pathlib import Path
 import pytest
 
 from segnest import linear
+from segnest.block import CL_F
 
 ROOT = Path(__file__).resolve().parent.parent
 NETLIST = (ROOT / "netlists" / "amp3.spice").read_text()
@@ -53,7 +54,7 @@ def hand(tmp_path_factory):
         return value(name, "cdd") + value(name, "cjd") + value(name, "cgdol")
 
     cc, cd, rd = device["xcc"]["c"], device["xcd"]["c"], device["xrd"]["r"]
-    ugf = value("m2", "gm") * value("m8", "gm") / (2 * math.pi * value("m10", "gm") * 10e-12) * (1 + cd / cc)
+    ugf = value("m2", "gm") * value("m8", "gm") / (2 * math.pi * value("m10", "gm") * CL_F) * (1 + cd / cc)
     c2 = gate("m8") + gate("m10") + drain("m5") + drain("m6")
     mirror = value("m11", "gm") / (2 * math.pi * (gate("m11") + gate("m12") + drain("m10")))
     inner = math.atan(2 * math.pi * ugf * c2 / (value("m6", "gm") * value("m10", "gm") * rd))

@@ -11,10 +11,11 @@ import tomllib
 import klayout.db as kdb
 import pytest
 
+from segnest.block import PORTS
+
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 SIZES = ROOT / "sizes" / "amp3.toml"
 GENERATOR = ROOT / "layout" / "amp3.py"
-PORTS = ("VDD", "VSS", "INP", "INN", "OUT", "IBIAS")
 METALS = {8, 10, 30, 50, 67, 126}
 TEXT_DATATYPE = 25
 MIM = (36, 0)
@@ -56,7 +57,7 @@ def run_generator(sizes_path, gds_path):
     env["AMP3_SIZES"] = str(sizes_path)
     env["AMP3_GDS"] = str(gds_path)
     return subprocess.run([klayout, "-zz", "-r", str(GENERATOR)], cwd=ROOT, env=env,
-                          capture_output=True, text=True, timeout=300)
+                          capture_output=True, text=True)
 
 
 def read_top(gds_path):

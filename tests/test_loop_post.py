@@ -6,13 +6,15 @@ import importlib.util
 import math
 import os
 import re
-import shutil
 import subprocess
 import sys
 import tomllib
 from pathlib import Path
 
 import pytest
+
+from segnest.spice import runner
+from segnest.units import spice_number
 
 ROOT   = Path(__file__).resolve().parent.parent
 SCRIPT = ROOT / "benches" / "loop_post.py"
@@ -146,8 +148,8 @@ def settled_step(t_stop=1.5e-6, t_step=50e-9, step=3e-3, tau=10e-9, dt=0.2e-9):
     return rows
 
 
-def ringing_step(ratio, early=1e-3, step=3e-3, dt=0.1e-9, period=10e-9, edge_sample=500, t_stop=1.3e-6):
-    """OUT rings at `early` amplitude for the first half after the step and at ratio * early after."""
+def ringing(envelope, step=3e-3, dt=0.1e-9, period=10e-9, edge_sample=500, t_stop=1.3e-6):
+    """OUT rings about the step with amplitude envelope(x), x the share of the time after the step."""
     count = round(t_stop / dt) + 1
     edge = (edge_sample - 0.5) * dt
     span = (count - 1) * dt - edge
@@ -157,9 +159,24 @@ def ringing_step(ratio, early=1e-3, step=3e-3, dt=0.1e-9, period=10e-9, edge_sam
         if n < edge_sample:
             rows.append([t, 0.6, 0.6])
             continue
-        amplitude = early if t < edge + span / 2 else ratio * early
-        ringing = amplitude * math.sin(2 * math.pi * (n - edge_sample) * dt / period)
-        rows.append([t, 0.6 + step, 0.6 + step + ringing])
+        swing = envelope((t - edge) / span) * math.sin(2 * math.pi * (n - edge_sample) * dt / period)
+        rows.append([t, 0.6 + step, 0.6 + step + swing])
+    return rows
+
+
+def ringing_step(ratio, early=1e-3, switch=0.5, **timing):
+    """OUT rings at `early` amplitude up to `switch` of the time after the step and at ratio * early after."""
+    return ringing(lambda x: early if x < switch else ratio * early, **timing)
+
+
+def pulse_step(fall, t_stop=1.5e-6, t_step=50e-9, step=3e-3, tau=10e-9, dt=0.2e-9):
+    """OUT follows a pulse at INP with a single time constant."""
+    rows, out = [], 0.6
+    for n in range(round(t_stop / dt) + 1):
+        t = n * dt
+        source = 0.6 + (step if t_step <= t < fall else 0.0)
+        rows.append([t, source, out])
+        out += (source - out) * (1 - math.exp(-dt / tau))
     return rows
 
 
@@ -211,6 +228,27 @@ TWO_POLE = [gain(1e4), pole(1e3), pole(50e6)]
 
 # Review case 1: inner pair in the right half plane
 CASE_ONE = [integrator(12.4e6), pole_pair(158e6, -0.1), pole(400e6), pole(400e6)]
+
+# Phase above -180 deg throughout. DIP_BELOW has its least phase (-169 deg at 10 kHz)
+# three decades below the UGF, DIP_ABOVE (-145 deg at 316 MHz) between UGF and top.
+DIP_BELOW = [integrator(1e9), pole(1e3), zero(1e5), pole(5e9)]
+DIP_ABOVE = [integrator(10e6), pole(100e6), zero(1e9)]
+
+# Least phase -164 deg at 141 MHz, turned by the tests to just above or below -180 deg
+NEAR_INVERSION = [integrator(10e6), pole(20e6), zero(1e9)]
+
+
+def rotate(factors, degrees):
+    turn = cmath.exp(1j * math.radians(degrees))
+    return factors + [lambda f: (turn, degrees)]
+
+
+def fallback_reference(factors):
+    """Frequency of the least phase above the UGF and -|T| there, on a dense grid."""
+    unity, _ = reference_margins(factors)
+    grid = [f for f in frequencies(2000) if f > unity[-1][0]]
+    worst = min(grid, key=lambda f: evaluate(factors, f)[1])
+    return worst, -20 * math.log10(abs(evaluate(factors, worst)[0]))
 
 
 # ----------------------------------------------------------------------------
@@ -265,6 +303,45 @@ def test_two_pole_fallback(tmp_path):
     assert notes(result)[0].startswith("note: phase never reaches -180 deg")
 
 
+@pytest.mark.parametrize("factors, place", [(DIP_BELOW, "below"), (DIP_ABOVE, "between")],
+                         ids=["dip-below-ugf", "dip-above-ugf"])
+def test_fallback_least_phase_above_ugf(tmp_path, factors, place):
+    unity, inverted = reference_margins(factors)
+    assert len(unity) == 1 and not inverted
+    ugf = unity[0][0]
+    worst, gm = fallback_reference(factors)
+    least = min(frequencies(2000), key=lambda f: evaluate(factors, f)[1])
+    if place == "below":
+        assert least < ugf / 100
+        assert evaluate(factors, least)[1] < evaluate(factors, worst)[1] - 10
+    else:
+        assert least == worst and ugf * 10 < worst < 1e9
+
+    result = bench(tmp_path, factors)
+    assert result.returncode == 0, result.stderr
+    assert figures(result)["gm_db"] == pytest.approx(gm, abs=0.2)
+    assert notes(result)[0].startswith("note: phase never reaches -180 deg")
+
+
+@pytest.mark.parametrize("clearance", [0.1, -0.1], ids=["above-180", "below-180"])
+def test_least_phase_near_180(tmp_path, clearance):
+    least = min(evaluate(NEAR_INVERSION, f)[1] for f in frequencies(2000))
+    factors = rotate(NEAR_INVERSION, -180 + clearance - least)
+    _, inverted = reference_margins(factors)
+    assert len(inverted) == (0 if clearance > 0 else 2)
+
+    result = bench(tmp_path, factors)
+    assert result.returncode == 0, result.stderr
+    fallback = any("phase never reaches -180 deg" in line for line in notes(result))
+    if clearance > 0:
+        assert fallback
+        expected = fallback_reference(factors)[1]
+    else:
+        assert not fallback
+        expected = min(gm for _, gm in inverted)
+    assert figures(result)["gm_db"] == pytest.approx(expected, abs=0.2)
+
+
 def test_never_below_0db(tmp_path):
     result = bench(tmp_path, [gain(1e5), pole(1e6)])
     assert_failed(result, "never falls below 0 dB")
@@ -273,6 +350,30 @@ def test_never_below_0db(tmp_path):
 def test_never_reaches_0db(tmp_path):
     result = bench(tmp_path, [gain(0.5), pole(1e6)])
     assert_failed(result, "never reaches 0 dB")
+
+
+@pytest.mark.parametrize("top_db, passes", [(0.01, False), (-0.01, True)])
+def test_0db_at_top_of_sweep(tmp_path, top_db, passes):
+    scale = 10 ** (top_db / 20) / abs(evaluate([pole(1e3)], 10e9)[0])
+    factors = [gain(scale), pole(1e3)]
+    result = bench(tmp_path, factors)
+    if passes:
+        assert result.returncode == 0, result.stderr
+        assert figures(result)["ugf_mhz"] == pytest.approx(reference_margins(factors)[0][-1][0] / 1e6, rel=5e-3)
+    else:
+        assert_failed(result, "never falls below 0 dB")
+
+
+@pytest.mark.parametrize("bottom_db, passes", [(-0.01, False), (0.01, True)])
+def test_0db_at_bottom_of_sweep(tmp_path, bottom_db, passes):
+    scale = 10 ** (bottom_db / 20) / abs(evaluate([pole(1e6)], 1.0)[0])
+    factors = [gain(scale), pole(1e6)]
+    result = bench(tmp_path, factors)
+    if passes:
+        assert result.returncode == 0, result.stderr
+        assert figures(result)["ugf_mhz"] == pytest.approx(reference_margins(factors)[0][-1][0] / 1e6, rel=5e-3)
+    else:
+        assert_failed(result, "never reaches 0 dB")
 
 
 # ----------------------------------------------------------------------------
@@ -403,6 +504,41 @@ def test_decay_ratio_exact(ratio):
     assert loop_post.decay_ratio(time, source, output) == pytest.approx(ratio, rel=1e-9)
 
 
+# The late swing is taken about the middle of its own band, so the value of the last
+# sample must not matter.
+@pytest.mark.parametrize("ratio", [0.099, 0.101])
+@pytest.mark.parametrize("tail", [2.5e-9, 7.5e-9], ids=["ends-on-crest", "ends-on-trough"])
+def test_decay_reference_mid_band(ratio, tail):
+    rows = ringing_step(ratio, t_stop=1.3e-6 + tail)
+    assert abs(rows[-1][2] - rows[-1][1]) == pytest.approx(ratio * 1e-3, rel=1e-6)
+    time, source, output = zip(*rows)
+    assert loop_post.decay_ratio(time, source, output) == pytest.approx(ratio, rel=1e-9)
+
+
+@pytest.mark.parametrize("switch, ratio", [(0.74, 0.05), (0.76, 1.0)])
+def test_late_window_is_last_quarter(switch, ratio):
+    time, source, output = zip(*ringing_step(0.05, switch=switch))
+    assert loop_post.decay_ratio(time, source, output) == pytest.approx(ratio, rel=1e-9)
+
+
+# Ringing swells from 1 mV to 2 mV at `swell` and falls to 0.15 mV at half the time
+# after the step. Only the first quarter counts as early.
+@pytest.mark.parametrize("swell, ratio", [(0.24, 0.075), (0.26, 0.15)])
+def test_early_window_is_first_quarter(swell, ratio):
+    rows = ringing(lambda x: 1e-3 if x < swell else 2e-3 if x < 0.5 else 0.15e-3)
+    time, source, output = zip(*rows)
+    assert loop_post.decay_ratio(time, source, output) == pytest.approx(ratio, rel=1e-9)
+
+
+# INP falls back 700 ns before the end, too late to time the settling from.
+def test_decay_window_from_first_edge(tmp_path):
+    rows = pulse_step(fall=0.8e-6)
+    assert sum(1 for before, after in zip(rows, rows[1:]) if before[1] != after[1]) == 2
+
+    result = bench(tmp_path, TWO_POLE, step=rows)
+    assert result.returncode == 0, result.stderr
+
+
 @pytest.mark.parametrize("ratio, passes", [(0.099, True), (0.101, False)])
 def test_decay_limit(tmp_path, ratio, passes):
     result = bench(tmp_path, TWO_POLE, step=ringing_step(ratio))
@@ -498,14 +634,11 @@ def test_case_one_damped_passes(tmp_path):
 # ----------------------------------------------------------------------------
 # Probe formula on a loop of known gain
 # ----------------------------------------------------------------------------
-SUFFIX = {"meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
-
-
 def deck_parameters(text):
     found = {}
-    for name, number, suffix in re.findall(r"(\w+)=([\d.]+)(meg|[kmunpf])?", "\n".join(
+    for name, value in re.findall(r"(\w+)=(\S+)", "\n".join(
             line for line in text.lower().splitlines() if line.startswith(".param"))):
-        found[name] = float(number) * SUFFIX.get(suffix, 1.0)
+        found[name] = spice_number(value)
     return found
 
 
@@ -518,12 +651,8 @@ def known_factors(p):
 
 
 def test_probe_on_known_loop(tmp_path):
-    ngspice = shutil.which("ngspice")
-    assert ngspice, "ngspice is not on PATH"
     deck = CASES / "loop_known.sp"
-    shutil.copy(deck, tmp_path)
-    run = subprocess.run([ngspice, "-b", deck.name], cwd=tmp_path, capture_output=True, text=True)
-    assert run.returncode == 0, run.stdout + run.stderr
+    runner.run(deck.read_text(), tmp_path, "loop_known")
 
     factors = known_factors(deck_parameters(deck.read_text()))
     freq, loop = loop_post.loop_gain(tmp_path)

@@ -8,12 +8,11 @@ import pytest
 
 from segnest import render as renderer
 from segnest import units
+from segnest.block import CL_F as LOAD_F
+from segnest.block import IBIAS_A, PORTS
 
 ROOT    = Path(__file__).resolve().parent.parent
-PORTS   = ["VDD", "VSS", "INP", "INN", "OUT", "IBIAS"]
 GROUND  = "0"
-LOAD_F  = 10e-12
-IBIAS_A = 10e-6
 
 
 # ----------------------------------------------------------------------------

@@ -1,6 +1,8 @@
 # ============================================================================
 # test_render.py   Netlist renderer and its sizes checks
 # ============================================================================
+import errno
+import os
 import subprocess
 import sys
 from decimal import Decimal
@@ -134,6 +136,15 @@ REFUSED = [
     ("extra_key",      "device cd",   "unknown key 'ng' for type cmim"),
     ("no_template",    "",            "topology 'foldedmiller' has no template"),
     ("no_cell",        "",            "no cell"),
+    ("top_key",        "",            "unknown key 'devices'"),
+    ("cell_space",     "",            "cell 'amp3 b' is not a plain name"),
+    ("cell_dot",       "",            "cell 'amp3.b' is not a plain name"),
+    ("topology_space", "",            "topology 'proposed v2' is not a plain name"),
+    ("topology_dot",   "",            "topology 'proposed.v2' is not a plain name"),
+    ("device_dot",     "device m7.b", "not a plain name"),
+    ("device_space",   "device m 13", "not a plain name"),
+    ("device_empty",   "",            "no [device.NAME] tables"),
+    ("device_absent",  "",            "no [device.NAME] tables"),
 ]
 
 
@@ -144,8 +155,7 @@ def test_refused(case, device, reason, tmp_path, capsys):
     status, out, error = run(["render", sizes, "-o", str(output)], capsys)
 
     assert status != 0
-    assert f"error: {sizes}: {device}" in error
-    assert reason in error
+    assert any(f"error: {sizes}: {device}" in line and reason in line for line in error.splitlines()), error
     assert out == ""
     assert not output.exists()
 
@@ -155,6 +165,45 @@ def test_refused_keeps_old_netlist(tmp_path, capsys):
     output.write_text("old\n")
     status, _, _ = run(["render", "tests/cases/sizes_missing_w.toml", "-o", str(output)], capsys)
     assert status != 0
+    assert output.read_text() == "old\n"
+    assert sorted(path.name for path in tmp_path.iterdir()) == ["amp3.spice"]
+
+
+# ----------------------------------------------------------------------------
+# Failed writes
+# ----------------------------------------------------------------------------
+def test_full_disk_keeps_old_netlist(tmp_path, monkeypatch, capsys):
+    output = tmp_path / "amp3.spice"
+    output.write_text("old\n")
+    whole = Path.write_text
+
+    def half(self, text, *arguments, **options):
+        whole(self, text[:len(text) // 2], *arguments, **options)
+        raise OSError(errno.ENOSPC, os.strerror(errno.ENOSPC))
+
+    monkeypatch.setattr(Path, "write_text", half)
+    status, out, error = run(["render", "sizes/amp3.toml", "-o", str(output)], capsys)
+
+    assert status != 0
+    assert "cannot be written (No space left on device)" in error
+    assert out == ""
+    assert output.read_text() == "old\n"
+    assert sorted(path.name for path in tmp_path.iterdir()) == ["amp3.spice"]
+
+
+def test_failed_rename_keeps_old_netlist(tmp_path, monkeypatch, capsys):
+    output = tmp_path / "amp3.spice"
+    output.write_text("old\n")
+
+    def refuse(source, target):
+        assert Path(source).read_text() == renderer.render("sizes/amp3.toml")
+        raise OSError(errno.EACCES, os.strerror(errno.EACCES))
+
+    monkeypatch.setattr(os, "replace", refuse)
+    status, _, error = run(["render", "sizes/amp3.toml", "-o", str(output)], capsys)
+
+    assert status != 0
+    assert "cannot be written (Permission denied)" in error
     assert output.read_text() == "old\n"
     assert sorted(path.name for path in tmp_path.iterdir()) == ["amp3.spice"]
 

@@ -25,7 +25,7 @@
    mirror diode), because the second and output stages together invert here.
    V2 is the gate of M10, which Section 1 of "Improved Frequency Compensation
    Technique for Three-Stage Amplifiers" calls V3. #}
-.subckt {{ cell }} VDD VSS INP INN OUT IBIAS
+.subckt {{ cell }} {{ ports }}
 {{ params }}
 * bias
 {{ nmos("mb1",  "IBIAS", "IBIAS", "VSS",  "VSS") }}

@@ -21,7 +21,7 @@
 {# ---------------------------------------------------------------------------
    Block
    --------------------------------------------------------------------------- #}
-.subckt {{ cell }} VDD VSS INP INN OUT IBIAS
+.subckt {{ cell }} {{ ports }}
 {{ params }}
 * bias
 {{ nmos("mb1",  "IBIAS", "IBIAS", "VSS",  "VSS") }}

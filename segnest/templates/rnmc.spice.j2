@@ -24,7 +24,7 @@
 {# The first stage has its inputs the other way round from amp3 (INN on the
    mirror diode), because the second and third stages together invert here.
    V2A is the PMOS mirror node that drives the output device M9. #}
-.subckt {{ cell }} VDD VSS INP INN OUT IBIAS
+.subckt {{ cell }} {{ ports }}
 {{ params }}
 * bias
 {{ nmos("mb1",  "IBIAS", "IBIAS", "VSS",  "VSS") }}

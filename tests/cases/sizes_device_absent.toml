@@ -1,0 +1,5 @@
+# ============================================================================
+# sizes_device_absent.toml   no device table
+# ============================================================================
+cell     = "amp3"
+topology = "proposed"

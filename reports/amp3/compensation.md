@@ -4,7 +4,7 @@
 
 ## 1. Result
 
-The drawn circuit holds a damping ratio of at least 0.5 for every complex pole pair under 1 GHz of the open-loop linear model, with a stable closed loop and no ringing above 1 mV in the ring bench, at tt, ss_cold, ff_hot.
+The drawn circuit holds a damping ratio of at least 0.5 for every complex pole pair under 1 GHz of the open-loop linear model, with a stable closed loop, .pz in agreement with the nodal eigenvalues to 0.001, and no ringing above 1 mV on V1 and 1 mV on V2 in the ring bench (the ring_v1 and ring_v2 rows of the sign-off configuration), at tt, ss_cold, ff_hot.
 
 ## 2. Variants
 
@@ -54,9 +54,29 @@ The ring bench was run on the transistor netlists of the drawn circuit and of va
 | 1 | ss_cold | 769.5 | 588.9 | 0.642 |
 | 1 | ff_hot | 615.4 | 421.5 | 0.610 |
 
-## 5. Operating point at tt
+## 5. Operating point
 
-The sizes were set from the operating point of the unity-gain follower at tt, then checked at every corner. The table gives each transistor's bias.
+The drawn circuit was biased in the unity-gain follower at every corner that the study runs. The table gives V3 and the values of CC, CD and RD as the kit's devices give them at each corner (the cmim capacitance at 1 MHz, the rppd resistance at DC), with the supply current from the 10 uA reference.
+
+| corner | V3 (V) | CC (pF) | CD (pF) | RD (kohm) | supply (uA) |
+|--------|--------|---------|---------|-----------|-------------|
+| tt | 0.621 | 1.950 | 1.541 | 2.896 | 210.6 |
+| tt_cold | 0.624 | 1.949 | 1.541 | 2.873 | 211.5 |
+| tt_hot | 0.627 | 1.950 | 1.542 | 2.948 | 210.2 |
+| ss_cold | 0.642 | 2.144 | 1.694 | 3.153 | 207.7 |
+| ss_hot | 0.649 | 2.145 | 1.695 | 3.236 | 207.0 |
+| ff_cold | 0.610 | 1.755 | 1.387 | 2.594 | 215.6 |
+| ff_hot | 0.610 | 1.756 | 1.388 | 2.659 | 213.7 |
+| ss_bcs_cold | 0.642 | 1.755 | 1.387 | 2.594 | 207.7 |
+| ss_bcs_hot | 0.649 | 1.756 | 1.388 | 2.659 | 207.0 |
+| ff_wcs_cold | 0.610 | 2.144 | 1.694 | 3.153 | 215.6 |
+| ff_wcs_hot | 0.610 | 2.145 | 1.695 | 3.236 | 213.7 |
+| sf_typ_cold | 0.672 | 1.949 | 1.541 | 2.873 | 210.5 |
+| sf_typ_hot | 0.677 | 1.950 | 1.542 | 2.948 | 209.3 |
+| fs_typ_cold | 0.579 | 1.949 | 1.541 | 2.873 | 212.6 |
+| fs_typ_hot | 0.580 | 1.950 | 1.542 | 2.948 | 211.2 |
+
+The sizes were set from the operating point at tt, then checked at every corner. The table below gives each transistor's bias at tt.
 
 | device | ID (uA) | gm (uS) | gds (uS) | gm/ID (1/V) | VGS (V) | VDS (V) | VDSAT (V) |
 |--------|---------|---------|----------|-------------|---------|---------|-----------|
