@@ -88,7 +88,10 @@ The findings are listed below, most severe first.
      - A 500 mV step at the follower's input drives the input pair out of its
        common-mode range.
      - The step bench is an inverting stage with the inputs at 0.6 V.
-     - Pending (``segnest:benches:step``, ``amp3:spec:slew``).
+     - ``benches/step.sp`` in sign-off at every corner on the extracted
+       netlist prints the least tail voltage of the inverting stage's pair
+       (``tail_min``, 0.233 V or more), ``tests/test_step_post.py`` and
+       ``tests/test_step_hand.py``.
    * - R6
      - major
      - M10 of the opposite type to M8 gives the same A0, UGF and PM but about

@@ -194,8 +194,15 @@ def test_bench_without_control_fails(tmp_path):
 def test_bench_of_another_cell_fails(tmp_path):
     deck = tmp_path / "other.sp"
     deck.write_text(OP.path.read_text().replace("ibias  amp3", "ibias  other"))
-    with pytest.raises(batch.BatchError, match="not an instance of amp3"):
+    with pytest.raises(batch.BatchError, match="an instance of amp3, found 1 and 0"):
         batch.run(job(tmp_path / "run", batch.Candidate("one"), bench=batch.Bench("other", FIGURES, deck=deck)))
+
+
+def test_every_instance_takes_the_cell():
+    text = OP.path.read_text().replace("xdut    vdd", "xinv    vdd    0      inp    out2   out2   ibias  amp3\nxdut    vdd")
+    circuit, _ = batch.split_bench(text, "op")
+    lines = batch.circuit_lines(circuit, NETLIST, "nmc", TT, "op")
+    assert [line.split()[0] for line in lines if line.split() and line.split()[-1] == "nmc"] == ["xinv", "xdut"]
 
 
 def test_corner_replaces_libraries_and_supply():

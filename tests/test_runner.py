@@ -48,6 +48,12 @@ def test_missing_vector_fails(tmp_path):
         runner.run(deck, tmp_path, "missing")
 
 
+def test_aborted_analysis_fails(tmp_path):
+    deck = PRINTS.replace("print value_v", "noise v(a) v1 dec 10 1 1k")
+    with pytest.raises(runner.SpiceError, match="doAnalyses|aborted|no AC value"):
+        runner.run(deck, tmp_path, "aborted")
+
+
 def test_unknown_command_fails(tmp_path):
     deck = PRINTS.replace("op\n", "op\nfrobnicate\n")
     with pytest.raises(runner.SpiceError, match="frobnicate: no such command"):

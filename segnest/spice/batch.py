@@ -62,7 +62,10 @@ class Bench:
 
 LOOP = Bench("loop", ("idd_ua",), "benches/loop_post.py", ("a0_db", "ugf_mhz", "pm_deg", "gm_db"))
 PSRR = Bench("psrr", ("psrr_10k_db", "psrr_1meg_db"))
-BENCHES = {bench.name: bench for bench in (LOOP, PSRR)}
+STEP = Bench("step", ("tail_min_v",), "benches/step_post.py",
+             ("sr_v_per_us", "ts50_ns", "ts500_ns", "ts50_fine_ns", "overshoot_pct", "v3_low_v", "v3_high_v"))
+NOISE = Bench("noise", ("vn_1k_nv", "vn_int_uv"))
+BENCHES = {bench.name: bench for bench in (LOOP, PSRR, STEP, NOISE)}
 
 
 @dataclass(frozen=True)
@@ -114,15 +117,14 @@ def circuit_lines(lines, netlist, cell, corner, where):
             included += 1
         elif re.fullmatch(r"\.param\s+vdd\s*=\s*\S+", low):
             kept.append(f".param vdd={corner.vdd:g}")
-        elif words and words[0].lower() == "xdut":
-            if words[-1].lower() != "amp3":
-                raise BatchError(f"{where}: xdut is not an instance of amp3")
+        elif words and words[0].lower().startswith("x") and words[-1].lower() == "amp3":
             kept.append(" ".join([*words[:-1], cell]))
             instances += 1
         else:
             kept.append(line)
-    if included != 1 or instances != 1:
-        raise BatchError(f"{where}: needs one .include of amp3.spice and one xdut, found {included} and {instances}")
+    if included != 1 or instances < 1:
+        raise BatchError(f"{where}: needs one .include of amp3.spice and an instance of amp3,"
+                         f" found {included} and {instances}")
     return [*kept, *corner.header()]
 
 

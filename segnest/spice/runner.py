@@ -13,7 +13,8 @@ KIT = "ihp-sg13g2"
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
 # ngspice goes on after these and exits 0, so each is taken as a failed run.
 ERROR  = re.compile(r"(?m)^\s*(Error|ERROR)\b|^\S+: no such command available in ngspice"
-                    r"|^Warning from checkvalid: vector \S+ is not available")
+                    r"|^Warning from checkvalid: vector \S+ is not available"
+                    r"|^\w+ simulation\(s\) aborted|^doAnalyses:")
 
 
 class SpiceError(RuntimeError):

@@ -1,0 +1,66 @@
+amp3 step response, 50 mV follower and 500 mV inverting stage
+* ============================================================================
+* step.sp   Slew and settling of amp3 on small and large steps
+* ============================================================================
+
+.param vdd=1.2
+
+* standalone models and block, dropped by signoff
+.include ../netlists/amp3.spice
+.lib cornerMOSlv.lib mos_tt
+.lib cornerCAP.lib cap_typ
+.lib cornerRES.lib res_typ
+
+* ----------------------------------------------------------------------------
+* Supply and pulse timing
+* ----------------------------------------------------------------------------
+vdd     vdd     0       {vdd}
+
+* Both sources pulse at 200 ns with 50 ns edges and 3 us plateaus. The post
+* script needs the last fifth of each plateau still to a tenth of the 0.1 %
+* band, so the plateaus are long against the slow tail of V3 (near 270 ns).
+
+* ----------------------------------------------------------------------------
+* Unity-gain follower, 50 mV at INP
+* ----------------------------------------------------------------------------
+ib50    vdd     ib50    10u
+vin50   in50    0       dc 0.6 pulse(0.6 0.65 200n 50n 50n 3u 10u)
+cl50    out50   0       10p
+xdut    vdd     0       in50    out50   out50   ib50    amp3
+
+* ----------------------------------------------------------------------------
+* Inverting stage of gain -1, OUT from 0.35 V to 0.85 V
+* ----------------------------------------------------------------------------
+ib500   vdd     ib500   10u
+vcm     cm      0       0.6
+vin500  in500   0       dc 0.85 pulse(0.85 0.35 200n 50n 50n 3u 10u)
+cl500   out500  0       10p
+xinv    vdd     0       cm      inn500  out500  ib500   amp3
+
+* The feedback resistor is driven from an ideal copy of OUT, so OUT carries CL
+* alone, as in the follower. amp3's output resistance is near 19 kohm and its
+* zero at 1/(R3 CC) is placed on the output pole, so any resistor on OUT
+* detunes the doublet, while large resistors form a pole with the capacitance
+* of INN. In runs at tt on the sizing of commit eb9b8f8, two 100 kohm resistors
+* on OUT stretched the 1 % settling from 300 ns to 440 ns and two 1 Mohm
+* resistors overshot by 27 %. Two 1 Mohm resistors each bypassed by 1 pF gave
+* 243 ns, with the capacitive divider feeding the edge forward. With the copy,
+* 100 ohm, 1 kohm and 10 kohm settle within 1 ns of each other.
+rin     in500   inn500  1k
+rfb     inn500  copy500 1k
+ecopy   copy500 0       out500  0       1
+
+.control
+set wr_singlescale
+set wr_vecnames
+set numdgt=15
+
+tran 1n 6.3u 0 1n
+wrdata step_tran.dat v(in50) v(out50) v(in500) v(out500) v(xinv.v3) v(xinv.tail)
+
+* least tail voltage of the inverting stage's input pair
+let tail_min_v = vecmin(v(xinv.tail))
+print tail_min_v
+.endc
+
+.end

@@ -1,0 +1,31 @@
+amp3 input-referred noise at 1 kHz with the loop open at AC
+* ============================================================================
+* noise_open_loop.sp   Open-loop noise at 1 kHz, cross-check of the noise bench
+* ============================================================================
+
+.param vdd=1.2
+
+* standalone models and block, replaced by the batch runner
+.include ../../netlists/amp3.spice
+.lib cornerMOSlv.lib mos_tt
+.lib cornerCAP.lib cap_typ
+.lib cornerRES.lib res_typ
+
+* ----------------------------------------------------------------------------
+* Follower at DC, open at AC as in the ac bench
+* ----------------------------------------------------------------------------
+vdd     vdd    0      {vdd}
+ibias   vdd    ibias  10u
+vinp    inp    0      dc 0.6 ac 1
+cl      out    0      10p
+xdut    vdd    0      inp    inn    out    ibias  amp3
+lopen   out    inn    1G
+chold   inn    0      1
+
+.control
+noise v(out) vinp lin 1 1k 1k
+let vn_1k_open_nv = inoise_spectrum*1e9
+print vn_1k_open_nv
+.endc
+
+.end

@@ -1,0 +1,412 @@
+# ============================================================================
+# test_step_post.py   Step bench post script on synthetic waveforms
+# ============================================================================
+import importlib.util
+import math
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT   = Path(__file__).resolve().parent.parent
+SCRIPT = ROOT / "benches" / "step_post.py"
+
+spec = importlib.util.spec_from_file_location("step_post", SCRIPT)
+step_post = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(step_post)
+
+FIGURE = re.compile(r"^(\w+) = (\S+)$")
+
+# ----------------------------------------------------------------------------
+# Timing of the bench's pulses
+# ----------------------------------------------------------------------------
+DT      = 0.5e-9
+DELAY   = 200e-9
+EDGE    = 50e-9
+WIDTH   = 3e-6
+STARTS  = (DELAY, DELAY + EDGE + WIDTH)
+MIDDLES = tuple(start + EDGE / 2 for start in STARTS)
+STOP    = DELAY + 2 * EDGE + 2 * WIDTH
+
+# final window of the plateau after each edge, as the script defines it
+WINDOWS = ((STARTS[1] - 0.2 * (STARTS[1] - MIDDLES[0]), STARTS[1]),
+           (STOP - 0.2 * (STOP - MIDDLES[1]), STOP))
+
+# V3 with OUT of the inverting stage at 0.35 V and at 0.85 V
+V3_AT_LOW  = 0.82
+V3_AT_HIGH = 0.43
+
+
+# ----------------------------------------------------------------------------
+# Responses, each 0 before the input edge's midpoint and 1 when settled
+# ----------------------------------------------------------------------------
+def exponential(tau):
+    return lambda x: 0.0 if x <= 0 else 1 - math.exp(-x / tau)
+
+
+def ramp(duration):
+    return lambda x: 0.0 if x <= 0 else min(1.0, x / duration)
+
+
+def ringing(tau, period):
+    return lambda x: 0.0 if x <= 0 else 1 - math.exp(-x / tau) * math.cos(2 * math.pi * x / period)
+
+
+def shelf(error, until, rise=20e-9, close=10e-9):
+    """Up to 1 - error over rise, held there until `until`, then to 1 over close."""
+    def response(x):
+        if x <= 0:
+            return 0.0
+        if x < rise:
+            return (1 - error) * x / rise
+        if x < until:
+            return 1 - error
+        return 1 - error * max(0.0, 1 - (x - until) / close)
+    return response
+
+
+def doublet(amplitude, slow, fast=5e-9):
+    """A fast settling with a slow tail of the given share of the step."""
+    return lambda x: 0.0 if x <= 0 else 1 - (1 - amplitude) * math.exp(-x / fast) - amplitude * math.exp(-x / slow)
+
+
+def oscillating(amplitude, period=20e-9, square=False):
+    """Settles, then rings on at a fixed amplitude, in units of the step."""
+    def response(x):
+        if x <= 0:
+            return 0.0
+        wave = math.sin(2 * math.pi * x / period)
+        return 1 + amplitude * (math.copysign(1, wave) if square else wave)
+    return response
+
+
+# ----------------------------------------------------------------------------
+# Bench files
+# ----------------------------------------------------------------------------
+def trapezoid(t, first, second):
+    """The deck's pulse source from first to second and back."""
+    def share(x):
+        return min(1.0, max(0.0, x / EDGE))
+    return first + (second - first) * (share(t - STARTS[0]) - share(t - STARTS[1]))
+
+
+def output(t, low, step, rising, falling):
+    return low + step * (rising(t - MIDDLES[0]) - falling(t - MIDDLES[1]))
+
+
+def rows(small=(exponential(15e-9), exponential(15e-9)), large=(ramp(80e-9), ramp(80e-9)),
+         v3=exponential(100e-9), drift=None, dt=DT, stop=STOP, small_step=0.05, large_gain=-1.0,
+         large_input=None):
+    """One run of the bench: small and large are the responses of the rising and
+    falling output edges. drift maps a column to (volts, edge): a ramp by that
+    much over the final window after the edge, held to the end of the run."""
+    found = []
+    for n in range(round(stop / dt) + 1):
+        t = n * dt
+        row = [
+            t,
+            trapezoid(t, 0.6, 0.6 + small_step),
+            output(t, 0.6003, 0.05, *small),
+            large_input(t) if large_input else trapezoid(t, 0.85, 0.35),
+            output(t, 0.3501, 0.5 * -large_gain, *large),
+            output(t, V3_AT_LOW, V3_AT_HIGH - V3_AT_LOW, v3, v3),
+            output(t, 0.33, -0.03, v3, v3),
+        ]
+        for column, (volts, edge) in (drift or {}).items():
+            begin, end = WINDOWS[edge]
+            row[step_post.HEADER.index(column)] += volts * min(1.0, max(0.0, (t - begin) / (end - begin)))
+        found.append(row)
+    return found
+
+
+def write_rows(path, table, header=None):
+    header = header or step_post.HEADER
+    lines = [" " + " ".join(f"{name:<22}" for name in header)]
+    lines += [" " + " ".join(f"{value: .15e}" for value in row) for row in table]
+    path.write_text("\n".join(lines) + "\n")
+
+
+def run_post(*arguments, env=None):
+    return subprocess.run([sys.executable, str(SCRIPT), *map(str, arguments)],
+                          capture_output=True, text=True, env=env, cwd=ROOT)
+
+
+def figures(result):
+    found = {}
+    for line in result.stdout.splitlines():
+        match = FIGURE.match(line)
+        if match:
+            found[match.group(1)] = float(match.group(2))
+    return found
+
+
+def bench(folder, **options):
+    write_rows(folder / step_post.STEP_RUN, rows(**options))
+    result = run_post(folder)
+    assert result.returncode == 0, result.stderr
+    return figures(result)
+
+
+def assert_failed(result, words):
+    assert result.returncode != 0
+    assert result.stdout == ""
+    assert words in result.stderr
+
+
+def failed(folder, words, **options):
+    write_rows(folder / step_post.STEP_RUN, rows(**options))
+    assert_failed(run_post(folder), words)
+
+
+# ----------------------------------------------------------------------------
+# Clean run against the responses' own figures
+# ----------------------------------------------------------------------------
+def test_clean_run(tmp_path):
+    found = bench(tmp_path)
+    assert list(found) == ["sr_v_per_us", "ts50_ns", "ts500_ns", "ts50_fine_ns", "overshoot_pct",
+                           "v3_low_v", "v3_high_v"]
+    assert found["sr_v_per_us"] == pytest.approx(0.5 / 80e-9 / 1e6, rel=1e-4)
+    assert found["ts50_ns"] == pytest.approx(15 * math.log(100), abs=0.05)
+    assert found["ts50_fine_ns"] == pytest.approx(15 * math.log(1000), abs=0.05)
+    assert found["ts500_ns"] == pytest.approx(80 * 0.99, abs=0.05)
+    assert abs(found["overshoot_pct"]) < 1e-9
+    assert found["v3_low_v"] == pytest.approx(V3_AT_LOW, abs=1e-6)
+    assert found["v3_high_v"] == pytest.approx(V3_AT_HIGH, abs=1e-6)
+
+
+def test_run_folder_from_signoff_dir(tmp_path):
+    write_rows(tmp_path / step_post.STEP_RUN, rows())
+    result = run_post(env=dict(os.environ, SIGNOFF_DIR=str(tmp_path)))
+    assert result.returncode == 0, result.stderr
+    assert figures(result)["ts500_ns"] == pytest.approx(80 * 0.99, abs=0.05)
+
+
+def test_no_run_folder():
+    environment = {key: value for key, value in os.environ.items() if key != "SIGNOFF_DIR"}
+    result = run_post(env=environment)
+    assert result.returncode == 2
+    assert result.stdout == ""
+
+
+# ----------------------------------------------------------------------------
+# Worst edge, in both orders
+# ----------------------------------------------------------------------------
+@pytest.mark.parametrize("rising, falling", [(100e-9, 70e-9), (70e-9, 100e-9)], ids=["rise-slower", "fall-slower"])
+def test_slew_takes_slower_edge(tmp_path, rising, falling):
+    found = bench(tmp_path, large=(ramp(rising), ramp(falling)))
+    assert found["sr_v_per_us"] == pytest.approx(0.5 / max(rising, falling) / 1e6, rel=1e-4)
+    assert found["ts500_ns"] == pytest.approx(0.99 * max(rising, falling) * 1e9, abs=0.05)
+
+
+def test_slew_between_20_and_80_percent(tmp_path):
+    # An exponential edge has a different mean slope over every pair of levels.
+    found = bench(tmp_path, large=(exponential(60e-9), exponential(60e-9)))
+    assert found["sr_v_per_us"] == pytest.approx(0.6 * 0.5 / (60e-9 * math.log(4)) / 1e6, rel=1e-4)
+
+
+@pytest.mark.parametrize("rising, falling", [(25e-9, 15e-9), (15e-9, 25e-9)], ids=["rise-slower", "fall-slower"])
+def test_small_settling_takes_slower_edge(tmp_path, rising, falling):
+    found = bench(tmp_path, small=(exponential(rising), exponential(falling)))
+    slower = max(rising, falling) * 1e9
+    assert found["ts50_ns"] == pytest.approx(slower * math.log(100), abs=0.05)
+    assert found["ts50_fine_ns"] == pytest.approx(slower * math.log(1000), abs=0.05)
+
+
+@pytest.mark.parametrize("rising, falling", [(120e-9, 30e-9), (30e-9, 120e-9)], ids=["rise-slower", "fall-slower"])
+def test_large_settling_takes_slower_edge(tmp_path, rising, falling):
+    found = bench(tmp_path, large=(exponential(rising), exponential(falling)))
+    assert found["ts500_ns"] == pytest.approx(max(rising, falling) * 1e9 * math.log(100), abs=0.05)
+
+
+def peak_overshoot(response):
+    """Greatest overshoot in % on the rows' time grid, which starts on the midpoint."""
+    return max(response(n * DT) - 1 for n in range(1, 2000)) * 100
+
+
+@pytest.mark.parametrize("edge", range(4), ids=["50-rise", "50-fall", "500-rise", "500-fall"])
+def test_overshoot_takes_greatest_edge(tmp_path, edge):
+    gentle, sharp = ringing(20e-9, 100e-9), ringing(40e-9, 60e-9)
+    assert peak_overshoot(sharp) > 2 * peak_overshoot(gentle) > 1
+    responses = [gentle] * 4
+    responses[edge] = sharp
+    found = bench(tmp_path, small=tuple(responses[:2]), large=tuple(responses[2:]))
+    assert found["overshoot_pct"] == pytest.approx(peak_overshoot(sharp), rel=1e-5)
+
+
+# ----------------------------------------------------------------------------
+# Band edges
+# ----------------------------------------------------------------------------
+@pytest.mark.parametrize("error, inside", [(0.0099, True), (0.0101, False)], ids=["just-inside", "just-outside"])
+def test_large_edge_at_the_band(tmp_path, error, inside):
+    found = bench(tmp_path, large=(shelf(error, 300e-9), ramp(10e-9)))
+    if inside:
+        expected = 20 * (1 - 0.01) / (1 - error)
+        assert expected > 10 * (1 - 0.01)
+    else:
+        expected = 300 + 10 * (error - 0.01) / error
+    assert found["ts500_ns"] == pytest.approx(expected, abs=0.05)
+
+
+@pytest.mark.parametrize("error, inside", [(0.00099, True), (0.00101, False)], ids=["just-inside", "just-outside"])
+def test_fine_band_edge(tmp_path, error, inside):
+    found = bench(tmp_path, small=(exponential(2e-9), shelf(error, 400e-9)))
+    if inside:
+        expected = 20 * (1 - 0.001) / (1 - error)
+        assert expected > 2 * math.log(1000)
+    else:
+        expected = 400 + 10 * (error - 0.001) / error
+    assert found["ts50_fine_ns"] == pytest.approx(expected, abs=0.05)
+    assert found["ts50_ns"] == pytest.approx(20 * (1 - 0.01) / (1 - error), abs=0.05)
+
+
+# ----------------------------------------------------------------------------
+# Outputs that never settle
+# ----------------------------------------------------------------------------
+def test_output_never_enters_band(tmp_path):
+    failed(tmp_path, "v(out500) falling at 1.0%: output strays",
+           large=(ramp(80e-9), oscillating(0.02, square=True)))
+
+
+def test_output_ringing_through_band(tmp_path):
+    failed(tmp_path, "v(out500) falling at 1.0%: output strays", large=(ramp(80e-9), oscillating(0.02)))
+
+
+def test_output_still_moving(tmp_path):
+    failed(tmp_path, "v(out50) falling at 1.0%: output strays", small=(exponential(15e-9), doublet(0.2, 1.5e-6)))
+
+
+def test_plateau_too_short(tmp_path):
+    # The tail is 1.8 % of the step where the last plateau's final window starts, 100 ns after the midpoint.
+    failed(tmp_path, "v(out500) falling at 1.0%: output strays", stop=STARTS[1] + 150e-9,
+           small=(exponential(15e-9), exponential(5e-9)), large=(ramp(80e-9), doublet(0.05, 100e-9)))
+
+
+@pytest.mark.parametrize("column, band", [("v(out500)", 5e-3), ("v(out50)", 50e-6)], ids=["500-1%", "50-0.1%"])
+@pytest.mark.parametrize("share, passes", [(0.19, True), (0.21, False)], ids=["0.19", "0.21"])
+def test_hold_over_final_window(tmp_path, column, band, share, passes):
+    # A ramp over the window strays half its height from its own mean at either end.
+    options = dict(drift={column: (share * band, 1)})
+    if passes:
+        bench(tmp_path, **options)
+    else:
+        failed(tmp_path, f"{column} falling at", **options)
+
+
+@pytest.mark.parametrize("length, passes", [(43e-9, False), (48e-9, True)], ids=["9-points", "10-points"])
+def test_final_window_points(tmp_path, length, passes):
+    # The last plateau ends the run, and a fifth of it at 1 ns per point holds 9 or 10 points.
+    options = dict(dt=1e-9, stop=MIDDLES[1] + length, small=(exponential(15e-9), exponential(1e-9)),
+                   large=(ramp(80e-9), ramp(5e-9)), v3=exponential(1e-9))
+    if passes:
+        bench(tmp_path, **options)
+    else:
+        failed(tmp_path, "fewer than 10", **options)
+
+
+def test_output_already_inside_band(tmp_path):
+    failed(tmp_path, "already inside its band", small=(lambda x: 1.0 if x > -20e-9 else 0.0, exponential(15e-9)))
+
+
+# ----------------------------------------------------------------------------
+# Limits of the bench contract
+# ----------------------------------------------------------------------------
+@pytest.mark.parametrize("gain, passes", [(-0.91, True), (-0.89, False), (1.0, False)],
+                         ids=["0.91", "0.89", "wrong-sense"])
+def test_large_gain(tmp_path, gain, passes):
+    if passes:
+        bench(tmp_path, large_gain=gain)
+    else:
+        failed(tmp_path, "not a gain of -1", large_gain=gain)
+
+
+@pytest.mark.parametrize("step, passes", [(0.0509, True), (0.0511, False), (0.0489, False)],
+                         ids=["1.8%", "2.2%-high", "2.2%-low"])
+def test_input_step_size(tmp_path, step, passes):
+    if passes:
+        bench(tmp_path, small_step=step)
+    else:
+        failed(tmp_path, "expected 50 mV", small_step=step)
+
+
+def test_input_two_pulses(tmp_path):
+    def twice(t):
+        return trapezoid(t, 0.85, 0.35) + (0.5 if 1.0e-6 < t < 1.2e-6 else 0.0)
+    failed(tmp_path, "crosses its midpoint 4 times", large_input=twice)
+
+
+def test_run_starts_on_an_edge(tmp_path):
+    failed(tmp_path, "has no plateau before its edge", large_input=lambda t: trapezoid(t + 210e-9, 0.85, 0.35))
+
+
+@pytest.mark.parametrize("dt, passes", [(1e-9, True), (1.01e-9, False)], ids=["1ns", "1.01ns"])
+def test_time_step(tmp_path, dt, passes):
+    if passes:
+        bench(tmp_path, dt=dt)
+    else:
+        failed(tmp_path, "time step reaches", dt=dt)
+
+
+@pytest.mark.parametrize("drift, passes", [(4.9e-3, True), (5.1e-3, False)], ids=["4.9mV", "5.1mV"])
+def test_v3_drift(tmp_path, drift, passes):
+    options = dict(drift={"v(xinv.v3)": (drift, 0)})
+    if passes:
+        found = bench(tmp_path, **options)
+        assert found["v3_high_v"] == pytest.approx(V3_AT_HIGH + drift / 2, abs=2e-5)
+        assert found["v3_low_v"] == pytest.approx(V3_AT_LOW + drift, abs=1e-6)
+    else:
+        failed(tmp_path, "V3 moves", **options)
+
+
+# ----------------------------------------------------------------------------
+# Missing and garbled files
+# ----------------------------------------------------------------------------
+def test_missing_file(tmp_path):
+    assert_failed(run_post(tmp_path), "step_tran.dat is missing")
+
+
+def test_empty_file(tmp_path):
+    (tmp_path / step_post.STEP_RUN).write_text("")
+    assert_failed(run_post(tmp_path), "is empty")
+
+
+def test_header_only(tmp_path):
+    write_rows(tmp_path / step_post.STEP_RUN, [])
+    assert_failed(run_post(tmp_path), "0 points")
+
+
+def test_wrong_header(tmp_path):
+    header = [*step_post.HEADER[:-2], "v(xdut.v3)", step_post.HEADER[-1]]
+    write_rows(tmp_path / step_post.STEP_RUN, rows(), header)
+    assert_failed(run_post(tmp_path), "header is")
+
+
+@pytest.mark.parametrize("damage, words", [
+    (lambda line: line.replace("e-", "x-", 1), "not a number"),
+    (lambda line: line.rsplit(" ", 1)[0], "columns, expected 7"),
+    (lambda line: " ".join([*line.split()[:3], "nan", *line.split()[4:]]), "not finite"),
+], ids=["not-a-number", "short-line", "nan"])
+def test_garbled_line(tmp_path, damage, words):
+    path = tmp_path / step_post.STEP_RUN
+    write_rows(path, rows())
+    lines = path.read_text().splitlines()
+    lines[3000] = damage(lines[3000])
+    path.write_text("\n".join(lines) + "\n")
+    assert_failed(run_post(tmp_path), words)
+
+
+def test_time_not_rising(tmp_path):
+    table = rows()
+    table[3000][0] = table[2999][0]
+    write_rows(tmp_path / step_post.STEP_RUN, table)
+    assert_failed(run_post(tmp_path), "time does not rise")
+
+
+def test_truncated_file(tmp_path):
+    path = tmp_path / step_post.STEP_RUN
+    write_rows(path, rows())
+    path.write_text(path.read_text()[:len(path.read_text()) // 3])
+    result = run_post(tmp_path)
+    assert result.returncode != 0 and result.stdout == ""

@@ -12,7 +12,7 @@ The two commands below cover normal work. Both run from the root of the reposito
 
 | command | action |
 |---------|--------|
-| `make venv run` | sets up the Python environment in `.venv/` and runs `segnest evaluate specs/amp3.toml`, which simulates the current sizes of amp3 with the loop and psrr testbenches at the seven corners of the specification and writes `reports/amp3/proposed.md` |
+| `make venv run` | sets up the Python environment in `.venv/` and runs `segnest evaluate specs/amp3.toml`, which simulates the current sizes of amp3 with the loop, psrr, step and noise testbenches at the seven corners of the specification and writes `reports/amp3/proposed.md` |
 | `.ci/run` | installs what is missing and runs `make test`, which renders every netlist, builds the layout and the gm/ID tables from source, runs the unit tests, the damping study, the Routh–Hurwitz sample, the equation report, the evaluation and the sign-off with its planted faults, and prints the pending list |
 
 The report gives each figure at each corner, then the worst corner of each row: the least value for a min row and the greatest for a max row. One ngspice process per corner and testbench reads the kit's libraries once and runs every candidate of its batch, each set with `alterparam` and `reset`. The processes run in parallel up to the core count (`--jobs` sets fewer).

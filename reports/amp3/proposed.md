@@ -2,21 +2,31 @@
 
 # amp3 proposed: figures per corner
 
-The cell amp3 of sizes/amp3.toml was simulated on its schematic netlist at every corner of the specification with the loop and psrr benches, CL 10 pF, VCM 0.6 V and 10 uA into IBIAS. Extraction is not part of this report.
+The cell amp3 of sizes/amp3.toml was simulated on its schematic netlist at every corner of the specification with the loop, psrr, step and noise benches, CL 10 pF, VCM 0.6 V and 10 uA into IBIAS. Extraction is not part of this report.
 
 ## 1. Figures per corner
 
 Each figure at each corner is listed in the following table.
 
-| corner | `loop.a0_db` | `loop.gm_db` | `loop.idd_ua` | `loop.pm_deg` | `loop.ugf_mhz` | `psrr.psrr_10k_db` | `psrr.psrr_1meg_db` |
-|--------|-------------|-------------|--------------|--------------|---------------|-------------------|--------------------|
-| tt | 86.09 | 21.82 | 210.6 | 75.32 | 14.42 | 63.33 | 27.35 |
-| tt_cold | 87.32 | 22.22 | 211.5 | 73.61 | 17.36 | 67.62 | 29.49 |
-| tt_hot | 84.48 | 20.87 | 210.2 | 77.3 | 11.31 | 59.11 | 24.75 |
-| ss_cold | 87.17 | 23.2 | 207.7 | 72.79 | 16.6 | 70.24 | 28.18 |
-| ss_hot | 84.25 | 22.35 | 207 | 76.41 | 10.98 | 59.94 | 23.64 |
-| ff_cold | 87.51 | 20.85 | 215.6 | 74.61 | 18.12 | 65.89 | 30.93 |
-| ff_hot | 84.58 | 19.11 | 213.7 | 78.21 | 11.62 | 58.55 | 25.98 |
+| figure | unit | tt | tt_cold | tt_hot | ss_cold | ss_hot | ff_cold | ff_hot |
+|--------|------|----|---------|--------|---------|--------|---------|--------|
+| `loop.a0_db` | dB | 86.09 | 87.32 | 84.48 | 87.17 | 84.25 | 87.51 | 84.58 |
+| `loop.gm_db` | dB | 21.82 | 22.22 | 20.87 | 23.2 | 22.35 | 20.85 | 19.11 |
+| `loop.idd_ua` | uA | 210.6 | 211.5 | 210.2 | 207.7 | 207 | 215.6 | 213.7 |
+| `loop.pm_deg` | deg | 75.32 | 73.61 | 77.3 | 72.79 | 76.41 | 74.61 | 78.21 |
+| `loop.ugf_mhz` | MHz | 14.42 | 17.36 | 11.31 | 16.6 | 10.98 | 18.12 | 11.62 |
+| `noise.vn_1k_nv` | nV/rtHz | 474.8 | 382.1 | 615.9 | 398.5 | 637.4 | 365.6 | 593.2 |
+| `noise.vn_int_uv` | uV | 152.1 | 119 | 204.9 | 123.5 | 210.7 | 114.5 | 199.1 |
+| `psrr.psrr_10k_db` | dB | 63.33 | 67.62 | 59.11 | 70.24 | 59.94 | 65.89 | 58.55 |
+| `psrr.psrr_1meg_db` | dB | 27.35 | 29.49 | 24.75 | 28.18 | 23.64 | 30.93 | 25.98 |
+| `step.overshoot_pct` | % | 9.371e-05 | 3.738e-05 | 0.0002616 | 0.0001662 | 0.0008824 | 4.858e-06 | 4.14e-05 |
+| `step.sr_v_per_us` | V/us | 6.607 | 6.932 | 5.981 | 6.731 | 5.872 | 7.078 | 6.096 |
+| `step.tail_min_v` | V | 0.3003 | 0.2695 | 0.3528 | 0.2337 | 0.3167 | 0.3039 | 0.3871 |
+| `step.ts500_ns` | ns | 304.8 | 283.7 | 344.9 | 393.9 | 486.3 | 173.8 | 186.1 |
+| `step.ts50_fine_ns` | ns | 649.8 | 610 | 720.1 | 774.4 | 947.2 | 426.2 | 418.5 |
+| `step.ts50_ns` | ns | 75.6 | 78.97 | 85.15 | 161.3 | 187.8 | 46.28 | 66.23 |
+| `step.v3_high_v` | V | 0.4313 | 0.426 | 0.4443 | 0.4411 | 0.4633 | 0.4135 | 0.4289 |
+| `step.v3_low_v` | V | 0.8213 | 0.8336 | 0.8184 | 0.8514 | 0.8396 | 0.8197 | 0.8022 |
 
 ## 2. Worst corner
 
@@ -31,6 +41,7 @@ The worst corner is the least value for a min row and the greatest for a max row
 | psrr_10k | `psrr.psrr_10k_db` | >= 50 dB | 58.55 | ff_hot | 8.547 | met |
 | idd | `loop.idd_ua` | <= 250 uA | 215.6 | ff_cold | 34.44 | met |
 | a0_stretch (stretch) | `loop.a0_db` | >= 90 dB | 84.25 | ss_hot | -5.75 | missed |
+| slew (stretch) | `step.sr_v_per_us` | >= 5 V/us | 5.872 | ss_hot | 0.8719 | met |
 | psrr_1meg (stretch) | `psrr.psrr_1meg_db` | >= 20 dB | 23.64 | ss_hot | 3.637 | met |
 
 The rows below are not simulated by this command.
@@ -38,6 +49,5 @@ The rows below are not simulated by this command.
 | row | figure | reason |
 |-----|--------|--------|
 | cc_total | `comp.cc_total_pf` | the comp bench is not written yet |
-| slew | `step.sr_v_per_us` | the step bench is not written yet |
 | offset | `offset.vos_mv` | the offset bench and its mismatch samples are not written yet |
 | area | `amp3.area_um2` | a layout figure, measured by signoff on the drawn cell |
