@@ -10,6 +10,7 @@ COMMANDS = {
     "render":   ("segnest.render",       "write a sized netlist from a sizes file"),
     "gmid":     ("segnest.sizing.gmid",  "sweep the gm/ID tables of the specification's corners"),
     "evaluate": ("segnest.evaluate",     "simulate the current sizes at every corner and write the report"),
+    "mc":       ("segnest.montecarlo",   "offset over mismatch samples, each a fresh parse of netlist and models"),
 }
 
 

@@ -149,7 +149,7 @@ def test_one_corner_end_to_end(tmp_path):
     spec = amp3(corners=[corners.parse("tt")])
     cell, made = evaluate.simulate(spec, tmp_path, 2, out=io.StringIO())
     assert cell == "amp3"
-    assert sorted(made["tt"]) == ["loop.a0_db", "loop.gm_db", "loop.idd_ua", "loop.pm_deg", "loop.ugf_mhz",
+    assert sorted(made["tt"]) == ["comp.cc_total_pf", "loop.a0_db", "loop.gm_db", "loop.idd_ua", "loop.pm_deg", "loop.ugf_mhz",
                                   "noise.vn_1k_nv", "noise.vn_int_uv",
                                   "psrr.psrr_10k_db", "psrr.psrr_1meg_db",
                                   "step.overshoot_pct", "step.sr_v_per_us", "step.tail_min_v", "step.ts500_ns",
@@ -165,3 +165,38 @@ def test_command_fails_on_a_bad_specification(tmp_path, capsys):
     from segnest.__main__ import main
     assert main(["evaluate", str(bad), "--folder", str(tmp_path / "run"), "-o", str(tmp_path / "r.md")]) == 1
     assert "topology" in capsys.readouterr().err
+
+
+# ----------------------------------------------------------------------------
+# Sampled rows
+# ----------------------------------------------------------------------------
+@pytest.mark.parametrize("sigma, result", [(1.999, "met |"), (2.0, "met |"), (2.001, "missed |")])
+def test_offset_row_against_its_limit(sigma, result):
+    text = evaluate.report(amp3(), AMP3, "amp3", figures(), {"offset": sigma})
+    row = row_of(text, "offset (stretch)")
+    assert row[4] == "tt, 30 samples" and row[-1] == result
+
+
+def test_offset_row_without_samples_is_named():
+    text = evaluate.report(amp3(), AMP3, "amp3", figures())
+    assert row_of(text, "offset")[-1] == "its mismatch samples were not run |"
+
+
+def test_sampled_row_of_another_figure_fails(tmp_path):
+    spec = amp3()
+    targets = [target.model_copy(update={"figure": "loop.pm_deg"}) if target.name == "offset" else target
+               for target in spec.targets]
+    with pytest.raises(evaluate.EvaluateError, match="only the sigma of offset.vos_mv"):
+        evaluate.sampled(spec.model_copy(update={"targets": targets}), tmp_path / "x.spice", "amp3", tmp_path)
+
+
+def test_failing_comp_bench_fails(tmp_path, monkeypatch):
+    monkeypatch.setattr(evaluate, "COMP", tmp_path / "missing.py")
+    with pytest.raises(evaluate.EvaluateError, match="benches/comp.py at tt"):
+        evaluate.compensation_capacitance(ROOT / "netlists" / "amp3.spice", corners.parse("tt"))
+
+
+@pytest.mark.parametrize("corner, expected", [("tt", 3.4909), ("ss_hot", 3.8389), ("ff_cold", 3.1429)])
+def test_comp_bench_follows_the_capacitor_corner(corner, expected):
+    value = evaluate.compensation_capacitance(ROOT / "netlists" / "amp3.spice", corners.parse(corner))
+    assert value == pytest.approx(expected, rel=1e-4)

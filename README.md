@@ -12,7 +12,7 @@ The two commands below cover normal work. Both run from the root of the reposito
 
 | command | action |
 |---------|--------|
-| `make venv run` | sets up the Python environment in `.venv/` and runs `segnest evaluate specs/amp3.toml`, which simulates the current sizes of amp3 with the loop, psrr, step and noise testbenches at the seven corners of the specification and writes `reports/amp3/proposed.md` |
+| `make venv run` | sets up the Python environment in `.venv/` and runs `segnest evaluate specs/amp3.toml`, which simulates the current sizes of amp3 with the loop, psrr, step, noise and comp testbenches at the seven corners, takes the offset over 30 mismatch samples at tt of the specification and writes `reports/amp3/proposed.md` |
 | `.ci/run` | installs what is missing and runs `make test`, which renders every netlist, builds the layout and the gm/ID tables from source, runs the unit tests, the damping study, the Routh–Hurwitz sample, the equation report, the evaluation and the sign-off with its planted faults, and prints the pending list |
 
 The report gives each figure at each corner, then the worst corner of each row: the least value for a min row and the greatest for a max row. One ngspice process per corner and testbench reads the kit's libraries once and runs every candidate of its batch, each set with `alterparam` and `reset`. The processes run in parallel up to the core count (`--jobs` sets fewer).
@@ -24,6 +24,7 @@ The commands of the package are listed in the following table.
 | `segnest render SIZES -o NETLIST` | writes a sized netlist from a sizes file |
 | `segnest gmid SPEC -o build/gmid` | sweeps sg13_lv_nmos and sg13_lv_pmos at every corner of the specification into gm/ID tables |
 | `segnest evaluate SPEC` | simulates the current sizes at every corner and writes the report per corner |
+| `segnest mc NETLIST --samples 30` | offset of the follower over mismatch samples, each a fresh ngspice parse of the netlist and the models with a fixed seed, with its sigma and mean |
 | `python -m segnest.spice.speed` | times a batch of 50 candidates in one ngspice process against one ngspice start per candidate |
 | `python -m segnest.sizing.sample` | gives 200 sampled candidates of each topology a Routh–Hurwitz verdict and holds it to closed-loop `.pz`, writing the disagreements to `reports/routh_misses.csv` |
 | `python -m segnest.sizing.equations` | evaluates the sympy models of the four topologies at tt beside the loop and psrr benches and writes `reports/equations.md` |

@@ -2,7 +2,7 @@
 
 # amp3 proposed: figures per corner
 
-The cell amp3 of sizes/amp3.toml was simulated on its schematic netlist at every corner of the specification with the loop, psrr, step and noise benches, CL 10 pF, VCM 0.6 V and 10 uA into IBIAS. Extraction is not part of this report.
+The cell amp3 of sizes/amp3.toml was simulated on its schematic netlist at every corner of the specification with the loop, psrr, step and noise benches and the comp bench, CL 10 pF, VCM 0.6 V and 10 uA into IBIAS. A sampled row is taken over fresh mismatch parses at tt, one ngspice process per sample. Extraction is not part of this report.
 
 ## 1. Figures per corner
 
@@ -10,6 +10,7 @@ Each figure at each corner is listed in the following table.
 
 | figure | unit | tt | tt_cold | tt_hot | ss_cold | ss_hot | ff_cold | ff_hot |
 |--------|------|----|---------|--------|---------|--------|---------|--------|
+| `comp.cc_total_pf` | pF | 3.491 | 3.491 | 3.491 | 3.839 | 3.839 | 3.143 | 3.143 |
 | `loop.a0_db` | dB | 86.09 | 87.32 | 84.48 | 87.17 | 84.25 | 87.51 | 84.58 |
 | `loop.gm_db` | dB | 21.82 | 22.22 | 20.87 | 23.2 | 22.35 | 20.85 | 19.11 |
 | `loop.idd_ua` | uA | 210.6 | 211.5 | 210.2 | 207.7 | 207 | 215.6 | 213.7 |
@@ -41,13 +42,13 @@ The worst corner is the least value for a min row and the greatest for a max row
 | psrr_10k | `psrr.psrr_10k_db` | >= 50 dB | 58.55 | ff_hot | 8.547 | met |
 | idd | `loop.idd_ua` | <= 250 uA | 215.6 | ff_cold | 34.44 | met |
 | a0_stretch (stretch) | `loop.a0_db` | >= 90 dB | 84.25 | ss_hot | -5.75 | missed |
+| cc_total (stretch) | `comp.cc_total_pf` | <= 3 pF | 3.839 | ss_cold | -0.8389 | missed |
 | slew (stretch) | `step.sr_v_per_us` | >= 5 V/us | 5.872 | ss_hot | 0.8719 | met |
+| offset (stretch) | `offset.vos_mv` (sigma) | <= 2 mV | 1.638 | tt, 30 samples | 0.3624 | met |
 | psrr_1meg (stretch) | `psrr.psrr_1meg_db` | >= 20 dB | 23.64 | ss_hot | 3.637 | met |
 
 The rows below are not simulated by this command.
 
 | row | figure | reason |
 |-----|--------|--------|
-| cc_total | `comp.cc_total_pf` | the comp bench is not written yet |
-| offset | `offset.vos_mv` | the offset bench and its mismatch samples are not written yet |
 | area | `amp3.area_um2` | a layout figure, measured by signoff on the drawn cell |
