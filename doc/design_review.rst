@@ -155,7 +155,7 @@ The cases below were first checked with the shortest run that shows them.
    * - C3
      - The crossings run only each block's shortest bench, which measures no
        binding row, so a miss of PM or GM at a crossing would ship.
-     - Not built yet. Rule for the crossings: at every crossing the loop and
+     - Fixed. Rule for the crossings: at every crossing the loop and
        psrr benches run on the extracted netlist. The crossings are ss with
        res and cap at bcs, ff with res and cap at wcs, sf and fs, each at
        -40 and 125 °C, and ff at 125 °C with VDD at 1.14 V. A first look at schematic
@@ -163,7 +163,10 @@ The cases below were first checked with the shortest run that shows them.
        operating point at ss with bcs passives, ff with wcs, sf and fs, each
        at -40 and 125 °C) gave PM 72 deg or more, GM 19.1 dB or more and
        damping 0.63 or more. It is not the rule's run.
-     - Pending (``segnest:crossings:amp3``).
+     - ``python -m segnest.crossings`` (outside CI, on the extracted netlist
+       of ``signoff run``) writes ``reports/amp3/crossings.md``: every binding
+       row met at the nine crossings, least margins GM 17.3 dB and A0 83.6 dB
+       at ff hot with 1.14 V, PM 71.4 deg at ff with wcs passives, cold.
 
 4. Repairs after the review of main
 -----------------------------------
@@ -258,7 +261,7 @@ repairs are listed in the following table.
        ff_hot)
    * - crossings
      - ff at 125 °C with VDD at 1.14 V is among the crossings of C3.
-     - Pending (``segnest:crossings:amp3``)
+     - ``tests/test_crossings.py``, ``reports/amp3/crossings.md``
    * - one runner
      - ngspice is started and its output parsed in ``segnest/spice/runner.py``.
        Pins, CL and IBIAS are defined in ``segnest/block.py`` and SPICE

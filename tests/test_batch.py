@@ -230,3 +230,24 @@ def test_results_keep_the_order_of_jobs(tmp_path):
     assert [result.job.folder for result in results] == [tmp_path / "narrow", tmp_path / "wide"]
     assert results[0].figures["one"]["m8_cjd"] < results[1].figures["one"]["m8_cjd"]
     assert sorted(seen) == [(1, 2), (2, 2)]
+
+
+# ----------------------------------------------------------------------------
+# Netlist without sizes to alter
+# ----------------------------------------------------------------------------
+EXTRACTED = ROOT / "tests" / "fixtures" / "comp_amp3_extracted.spice"
+
+
+def test_extracted_netlist_runs_as_drawn(tmp_path):
+    result = batch.run(job(tmp_path, batch.Candidate("drawn"), netlist=EXTRACTED, bench=batch.PSRR))
+    assert 50 < result.figures["drawn"]["psrr_10k_db"] < 80
+
+
+def test_extracted_netlist_takes_one_candidate(tmp_path):
+    with pytest.raises(batch.BatchError, match="holds one candidate"):
+        batch.run(job(tmp_path, batch.Candidate("one"), batch.Candidate("two"), netlist=EXTRACTED))
+
+
+def test_extracted_netlist_refuses_a_size(tmp_path):
+    with pytest.raises(batch.BatchError, match="has no parameter m8_w"):
+        batch.run(job(tmp_path, batch.Candidate("one", {"m8_w": "20u"}), netlist=EXTRACTED))

@@ -198,5 +198,5 @@ def test_failing_comp_bench_fails(tmp_path, monkeypatch):
 
 @pytest.mark.parametrize("corner, expected", [("tt", 3.4909), ("ss_hot", 3.8389), ("ff_cold", 3.1429)])
 def test_comp_bench_follows_the_capacitor_corner(corner, expected):
-    value = evaluate.compensation_capacitance(ROOT / "netlists" / "amp3.spice", corners.parse(corner))
+    value = evaluate.compensation_capacitance(ROOT / "tests" / "cases" / "evaluate_two_caps.spice", corners.parse(corner))
     assert value == pytest.approx(expected, rel=1e-4)

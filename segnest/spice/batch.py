@@ -147,8 +147,6 @@ def cell_parameters(text, cell):
                 values[key] = value
     if not inside:
         raise BatchError(f"the netlist has no subcircuit {cell}")
-    if not values:
-        raise BatchError(f"{cell} has no .param sizes to alter")
     return values
 
 
@@ -163,6 +161,10 @@ def batch_deck(bench, netlist, cell, corner, candidates):
         raise BatchError(f"{where}: candidate names repeat")
     circuit, control = split_bench(bench.path.read_text(), where)
     defaults = cell_parameters(Path(netlist).read_text(), cell)
+
+    # An extracted netlist has literal sizes, so it runs as drawn and nothing can be altered.
+    if not defaults and len(candidates) > 1:
+        raise BatchError(f"{cell} has no .param sizes, so a batch of it holds one candidate")
     for candidate in candidates:
         unknown = sorted(set(candidate.params) - set(defaults))
         if unknown:

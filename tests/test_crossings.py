@@ -1,0 +1,59 @@
+# ============================================================================
+# test_crossings.py   Report of the binding benches at the crossings
+# ============================================================================
+from pathlib import Path
+
+import pytest
+
+from segnest import corners, crossings, evaluate, spec as specification
+
+ROOT = Path(__file__).resolve().parent.parent
+SPEC = specification.load(ROOT / "specs" / "amp3.toml")
+
+
+def figures(**overrides):
+    made = {}
+    for index, corner in enumerate(crossings.CROSSINGS):
+        made[corner] = {"loop.a0_db": 80.0 + index, "loop.ugf_mhz": 10.0 + index, "loop.pm_deg": 70.0 - index,
+                        "loop.gm_db": 15.0 + index, "loop.idd_ua": 200.0 + index,
+                        "psrr.psrr_10k_db": 55.0 + index, "psrr.psrr_1meg_db": 25.0 - index}
+    for key, value in overrides.items():
+        corner, name = key.split("__")
+        made[corner][name.replace("_", ".", 1)] = value
+    return made
+
+
+def row_of(text, name):
+    return next(line for line in text.splitlines() if line.startswith(f"| {name} |")).split(" | ")
+
+
+def test_every_crossing_parses_and_differs_from_the_signoff_corners():
+    parsed = [corners.parse(name) for name in crossings.CROSSINGS]
+    assert len({(c.process, c.res, c.temp, c.vdd) for c in parsed}) == len(parsed)
+    signoff = {(c.process, c.res, c.temp, c.vdd) for c in SPEC.corners}
+    assert not signoff & {(c.process, c.res, c.temp, c.vdd) for c in parsed}
+    assert corners.parse("ff_hot_1v14").vdd == 1.14
+
+
+def test_report_takes_the_worst_crossing_each_way():
+    text = crossings.report(SPEC, "x.spice", figures(), "specs/amp3.toml", "abc1234")
+    assert row_of(text, "pm")[3:5] == ["62", "ff_hot_1v14"]
+    assert row_of(text, "a0")[3:5] == ["80", "ss_bcs_cold"]
+    assert row_of(text, "idd")[3:5] == ["208", "ff_hot_1v14"]
+
+
+def test_row_just_past_its_limit_is_missed():
+    text = crossings.report(SPEC, "x.spice", figures(sf_hot__loop_gm_db=9.999), "specs/amp3.toml", "abc1234")
+    assert row_of(text, "gm")[3:5] == ["9.999", "sf_hot"] and row_of(text, "gm")[-1] == "missed |"
+
+
+def test_figure_missing_at_one_crossing_fails():
+    made = figures()
+    del made["fs_cold"]["psrr.psrr_10k_db"]
+    with pytest.raises(evaluate.EvaluateError, match="psrr.psrr_10k_db missing at fs_cold"):
+        crossings.report(SPEC, "x.spice", made, "specs/amp3.toml", "abc1234")
+
+
+def test_missing_netlist_fails(tmp_path, capsys):
+    assert crossings.main(["--netlist", str(tmp_path / "none.spice"), "--output", str(tmp_path / "r.md")]) == 1
+    assert "no such netlist" in capsys.readouterr().err
