@@ -7,6 +7,11 @@ import os
 import sys
 from pathlib import Path
 
+# The post scripts run from any folder under signoff's python3, so the shared reader
+# is found beside this file.
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+from wavedata import MeasurementError, read_table  # noqa: E402
+
 # ----------------------------------------------------------------------------
 # Bench contract
 # ----------------------------------------------------------------------------
@@ -26,42 +31,9 @@ START_PHASE_MIN   = -135.0
 START_PHASE_MAX   = 45.0
 
 
-class MeasurementError(Exception):
-    pass
-
-
 # ----------------------------------------------------------------------------
 # Reading
 # ----------------------------------------------------------------------------
-def read_table(path, header):
-    path = Path(path)
-    if not path.is_file():
-        raise MeasurementError(f"{path.name} is missing")
-    lines = [line for line in path.read_text().splitlines() if line.strip()]
-    if not lines:
-        raise MeasurementError(f"{path.name} is empty")
-    if lines[0].split() != header:
-        raise MeasurementError(f"{path.name}: header is {lines[0].split()}, expected {header}")
-
-    rows = []
-    for number, line in enumerate(lines[1:], start=2):
-        fields = line.split()
-        if len(fields) != len(header):
-            raise MeasurementError(f"{path.name} line {number}: {len(fields)} columns, expected {len(header)}")
-        try:
-            values = [float(field) for field in fields]
-        except ValueError:
-            raise MeasurementError(f"{path.name} line {number}: not a number: {line.strip()!r}") from None
-        if not all(math.isfinite(value) for value in values):
-            raise MeasurementError(f"{path.name} line {number}: value is not finite: {line.strip()!r}")
-        rows.append(values)
-
-    for number in range(1, len(rows)):
-        if rows[number][0] <= rows[number - 1][0]:
-            raise MeasurementError(f"{path.name} line {number + 2}: {header[0]} does not rise")
-    return rows
-
-
 def read_sweep(path):
     rows = read_table(path, AC_HEADER)
     if len(rows) < 2:
