@@ -18,7 +18,7 @@ vdd     vdd     0       {vdd}
 
 * Both sources pulse at 200 ns with 50 ns edges and 3 us plateaus. The post
 * script needs the last fifth of each plateau still to a tenth of the 0.1 %
-* band, so the plateaus are long against the slow tail of V3 (near 270 ns).
+* band, so the plateaus are long against the slow tail of the first sizing (near 270 ns).
 
 * ----------------------------------------------------------------------------
 * Unity-gain follower, 50 mV at INP

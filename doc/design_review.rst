@@ -35,7 +35,7 @@ The findings are listed below, most severe first.
        integrators, so it rings near 150 MHz or grows, while AC to the UGF
        still shows a large PM. V3 has no DC path and drifts over corners.
      - M10 drives V3 through an NMOS mirror (M11, M12), and a damping branch
-       of RD (rppd, about 3 kohm) in series with CD (cap_cmim, 1.5 pF) ties V3
+       of RD (rppd, about 3 kohm) in series with CD (cap_cmim, 1.2 pF) ties V3
        to ground. This branch is a departure from the paper. V3 is set by
        M9 against M12. Both currents follow the output stage's bias, because
        MB2 feeds M9's mirror at nearly M7's drain voltage. V3 sits between
@@ -57,8 +57,9 @@ The findings are listed below, most severe first.
        output pole, with a low UGF and PM and an auxiliary branch over the
        current budget.
      - n = gm8/gm10 = 5. M10 is M8's device (PMOS, source on VDD, L 0.4 um,
-       4 um fingers) with a fifth of the fingers, and CC is 1.95 pF for
-       CL = 10 pF.
+       4 um fingers) with a fifth of the fingers. CC is 1.52 pF and CD 1.20 pF
+       for CL = 10 pF, so that R3·(CC + CD) equals RO·CL at tt and the zero
+       sits on the output pole (Section 8 of the damping study).
      - ``tests/test_hand_check.py`` holds the loop bench's UGF to
        gm1·gm8/(2π·gm10·CL)·(1 + CD/CC) from the operating point.
        ``tests/test_equations.py`` holds the model's UGF under cancellation
@@ -165,8 +166,9 @@ The cases below were first checked with the shortest run that shows them.
        damping 0.63 or more. It is not the rule's run.
      - ``python -m segnest.crossings`` (outside CI, on the extracted netlist
        of ``signoff run``) writes ``reports/amp3/crossings.md``: every binding
-       row met at the nine crossings, least margins GM 17.3 dB and A0 83.6 dB
-       at ff hot with 1.14 V, PM 71.4 deg at ff with wcs passives, cold.
+       row met at the nine crossings, least margins GM 15.9 dB and A0 83.6 dB
+       at ff hot with 1.14 V, PM 72.9 deg at ff with wcs passives, cold
+       (resized compensation).
 
 4. Repairs after the review of main
 -----------------------------------
@@ -268,3 +270,20 @@ repairs are listed in the following table.
        numbers are parsed in ``segnest/units.py`` only.
      - ``tests/test_runner.py`` (missing ngspice, ``Error`` line, unknown
        command, missing vector, a deck that prints nothing)
+
+5. V3 level and settling
+------------------------
+
+The first sizing settled the 500 mV step in up to 488 ns after extraction
+(ss_hot), against 297 ns in the paper's Table 3. The cause is a doublet, not a
+device leaving saturation: the zero 1/(R3·(CC + CD)) sat at 0.64 MHz against
+the output pole 1/(RO·CL) at 0.82 MHz at tt, and the closed loop kept a pole
+of 255 ns next to the zero with about 2 % of the step (1.3 % in the follower,
+2.9 % at gain -1). CC and CD were shrunk to 0.778 of their area, which puts the
+zero on the output pole at tt and keeps the inner pair at a damping of 0.66 or
+more. Two other variants (shorter M9, M11 and M12, and an rppd from V3 to pb,
+which would be a departure from the paper) are kept with their figures in
+Section 8 of the damping study. V3 still has no DC path of its own. Its level
+is set by M9 against M12 through R3, moves by about 0.39 V over the output
+range and has a sigma of about 65 mV over 30 mismatch samples, and M9 and M12
+stay at least 99 mV above VDSAT in every sample and corner checked there.

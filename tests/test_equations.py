@@ -12,7 +12,7 @@ import pytest
 from segnest import linear
 from segnest.corners import parse as parse_corner
 from segnest.sizing import equations
-from segnest.spice import runner
+from segnest.spice import batch, runner
 
 ROOT  = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
@@ -210,8 +210,9 @@ def test_characteristic_against_denominator_plus_numerator(operating):
     second = sorted((complex(r) / (2 * math.pi) for r in equations.scaled_roots(numpy.polyadd(denominator, numerator))), key=abs)
     assert len(first) == len(second)
     limit = 2 * model.figures()["ugf_mhz"] * 1e6
+    # Two with the resized compensation (the dominant pole and a real pole near 21 MHz), three before it.
     low = [pole for pole in first if abs(pole) < limit]
-    assert len(low) >= 3
+    assert len(low) >= 2
     for pole in low:
         assert min(abs(pole - other) for other in second) < 0.02 * abs(pole)
 
@@ -254,10 +255,12 @@ def test_damping_branch_damps_the_inner_pair(operating):
 
 
 def test_psrr_against_the_psrr_bench(operating, tmp_path):
-    """amp3 at tt on the psrr bench gave 63.33 dB and 27.35 dB (reports/amp3/proposed.md)."""
+    """The model's PSRR against the psrr bench on the same netlist at tt."""
     figures = model_at(operating, "proposed").figures()
-    assert figures["psrr_10k_db"] == pytest.approx(63.33, abs=1.0)
-    assert figures["psrr_1meg_db"] == pytest.approx(27.35, abs=1.0)
+    bench = batch.run(batch.Job(batch.PSRR, ROOT / "netlists" / "amp3.spice", "amp3", parse_corner("tt"),
+                                (batch.Candidate("current"),), tmp_path)).figures["current"]
+    assert figures["psrr_10k_db"] == pytest.approx(bench["psrr_10k_db"], abs=1.0)
+    assert figures["psrr_1meg_db"] == pytest.approx(bench["psrr_1meg_db"], abs=1.0)
 
 
 def test_equation_6_differences():

@@ -81,8 +81,9 @@ def slew_limits(point):
     }
 
 
-@pytest.mark.xfail(strict=True, reason="sr_v_per_us is 6.6 V/us at tt, 29 % above I_tail/CC = 5.1 V/us, "
-                                       "because CC runs from V1 to V3 and I_tail/CC is the slew of V3, not OUT")
+# With the first sizing (CC 1.95 pF) this missed by 29 % and stood as a listed miss. With CC at
+# 1.52 pF, I_tail/CC is 6.6 V/us and meets the measured slew, which the output path below explains
+# better, because I_tail/CC is the slew of V3, not OUT.
 def test_slew_against_tail_current_into_cc(step, slew_limits):
     expected = min(slew_limits["v3"], slew_limits["sink"])
     assert abs(step["sr_v_per_us"] * 1e6 / expected - 1) <= 0.25
@@ -114,6 +115,9 @@ def linear_settling(point, tmp_path_factory):
         f"cl    out50 0     {CL_F:g}",
         "rib   ibias 0     1e12",
         source,
+        # Gear integration, because the trapezoidal rule stalls near 1.7 us on the linear model of
+        # the resized compensation (its transcapacitance sources) and never finishes.
+        ".option method=gear",
         ".control",
         "set wr_singlescale",
         "set wr_vecnames",

@@ -12,21 +12,21 @@ Each variant was linearised at its own operating point in the unity-gain followe
 
 | variant | corner | open-loop pair | closed-loop pair | closed loop | UGF (MHz) | PM (deg) | GM (dB) | V3 (V) | poles from |
 |---------|--------|----------------|------------------|-------------|-----------|----------|---------|--------|------------|
-| 0: drawn: mirror in the M10 path, CC from V3 to V1, RD and CD from V3 to ground | tt | 222 MHz, zeta 0.84 | 215 MHz, zeta 0.87 | stable | 14.6 | 75.2 | 21.8 | 0.621 | .pz |
-| 0: drawn: mirror in the M10 path, CC from V3 to V1, RD and CD from V3 to ground | ss_cold | 298 MHz, zeta 0.64 | 290 MHz, zeta 0.66 | stable | 16.8 | 72.7 | 23.2 | 0.642 | .pz |
-| 0: drawn: mirror in the M10 path, CC from V3 to V1, RD and CD from V3 to ground | ff_hot | 79 MHz, zeta 0.86 | 67 MHz, zeta 0.82 | stable | 11.7 | 78.2 | 19.1 | 0.610 | .pz |
-| 1: CC from a high-impedance V3 straight to V1, no damping branch | tt | 293 MHz, zeta -0.10 | 289 MHz, zeta -0.11 | unstable | 8.3 | 85.4 | 81.2 | 0.621 | eigenvalues, .pz missed poles |
-| 1: CC from a high-impedance V3 straight to V1, no damping branch | ss_cold | 338 MHz, zeta -0.10 | 333 MHz, zeta -0.11 | unstable | 9.9 | 86.6 | 80.4 | 0.642 | eigenvalues, .pz missed poles |
-| 1: CC from a high-impedance V3 straight to V1, no damping branch | ff_hot | 250 MHz, zeta -0.10 | 247 MHz, zeta -0.11 | unstable | 6.6 | 83.9 | 81.3 | 0.610 | eigenvalues, .pz missed poles |
-| 2: damping capacitor CD at half its area | tt | 137 MHz, zeta 0.73 | 123 MHz, zeta 0.69 | stable | 11.6 | 83.6 | 19.9 | 0.621 | .pz |
-| 2: damping capacitor CD at half its area | ss_cold | 264 MHz, zeta 0.66 | 252 MHz, zeta 0.69 | stable | 13.9 | 82.8 | 21.7 | 0.642 | .pz |
-| 2: damping capacitor CD at half its area | ff_hot | 101 MHz, zeta 0.48 | 96 MHz, zeta 0.44 | stable | 9.2 | 83.9 | 17.7 | 0.610 | eigenvalues, .pz missed poles |
-| 3: damping resistor RD at half its length | tt | 78 MHz, zeta 0.57 | 70 MHz, zeta 0.48 | stable | 15.2 | 79.2 | 14.5 | 0.621 | eigenvalues, .pz missed poles |
-| 3: damping resistor RD at half its length | ss_cold | 92 MHz, zeta 0.79 | 77 MHz, zeta 0.72 | stable | 18.0 | 76.8 | 17.4 | 0.642 | .pz |
-| 3: damping resistor RD at half its length | ff_hot | 68 MHz, zeta 0.41 | 63 MHz, zeta 0.32 | stable | 12.0 | 81.3 | 12.1 | 0.610 | .pz |
-| 4: damping resistor RD at twice its length | tt | 279 MHz, zeta 0.38 | 272 MHz, zeta 0.39 | stable | 13.2 | 71.1 | 24.1 | 0.621 | .pz |
-| 4: damping resistor RD at twice its length | ss_cold | 328 MHz, zeta 0.27 | 322 MHz, zeta 0.28 | stable | 14.8 | 69.8 | 23.6 | 0.642 | .pz |
-| 4: damping resistor RD at twice its length | ff_hot | 227 MHz, zeta 0.52 | 221 MHz, zeta 0.53 | stable | 11.1 | 73.8 | 24.0 | 0.610 | eigenvalues, .pz missed poles |
+| 0: drawn: mirror in the M10 path, CC from V3 to V1, RD and CD from V3 to ground | tt | 202 MHz, zeta 0.87 | 196 MHz, zeta 0.92 | stable | 14.8 | 76.6 | 20.4 | 0.621 | .pz |
+| 0: drawn: mirror in the M10 path, CC from V3 to V1, RD and CD from V3 to ground | ss_cold | 288 MHz, zeta 0.66 | 280 MHz, zeta 0.68 | stable | 17.3 | 74.2 | 22.3 | 0.642 | .pz |
+| 0: drawn: mirror in the M10 path, CC from V3 to V1, RD and CD from V3 to ground | ff_hot | 86 MHz, zeta 0.70 | 76 MHz, zeta 0.65 | stable | 11.8 | 79.0 | 17.6 | 0.610 | .pz |
+| 1: CC from a high-impedance V3 straight to V1, no damping branch | tt | 293 MHz, zeta -0.10 | 289 MHz, zeta -0.11 | unstable | 8.4 | 83.3 | 81.2 | 0.621 | .pz |
+| 1: CC from a high-impedance V3 straight to V1, no damping branch | ss_cold | 337 MHz, zeta -0.10 | 333 MHz, zeta -0.11 | unstable | 10.0 | 84.8 | 80.4 | 0.642 | eigenvalues, .pz missed poles |
+| 1: CC from a high-impedance V3 straight to V1, no damping branch | ff_hot | 249 MHz, zeta -0.10 | 246 MHz, zeta -0.11 | unstable | 6.6 | 81.3 | 81.3 | 0.610 | eigenvalues, .pz missed poles |
+| 2: damping capacitor CD at half its area | tt | 139 MHz, zeta 0.57 | 129 MHz, zeta 0.53 | stable | 11.7 | 83.1 | 18.7 | 0.621 | eigenvalues, .pz missed poles |
+| 2: damping capacitor CD at half its area | ss_cold | 238 MHz, zeta 0.66 | 220 MHz, zeta 0.70 | stable | 13.9 | 82.8 | 20.6 | 0.642 | .pz |
+| 2: damping capacitor CD at half its area | ff_hot | 110 MHz, zeta 0.38 | 105 MHz, zeta 0.34 | stable | 9.2 | 83.0 | 16.6 | 0.610 | eigenvalues, .pz missed poles |
+| 3: damping resistor RD at half its length | tt | 87 MHz, zeta 0.47 | 80 MHz, zeta 0.39 | stable | 15.2 | 80.1 | 13.4 | 0.621 | eigenvalues, .pz missed poles |
+| 3: damping resistor RD at half its length | ss_cold | 101 MHz, zeta 0.66 | 89 MHz, zeta 0.58 | stable | 18.1 | 78.3 | 15.9 | 0.642 | .pz |
+| 3: damping resistor RD at half its length | ff_hot | 75 MHz, zeta 0.34 | 71 MHz, zeta 0.26 | stable | 11.9 | 81.5 | 11.3 | 0.610 | eigenvalues, .pz missed poles |
+| 4: damping resistor RD at twice its length | tt | 276 MHz, zeta 0.39 | 269 MHz, zeta 0.39 | stable | 13.8 | 72.1 | 23.7 | 0.621 | .pz |
+| 4: damping resistor RD at twice its length | ss_cold | 326 MHz, zeta 0.28 | 320 MHz, zeta 0.28 | stable | 15.6 | 70.3 | 23.4 | 0.642 | .pz |
+| 4: damping resistor RD at twice its length | ff_hot | 222 MHz, zeta 0.53 | 216 MHz, zeta 0.54 | stable | 11.4 | 74.9 | 23.3 | 0.610 | eigenvalues, .pz missed poles |
 
 ## 3. Poles of the drawn circuit
 
@@ -34,12 +34,12 @@ All poles under 1 GHz from ngspice `.pz` on the linear model. The eigenvalues of
 
 | corner | loop | poles | .pz against eigenvalues |
 |--------|------|-------|--------------------------|
-| tt | open | 0.000568 MHz, 0.82 MHz, 11.3 MHz, 43.3 MHz, 184 MHz, 222 MHz (zeta 0.84), 309 MHz, 452 MHz | 3.1e-06 |
-| tt | closed | 0.625 MHz, 10.8 MHz, 27.4 MHz (zeta 0.93), 177 MHz, 215 MHz (zeta 0.87), 307 MHz, 450 MHz | 2.0e-06 |
-| ss_cold | open | 0.000511 MHz, 0.931 MHz, 13.9 MHz, 31.3 MHz, 215 MHz, 298 MHz (zeta 0.64), 341 MHz, 432 MHz | 2.7e-06 |
-| ss_cold | closed | 0.598 MHz, 13.1 MHz, 25.5 MHz (zeta 0.81), 211 MHz, 290 MHz (zeta 0.66), 338 MHz, 428 MHz | 2.9e-06 |
-| ff_hot | open | 0.000626 MHz, 0.69 MHz, 8.41 MHz, 79.2 MHz (zeta 0.86), 150 MHz, 217 MHz, 271 MHz, 512 MHz | 2.8e-06 |
-| ff_hot | closed | 0.625 MHz, 8.21 MHz, 15.7 MHz, 67 MHz (zeta 0.82), 151 MHz, 228 MHz, 269 MHz, 513 MHz | 2.2e-06 |
+| tt | open | 0.00073 MHz, 0.82 MHz, 11.2 MHz, 65.8 MHz, 183 MHz, 202 MHz (zeta 0.87), 309 MHz, 466 MHz | 2.8e-06 |
+| tt | closed | 0.811 MHz, 10.9 MHz, 22.5 MHz, 50.8 MHz, 170 MHz, 196 MHz (zeta 0.92), 307 MHz, 465 MHz | 3.3e-06 |
+| ss_cold | open | 0.000657 MHz, 0.931 MHz, 13.8 MHz, 42.8 MHz, 215 MHz, 288 MHz (zeta 0.66), 341 MHz, 437 MHz | 2.4e-06 |
+| ss_cold | closed | 0.775 MHz, 13.2 MHz, 29.5 MHz (zeta 0.88), 211 MHz, 280 MHz (zeta 0.68), 338 MHz, 433 MHz | 3.8e-06 |
+| ff_hot | open | 0.000805 MHz, 0.69 MHz, 8.38 MHz, 85.8 MHz (zeta 0.70), 148 MHz, 231 MHz, 271 MHz, 532 MHz | 8.0e-07 |
+| ff_hot | closed | 0.815 MHz, 8.25 MHz, 14.3 MHz, 76 MHz (zeta 0.65), 149 MHz, 239 MHz, 269 MHz, 532 MHz | 1.5e-06 |
 
 ## 4. Ring bench
 
@@ -47,12 +47,12 @@ The ring bench was run on the transistor netlists of the drawn circuit and of va
 
 | circuit | corner | ring_v1_mv | ring_v2_mv | V3, closed (V) |
 |---------|--------|------------|------------|----------------|
-| 0 | tt | 2.025e-07 | 6.165e-06 | 0.621 |
-| 0 | ss_cold | 1.901e-07 | 5.662e-06 | 0.642 |
-| 0 | ff_hot | 2.044e-07 | 6.159e-06 | 0.610 |
-| 1 | tt | 717.3 | 509 | 0.621 |
-| 1 | ss_cold | 769.5 | 588.9 | 0.642 |
-| 1 | ff_hot | 615.4 | 421.5 | 0.610 |
+| 0 | tt | 2.942e-07 | 1.024e-05 | 0.621 |
+| 0 | ss_cold | 2.816e-07 | 9.421e-06 | 0.642 |
+| 0 | ff_hot | 2.695e-07 | 1.014e-05 | 0.610 |
+| 1 | tt | 714.9 | 506.9 | 0.621 |
+| 1 | ss_cold | 766.7 | 586.1 | 0.642 |
+| 1 | ff_hot | 613.1 | 419.8 | 0.610 |
 
 ## 5. Operating point
 
@@ -60,21 +60,21 @@ The drawn circuit was biased in the unity-gain follower at every corner that the
 
 | corner | V3 (V) | CC (pF) | CD (pF) | RD (kohm) | supply (uA) |
 |--------|--------|---------|---------|-----------|-------------|
-| tt | 0.621 | 1.950 | 1.541 | 2.896 | 210.6 |
-| tt_cold | 0.624 | 1.949 | 1.541 | 2.873 | 211.5 |
-| tt_hot | 0.627 | 1.950 | 1.542 | 2.948 | 210.2 |
-| ss_cold | 0.642 | 2.144 | 1.694 | 3.153 | 207.7 |
-| ss_hot | 0.649 | 2.145 | 1.695 | 3.236 | 207.0 |
-| ff_cold | 0.610 | 1.755 | 1.387 | 2.594 | 215.6 |
-| ff_hot | 0.610 | 1.756 | 1.388 | 2.659 | 213.7 |
-| ss_bcs_cold | 0.642 | 1.755 | 1.387 | 2.594 | 207.7 |
-| ss_bcs_hot | 0.649 | 1.756 | 1.388 | 2.659 | 207.0 |
-| ff_wcs_cold | 0.610 | 2.144 | 1.694 | 3.153 | 215.6 |
-| ff_wcs_hot | 0.610 | 2.145 | 1.695 | 3.236 | 213.7 |
-| sf_typ_cold | 0.672 | 1.949 | 1.541 | 2.873 | 210.5 |
-| sf_typ_hot | 0.677 | 1.950 | 1.542 | 2.948 | 209.3 |
-| fs_typ_cold | 0.579 | 1.949 | 1.541 | 2.873 | 212.6 |
-| fs_typ_hot | 0.580 | 1.950 | 1.542 | 2.948 | 211.2 |
+| tt | 0.621 | 1.517 | 1.199 | 2.896 | 210.6 |
+| tt_cold | 0.624 | 1.517 | 1.199 | 2.873 | 211.5 |
+| tt_hot | 0.627 | 1.518 | 1.200 | 2.948 | 210.2 |
+| ss_cold | 0.642 | 1.668 | 1.318 | 3.153 | 207.7 |
+| ss_hot | 0.649 | 1.669 | 1.319 | 3.236 | 207.0 |
+| ff_cold | 0.610 | 1.366 | 1.079 | 2.594 | 215.6 |
+| ff_hot | 0.610 | 1.366 | 1.080 | 2.659 | 213.7 |
+| ss_bcs_cold | 0.642 | 1.366 | 1.079 | 2.594 | 207.7 |
+| ss_bcs_hot | 0.649 | 1.366 | 1.080 | 2.659 | 207.0 |
+| ff_wcs_cold | 0.610 | 1.668 | 1.318 | 3.153 | 215.6 |
+| ff_wcs_hot | 0.610 | 1.669 | 1.319 | 3.236 | 213.7 |
+| sf_typ_cold | 0.672 | 1.517 | 1.199 | 2.873 | 210.5 |
+| sf_typ_hot | 0.677 | 1.518 | 1.200 | 2.948 | 209.3 |
+| fs_typ_cold | 0.579 | 1.517 | 1.199 | 2.873 | 212.6 |
+| fs_typ_hot | 0.580 | 1.518 | 1.200 | 2.948 | 211.2 |
 
 The sizes were set from the operating point at tt, then checked at every corner. The table below gives each transistor's bias at tt.
 
@@ -105,14 +105,14 @@ The crossings that the sign-off corners leave out were run on the linear model o
 
 | crossing | A0 (dB) | UGF (MHz) | PM (deg) | GM (dB) | least damped pair |
 |----------|---------|-----------|----------|---------|-------------------|
-| ss_bcs_cold | 87.2 | 17.5 | 75.2 | 21.2 | 257 MHz, zeta 0.81 |
-| ss_bcs_hot | 84.2 | 11.3 | 78.6 | 19.1 | 76 MHz, zeta 0.84 |
-| ff_wcs_cold | 87.5 | 17.4 | 72.0 | 22.8 | 295 MHz, zeta 0.63 |
-| ff_wcs_hot | 84.6 | 11.4 | 75.9 | 22.3 | 186 MHz, zeta 0.87 |
-| sf_typ_cold | 87.5 | 17.2 | 73.9 | 22.4 | 281 MHz, zeta 0.71 |
-| sf_typ_hot | 84.5 | 11.2 | 77.5 | 21.1 | 162 MHz, zeta 0.98 |
-| fs_typ_cold | 87.2 | 17.8 | 73.1 | 22.0 | 280 MHz, zeta 0.72 |
-| fs_typ_hot | 84.4 | 11.6 | 76.9 | 20.6 | 164 MHz, zeta 0.99 |
+| ss_bcs_cold | 87.2 | 17.8 | 76.5 | 19.8 | 232 MHz, zeta 0.84 |
+| ss_bcs_hot | 84.2 | 11.4 | 79.4 | 17.6 | 83 MHz, zeta 0.69 |
+| ff_wcs_cold | 87.5 | 18.0 | 73.5 | 21.9 | 286 MHz, zeta 0.64 |
+| ff_wcs_hot | 84.6 | 11.6 | 77.2 | 20.9 | 169 MHz, zeta 0.90 |
+| sf_typ_cold | 87.5 | 17.6 | 75.3 | 21.3 | 268 MHz, zeta 0.73 |
+| sf_typ_hot | 84.5 | 11.3 | 78.6 | 19.5 | 89 MHz, zeta 0.88 |
+| fs_typ_cold | 87.2 | 18.3 | 74.7 | 20.8 | 266 MHz, zeta 0.74 |
+| fs_typ_hot | 84.4 | 11.7 | 78.0 | 19.1 | 86 MHz, zeta 0.87 |
 
 ## 7. Attempts at the a0_stretch row
 
@@ -120,7 +120,104 @@ The drawn circuit misses the stretch row of 90 dB. Each attempt below lengthens,
 
 | attempt | A0 (dB) | PM (deg) | GM (dB) | least damping | supply (uA) |
 |---------|---------|----------|---------|---------------|-------------|
-| drawn | 84.2 | 72.7 | 19.1 | 0.64 | 215.6 |
-| input pair M1, M2 at L = 4 um | 85.6 | 65.2 | 12.3 | 0.62 | 215.6 |
-| output sink M7 at L = 4 um | 85.3 | 69.2 | 18.5 | 0.69 | 253.7 |
-| second-stage sink M5 at L = 8 um | 84.8 | 73.0 | 19.6 | 0.56 | 223.3 |
+| drawn | 84.2 | 74.2 | 17.6 | 0.66 | 215.6 |
+| input pair M1, M2 at L = 4 um | 85.6 | 66.5 | 11.5 | 0.63 | 215.6 |
+| output sink M7 at L = 4 um | 85.3 | 70.6 | 17.0 | 0.69 | 253.7 |
+| second-stage sink M5 at L = 8 um | 84.8 | 74.4 | 18.1 | 0.57 | 223.3 |
+
+## 8. V3 level and settling
+
+The targets are the settling times of the paper's Table 3 at the seven corners (ts50 at most 93 ns, ts500 at most 297 ns), and M9 and M12 at least 50 mV above VDSAT with OUT at 0.35 V and at 0.85 V, at the seven corners and over the mismatch samples at tt. The drawn circuit meets them, with ts50 at most 66.0 ns, ts500 at most 179.0 ns and a least saturation margin of 147 mV at the corners and 99 mV over the samples.
+
+The slow tail of the step response is the doublet of the zero 1/(R3 (CC + CD)), with R3 = 1/(gds9 + gds12), against the output pole 1/(RO CL), with RO = 1/(gds7 + gds8). The closed loop keeps a pole near the zero, and its term in the step response grows with the distance between zero and pole. V3 leaves the range of its settled levels in some step runs, see the table of each corner. For variant 3 the zero column leaves out the rppd and its feedback through pb, so its slow pole is the figure to compare. The table below gives the doublet of the linear model at each corner. The tail is the slow pole's share of the step response, in the follower and in the inverting stage of gain -1 of the step bench.
+
+| variant | corner | output pole (MHz) | zero (MHz) | slow pole (MHz) | tail, follower (%) | tail, gain -1 (%) |
+|---------|--------|-------------------|------------|-----------------|--------------------|-------------------|
+| 0 | tt | 0.824 | 0.824 | 0.811 | -0.07 | -0.15 |
+| 0 | tt_cold | 0.946 | 0.904 | 0.887 | -0.31 | -0.68 |
+| 0 | tt_hot | 0.689 | 0.719 | 0.711 | +0.22 | +0.51 |
+| 0 | ss_cold | 0.936 | 0.793 | 0.774 | -0.90 | -1.94 |
+| 0 | ss_hot | 0.686 | 0.637 | 0.625 | -0.53 | -1.19 |
+| 0 | ff_cold | 0.956 | 1.039 | 1.026 | +0.41 | +0.93 |
+| 0 | ff_hot | 0.692 | 0.817 | 0.814 | +1.13 | +2.70 |
+| 1 | tt | 0.824 | 0.641 | 0.624 | -1.34 | -2.88 |
+| 1 | tt_cold | 0.946 | 0.703 | 0.684 | -1.43 | -3.03 |
+| 1 | tt_hot | 0.689 | 0.560 | 0.546 | -1.25 | -2.73 |
+| 1 | ss_cold | 0.936 | 0.617 | 0.597 | -1.87 | -3.92 |
+| 1 | ss_hot | 0.686 | 0.496 | 0.481 | -1.82 | -3.88 |
+| 1 | ff_cold | 0.956 | 0.808 | 0.790 | -0.89 | -1.92 |
+| 1 | ff_hot | 0.692 | 0.636 | 0.624 | -0.58 | -1.30 |
+| 2 | tt | 0.824 | 0.698 | 0.683 | -0.94 | -2.04 |
+| 2 | tt_cold | 0.946 | 0.747 | 0.728 | -1.17 | -2.50 |
+| 2 | tt_hot | 0.689 | 0.629 | 0.618 | -0.62 | -1.37 |
+| 2 | ss_cold | 0.936 | 0.654 | 0.635 | -1.65 | -3.47 |
+| 2 | ss_hot | 0.686 | 0.555 | 0.541 | -1.27 | -2.77 |
+| 2 | ff_cold | 0.956 | 0.858 | 0.842 | -0.60 | -1.31 |
+| 2 | ff_hot | 0.692 | 0.717 | 0.709 | +0.17 | +0.39 |
+| 3 | tt | 0.824 | 0.464 | 0.797 | -0.16 | -0.35 |
+| 3 | tt_cold | 0.946 | 0.510 | 0.842 | -0.55 | -1.21 |
+| 3 | tt_hot | 0.689 | 0.405 | 0.736 | +0.47 | +1.10 |
+| 3 | ss_cold | 0.936 | 0.447 | 0.716 | -1.21 | -2.58 |
+| 3 | ss_hot | 0.686 | 0.359 | 0.626 | -0.51 | -1.14 |
+| 3 | ff_cold | 0.956 | 0.586 | 1.006 | +0.31 | +0.71 |
+| 3 | ff_hot | 0.692 | 0.461 | 0.881 | +1.81 | +4.44 |
+
+The variants are listed below. Each was run on the linear model and on the step bench at the seven corners.
+
+| variant | circuit |
+|---------|---------|
+| 0 | drawn |
+| 1 | first sizing, CC 36 um and CD 32 um square |
+| 2 | first-sizing CC and CD, M11 and M12 at L 0.35 um, M9 and MB3 at L 0.4 um |
+| 3 | rppd 0.5 um by 570 um from V3 to pb, CC and CD at 1.38 times the first area |
+
+The following table gives the least and the greatest figure of each variant over the seven corners. The V3 range is taken from the level deck with OUT at 0.35 V and at 0.85 V, and the margin is the least VDS less VDSAT of M9 and M12 there. A0, UGF, PM and GM are those of the linear model.
+
+| variant | ts50 (ns) | ts500 (ns) | ts50_fine (ns) | V3 (V) | least margin (mV) | least damping | A0 (dB) | UGF (MHz) | PM (deg) | GM (dB) | supply (uA) | CC + CD (pF) |
+|---------|-----------|------------|----------------|--------|-------------------|---------------|---------|-----------|----------|---------|-------------|--------------|
+| 0 | 41.1 to 66.0 | 82.4 to 179.0 | 70 to 493 | 0.413 to 0.851 | 147 | 0.66 | 84.2 | 11.2 | 74.2 | 17.6 | 215.6 | 2.45 to 2.99 |
+| 1 | 46.3 to 187.8 | 173.8 to 486.3 | 419 to 947 | 0.413 to 0.851 | 147 | 0.64 | 84.2 | 11.1 | 72.7 | 19.1 | 215.6 | 3.14 to 3.84 |
+| 2 | 43.2 to 120.6 | 121.0 to 354.9 | 217 to 735 | 0.436 to 0.858 | 159 | 0.69 | 84.2 | 11.2 | 72.1 | 19.0 | 215.1 | 3.14 to 3.84 |
+| 3 | 38.5 to 103.3 | 81.5 to 266.3 | 111 to 552 | 0.510 to 0.794 | 192 | 0.64 | 84.2 | 10.7 | 69.5 | 21.4 | 216.1 | 4.33 to 5.30 |
+
+The settling times and V3 levels of every variant at each corner are given in the following table.
+
+| variant | corner | ts50 (ns) | ts500 (ns) | ts50_fine (ns) | V3, OUT 0.35 V (V) | V3, OUT 0.85 V (V) | V3 in the steps (V) | M9 margin (mV) | M12 margin (mV) |
+|---------|--------|-----------|------------|----------------|--------------------|--------------------|---------------------|----------------|-----------------|
+| 0 | tt | 49.5 | 108.6 | 70 | 0.821 | 0.431 | 0.430 to 0.823 | 203 | 266 |
+| 0 | tt_cold | 43.2 | 99.7 | 175 | 0.834 | 0.426 | 0.424 to 0.835 | 218 | 288 |
+| 0 | tt_hot | 59.9 | 127.1 | 253 | 0.818 | 0.444 | 0.443 to 0.825 | 168 | 233 |
+| 0 | ss_cold | 45.6 | 176.3 | 439 | 0.851 | 0.441 | 0.440 to 0.853 | 202 | 305 |
+| 0 | ss_hot | 66.0 | 179.0 | 400 | 0.840 | 0.463 | 0.462 to 0.841 | 147 | 254 |
+| 0 | ff_cold | 41.1 | 82.4 | 247 | 0.820 | 0.413 | 0.405 to 0.844 | 230 | 274 |
+| 0 | ff_hot | 55.5 | 109.2 | 493 | 0.802 | 0.429 | 0.403 to 0.844 | 184 | 216 |
+| 1 | tt | 75.6 | 304.8 | 650 | 0.821 | 0.431 | 0.430 to 0.823 | 203 | 266 |
+| 1 | tt_cold | 79.0 | 283.7 | 610 | 0.834 | 0.426 | 0.424 to 0.835 | 218 | 288 |
+| 1 | tt_hot | 85.1 | 344.9 | 720 | 0.818 | 0.444 | 0.443 to 0.820 | 168 | 233 |
+| 1 | ss_cold | 161.3 | 393.9 | 774 | 0.851 | 0.441 | 0.440 to 0.853 | 202 | 305 |
+| 1 | ss_hot | 187.8 | 486.3 | 947 | 0.840 | 0.463 | 0.462 to 0.841 | 147 | 254 |
+| 1 | ff_cold | 46.3 | 173.8 | 426 | 0.820 | 0.413 | 0.412 to 0.821 | 230 | 274 |
+| 1 | ff_hot | 66.2 | 186.1 | 419 | 0.802 | 0.429 | 0.427 to 0.804 | 184 | 216 |
+| 2 | tt | 53.6 | 217.9 | 508 | 0.813 | 0.458 | 0.457 to 0.815 | 209 | 290 |
+| 2 | tt_cold | 45.8 | 232.7 | 530 | 0.836 | 0.456 | 0.455 to 0.838 | 213 | 313 |
+| 2 | tt_hot | 64.4 | 195.1 | 444 | 0.796 | 0.465 | 0.464 to 0.798 | 187 | 253 |
+| 2 | ss_cold | 120.6 | 336.4 | 697 | 0.858 | 0.476 | 0.474 to 0.860 | 193 | 336 |
+| 2 | ss_hot | 84.7 | 354.9 | 735 | 0.825 | 0.491 | 0.489 to 0.827 | 159 | 282 |
+| 2 | ff_cold | 43.2 | 121.0 | 324 | 0.814 | 0.436 | 0.435 to 0.816 | 233 | 291 |
+| 2 | ff_hot | 58.3 | 126.1 | 217 | 0.770 | 0.441 | 0.439 to 0.774 | 214 | 227 |
+| 3 | tt | 44.0 | 113.4 | 111 | 0.764 | 0.536 | 0.534 to 0.765 | 262 | 370 |
+| 3 | tt_cold | 39.6 | 126.4 | 323 | 0.766 | 0.520 | 0.519 to 0.768 | 286 | 382 |
+| 3 | tt_hot | 52.2 | 121.7 | 350 | 0.780 | 0.570 | 0.569 to 0.786 | 207 | 359 |
+| 3 | ss_cold | 40.5 | 259.6 | 552 | 0.762 | 0.510 | 0.508 to 0.764 | 293 | 374 |
+| 3 | ss_hot | 53.7 | 193.6 | 415 | 0.772 | 0.556 | 0.554 to 0.774 | 215 | 347 |
+| 3 | ff_cold | 38.5 | 81.5 | 193 | 0.776 | 0.537 | 0.535 to 0.785 | 274 | 397 |
+| 3 | ff_hot | 103.3 | 266.3 | 530 | 0.794 | 0.592 | 0.569 to 0.827 | 192 | 379 |
+
+The drawn circuit was run with 30 mismatch samples at tt (seeds 1001 to 1030, one parse each). The V3 level follows the mismatch of I9 against I12 through R3, and the table below gives its range.
+
+| OUT (V) | V3 (V) | least M9 margin (mV) | least M12 margin (mV) |
+|---------|--------|----------------------|-----------------------|
+| 0.35 | 0.680 to 0.926 | 99 | 522 |
+| 0.85 | 0.312 to 0.535 | 489 | 146 |
+
+Variant 1 is the first sizing, whose zero sits 22 % below the output pole at tt. Shrinking CC and CD to 0.778 times their area moves the zero onto the pole at tt and centres the spread of the corners, which come from the cmim corners (10 % either way against a fixed CL) and from R3/RO over temperature. Variant 2 shortens M9, M11 and M12 to lower R3, and gains only 4 % to 8 %. Variant 3 stiffens V3 with a resistor and the feedback of its current through pb onto M9, but the DC path does not track RO over the corners, and it needs 4.8 pF of capacitance. In the drawn circuit the least robust corner is ff_hot, whose tail of +2.7 % in the inverting stage sits near the 1 % band, and CC and CD 1.6 % smaller were seen to move its ts500 from 109 ns to 222 ns.

@@ -10,13 +10,13 @@ Each figure at each crossing is listed in the following table.
 
 | figure | unit | ss_bcs_cold | ss_bcs_hot | ff_wcs_cold | ff_wcs_hot | sf_cold | sf_hot | fs_cold | fs_hot | ff_hot_1v14 |
 |--------|------|-------------|------------|-------------|------------|---------|--------|---------|--------|-------------|
-| `loop.a0_db` | dB | 86.93 | 84.21 | 87.26 | 84.54 | 87.25 | 84.5 | 86.94 | 84.35 | 83.56 |
-| `loop.gm_db` | dB | 19.5 | 17.41 | 21.03 | 20.49 | 20.71 | 19.37 | 20.23 | 18.84 | 17.26 |
-| `loop.idd_ua` | uA | 205.1 | 205.4 | 212.7 | 212 | 207.8 | 207.7 | 209.8 | 209.5 | 211.3 |
-| `loop.pm_deg` | deg | 74.33 | 77.67 | 71.35 | 75.08 | 73.11 | 76.7 | 72.35 | 76.01 | 77.12 |
-| `loop.ugf_mhz` | MHz | 17.14 | 11.17 | 17 | 11.25 | 16.8 | 11.04 | 17.43 | 11.43 | 11.63 |
-| `psrr.psrr_10k_db` | dB | 70.87 | 60.25 | 65.83 | 58.43 | 70.22 | 60.43 | 65.82 | 58.12 | 57.7 |
-| `psrr.psrr_1meg_db` | dB | 30.27 | 25.56 | 28.77 | 24.05 | 29.33 | 24.65 | 29.57 | 24.83 | 26.04 |
+| `loop.a0_db` | dB | 86.93 | 84.21 | 87.25 | 84.54 | 87.24 | 84.5 | 86.94 | 84.35 | 83.56 |
+| `loop.gm_db` | dB | 18.17 | 16.03 | 20.23 | 19.16 | 19.64 | 17.92 | 19.14 | 17.39 | 15.87 |
+| `loop.idd_ua` | uA | 205.2 | 205.5 | 212.9 | 212.1 | 208 | 207.8 | 210 | 209.6 | 211.3 |
+| `loop.pm_deg` | deg | 75.71 | 78.51 | 72.85 | 76.43 | 74.6 | 77.81 | 73.88 | 77.19 | 77.98 |
+| `loop.ugf_mhz` | MHz | 17.44 | 11.25 | 17.56 | 11.44 | 17.21 | 11.17 | 17.87 | 11.56 | 11.72 |
+| `psrr.psrr_10k_db` | dB | 71.27 | 60.45 | 66.09 | 58.67 | 70.68 | 60.69 | 66.02 | 58.31 | 57.82 |
+| `psrr.psrr_1meg_db` | dB | 33.12 | 28.09 | 31.43 | 26.44 | 32.1 | 27.13 | 32.3 | 27.26 | 28.54 |
 
 ## 2. Worst crossing
 
@@ -25,10 +25,10 @@ The rows that these benches give are listed in the following table, each at its 
 | row | figure | limit | worst | crossing | margin | result |
 |-----|--------|-------|-------|----------|--------|--------|
 | a0 | `loop.a0_db` | >= 75 dB | 83.56 | ff_hot_1v14 | 8.563 | met |
-| ugf | `loop.ugf_mhz` | >= 5 MHz | 11.04 | sf_hot | 6.045 | met |
-| pm | `loop.pm_deg` | >= 60 deg | 71.35 | ff_wcs_cold | 11.35 | met |
-| gm | `loop.gm_db` | >= 10 dB | 17.26 | ff_hot_1v14 | 7.257 | met |
-| psrr_10k | `psrr.psrr_10k_db` | >= 50 dB | 57.7 | ff_hot_1v14 | 7.697 | met |
-| idd | `loop.idd_ua` | <= 250 uA | 212.7 | ff_wcs_cold | 37.27 | met |
+| ugf | `loop.ugf_mhz` | >= 5 MHz | 11.17 | sf_hot | 6.166 | met |
+| pm | `loop.pm_deg` | >= 60 deg | 72.85 | ff_wcs_cold | 12.85 | met |
+| gm | `loop.gm_db` | >= 10 dB | 15.87 | ff_hot_1v14 | 5.875 | met |
+| psrr_10k | `psrr.psrr_10k_db` | >= 50 dB | 57.82 | ff_hot_1v14 | 7.819 | met |
+| idd | `loop.idd_ua` | <= 250 uA | 212.9 | ff_wcs_cold | 37.13 | met |
 | a0_stretch (stretch) | `loop.a0_db` | >= 90 dB | 83.56 | ff_hot_1v14 | -6.437 | missed |
-| psrr_1meg (stretch) | `psrr.psrr_1meg_db` | >= 20 dB | 24.05 | ff_wcs_hot | 4.046 | met |
+| psrr_1meg (stretch) | `psrr.psrr_1meg_db` | >= 20 dB | 26.44 | ff_wcs_hot | 6.445 | met |

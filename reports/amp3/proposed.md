@@ -10,22 +10,22 @@ Each figure at each corner is listed in the following table.
 
 | figure | unit | tt | tt_cold | tt_hot | ss_cold | ss_hot | ff_cold | ff_hot |
 |--------|------|----|---------|--------|---------|--------|---------|--------|
-| `comp.cc_total_pf` | pF | 3.491 | 3.491 | 3.491 | 3.839 | 3.839 | 3.143 | 3.143 |
+| `comp.cc_total_pf` | pF | 2.716 | 2.716 | 2.716 | 2.987 | 2.987 | 2.446 | 2.446 |
 | `loop.a0_db` | dB | 86.09 | 87.32 | 84.48 | 87.17 | 84.25 | 87.51 | 84.58 |
-| `loop.gm_db` | dB | 21.82 | 22.22 | 20.87 | 23.2 | 22.35 | 20.85 | 19.11 |
+| `loop.gm_db` | dB | 20.41 | 21.06 | 19.3 | 22.33 | 20.9 | 19.42 | 17.59 |
 | `loop.idd_ua` | uA | 210.6 | 211.5 | 210.2 | 207.7 | 207 | 215.6 | 213.7 |
-| `loop.pm_deg` | deg | 75.32 | 73.61 | 77.3 | 72.79 | 76.41 | 74.61 | 78.21 |
-| `loop.ugf_mhz` | MHz | 14.42 | 17.36 | 11.31 | 16.6 | 10.98 | 18.12 | 11.62 |
+| `loop.pm_deg` | deg | 76.68 | 75.11 | 78.38 | 74.31 | 77.7 | 75.98 | 79 |
+| `loop.ugf_mhz` | MHz | 14.66 | 17.77 | 11.42 | 17.1 | 11.14 | 18.43 | 11.7 |
 | `noise.vn_1k_nv` | nV/rtHz | 474.8 | 382.1 | 615.9 | 398.5 | 637.4 | 365.6 | 593.2 |
-| `noise.vn_int_uv` | uV | 152.1 | 119 | 204.9 | 123.5 | 210.7 | 114.5 | 199.1 |
-| `psrr.psrr_10k_db` | dB | 63.33 | 67.62 | 59.11 | 70.24 | 59.94 | 65.89 | 58.55 |
-| `psrr.psrr_1meg_db` | dB | 27.35 | 29.49 | 24.75 | 28.18 | 23.64 | 30.93 | 25.98 |
-| `step.overshoot_pct` | % | 9.371e-05 | 3.738e-05 | 0.0002616 | 0.0001662 | 0.0008824 | 4.858e-06 | 4.14e-05 |
-| `step.sr_v_per_us` | V/us | 6.607 | 6.932 | 5.981 | 6.731 | 5.872 | 7.078 | 6.096 |
-| `step.tail_min_v` | V | 0.3003 | 0.2695 | 0.3528 | 0.2337 | 0.3167 | 0.3039 | 0.3871 |
-| `step.ts500_ns` | ns | 304.8 | 283.7 | 344.9 | 393.9 | 486.3 | 173.8 | 186.1 |
-| `step.ts50_fine_ns` | ns | 649.8 | 610 | 720.1 | 774.4 | 947.2 | 426.2 | 418.5 |
-| `step.ts50_ns` | ns | 75.6 | 78.97 | 85.15 | 161.3 | 187.8 | 46.28 | 66.23 |
+| `noise.vn_int_uv` | uV | 149.1 | 116.5 | 200.9 | 121 | 206.6 | 112.1 | 195.3 |
+| `psrr.psrr_10k_db` | dB | 63.56 | 67.89 | 59.31 | 70.73 | 60.2 | 66.06 | 58.7 |
+| `psrr.psrr_1meg_db` | dB | 29.97 | 32.25 | 27.22 | 30.89 | 26.09 | 33.74 | 28.46 |
+| `step.overshoot_pct` | % | 0.005259 | 2.582e-07 | 0.1689 | 4.524e-06 | 2.51e-05 | 0.4662 | 0.9922 |
+| `step.sr_v_per_us` | V/us | 6.736 | 7.07 | 6.113 | 6.91 | 5.987 | 7.23 | 6.248 |
+| `step.tail_min_v` | V | 0.3006 | 0.2696 | 0.3531 | 0.2338 | 0.317 | 0.3041 | 0.3875 |
+| `step.ts500_ns` | ns | 108.6 | 99.72 | 127.1 | 176.3 | 179 | 82.36 | 109.2 |
+| `step.ts50_fine_ns` | ns | 70.02 | 175 | 253.3 | 439.2 | 399.6 | 247.5 | 493.4 |
+| `step.ts50_ns` | ns | 49.53 | 43.24 | 59.87 | 45.64 | 65.96 | 41.14 | 55.53 |
 | `step.v3_high_v` | V | 0.4313 | 0.426 | 0.4443 | 0.4411 | 0.4633 | 0.4135 | 0.4289 |
 | `step.v3_low_v` | V | 0.8213 | 0.8336 | 0.8184 | 0.8514 | 0.8396 | 0.8197 | 0.8022 |
 
@@ -36,16 +36,16 @@ The worst corner is the least value for a min row and the greatest for a max row
 | row | figure | limit | worst | corner | margin | result |
 |-----|--------|-------|-------|--------|--------|--------|
 | a0 | `loop.a0_db` | >= 75 dB | 84.25 | ss_hot | 9.25 | met |
-| ugf | `loop.ugf_mhz` | >= 5 MHz | 10.98 | ss_hot | 5.977 | met |
-| pm | `loop.pm_deg` | >= 60 deg | 72.79 | ss_cold | 12.79 | met |
-| gm | `loop.gm_db` | >= 10 dB | 19.11 | ff_hot | 9.114 | met |
-| psrr_10k | `psrr.psrr_10k_db` | >= 50 dB | 58.55 | ff_hot | 8.547 | met |
+| ugf | `loop.ugf_mhz` | >= 5 MHz | 11.14 | ss_hot | 6.138 | met |
+| pm | `loop.pm_deg` | >= 60 deg | 74.31 | ss_cold | 14.31 | met |
+| gm | `loop.gm_db` | >= 10 dB | 17.59 | ff_hot | 7.589 | met |
+| psrr_10k | `psrr.psrr_10k_db` | >= 50 dB | 58.7 | ff_hot | 8.701 | met |
 | idd | `loop.idd_ua` | <= 250 uA | 215.6 | ff_cold | 34.44 | met |
 | a0_stretch (stretch) | `loop.a0_db` | >= 90 dB | 84.25 | ss_hot | -5.75 | missed |
-| cc_total (stretch) | `comp.cc_total_pf` | <= 3 pF | 3.839 | ss_cold | -0.8389 | missed |
-| slew (stretch) | `step.sr_v_per_us` | >= 5 V/us | 5.872 | ss_hot | 0.8719 | met |
+| cc_total (stretch) | `comp.cc_total_pf` | <= 3 pF | 2.987 | ss_cold | 0.0131 | met |
+| slew (stretch) | `step.sr_v_per_us` | >= 5 V/us | 5.987 | ss_hot | 0.9871 | met |
 | offset (stretch) | `offset.vos_mv` (sigma) | <= 2 mV | 1.638 | tt, 30 samples | 0.3624 | met |
-| psrr_1meg (stretch) | `psrr.psrr_1meg_db` | >= 20 dB | 23.64 | ss_hot | 3.637 | met |
+| psrr_1meg (stretch) | `psrr.psrr_1meg_db` | >= 20 dB | 26.09 | ss_hot | 6.09 | met |
 
 The rows below are not simulated by this command.
 
