@@ -2,7 +2,7 @@
 
 # amp3: loop and psrr at the crossings
 
-The extracted netlist `build/signoff/amp3/netlists/amp3.spice`, written by `signoff run signoff/amp3.toml` from the layout of the sizes and generator at commit eb9b8f8, was simulated with the loop and psrr benches at the crossings that the sign-off corners leave out: ss with res and cap at bcs, ff with res and cap at wcs, sf and fs with typical passives, each at -40 and 125 °C, and ff at 125 °C with VDD at 1.14 V. The conditions are otherwise those of the specification (CL 10 pF, VCM 0.6 V, 10 uA into IBIAS).
+The extracted netlist `build/signoff/amp3/netlists/amp3.spice`, written by `signoff run signoff/amp3.toml` from the layout of the sizes and generator at commit de2c67e, was simulated with the loop and psrr benches at the crossings that the sign-off corners leave out: ss with res and cap at bcs, ff with res and cap at wcs, sf and fs with typical passives, each at -40 and 125 °C, and ff at 125 °C with VDD at 1.14 V. The conditions are otherwise those of the specification (CL 10 pF, VCM 0.6 V, 10 uA into IBIAS).
 
 ## 1. Figures per crossing
 
