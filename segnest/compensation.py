@@ -315,9 +315,18 @@ def level(netlist, corner, folder, seed=None):
     values = re.findall(r"(?m)^(\S+) = (\S+)", text)
     if len(values) != 2 * len(LEVEL_FIGURES):
         raise linear.LinearError(f"{folder}: the level deck printed {len(values)} figures, expected {2 * len(LEVEL_FIGURES)}")
+    names = [name for name, _ in values]
+    if names != [*LEVEL_FIGURES, *LEVEL_FIGURES]:
+        raise linear.LinearError(f"{folder}: the level deck printed {names}, expected {list(LEVEL_FIGURES)} twice")
+    try:
+        numbers = [float(value) for _, value in values]
+    except ValueError:
+        raise linear.LinearError(f"{folder}: the level deck printed a value that is not a number") from None
+    if not all(math.isfinite(number) for number in numbers):
+        raise linear.LinearError(f"{folder}: the level deck printed a value that is not finite")
     levels = []
     for first in (0, len(LEVEL_FIGURES)):
-        out, v3, vds9, vdsat9, vds12, vdsat12 = (float(value) for _, value in values[first:first + len(LEVEL_FIGURES)])
+        out, v3, vds9, vdsat9, vds12, vdsat12 = numbers[first:first + len(LEVEL_FIGURES)]
         levels.append({"out": out, "v3": v3, "m9": abs(vds9) - abs(vdsat9), "m12": abs(vds12) - abs(vdsat12)})
     return sorted(levels, key=lambda found: found["out"])
 

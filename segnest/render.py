@@ -83,17 +83,22 @@ def parameter_lines(devices):
 # ----------------------------------------------------------------------------
 # Sizes file
 # ----------------------------------------------------------------------------
-def read_sizes(path):
-    name = shown(path)
+def read_toml(path, name, error_class):
+    """The table of a TOML file; error_class names the file for a missing, unreadable or garbled one."""
     try:
         with open(path, "rb") as file:
-            data = tomllib.load(file)
+            return tomllib.load(file)
     except FileNotFoundError:
-        raise RenderError(f"{name}: no such file") from None
+        raise error_class(f"{name}: no such file") from None
     except OSError as error:
-        raise RenderError(f"{name}: cannot be read ({error.strerror})") from None
+        raise error_class(f"{name}: cannot be read ({error.strerror})") from None
     except tomllib.TOMLDecodeError as error:
-        raise RenderError(f"{name}: not valid TOML ({error})") from None
+        raise error_class(f"{name}: not valid TOML ({error})") from None
+
+
+def read_sizes(path):
+    name = shown(path)
+    data = read_toml(path, name, RenderError)
 
     errors = []
     for key in data:

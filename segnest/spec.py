@@ -3,7 +3,6 @@
 # ============================================================================
 import os
 import re
-import tomllib
 from dataclasses import replace
 from pathlib import Path
 from typing import Annotated, Optional
@@ -12,10 +11,11 @@ from pydantic import (BaseModel, ConfigDict, Field, PlainValidator, StrictBool, 
                       ValidationError, field_validator, model_validator)
 
 from segnest import block, units
+from segnest.render import read_toml
 from segnest.spice import runner
 from segnest.corners import Corner, CornerError, parse
 
-KIT        = "ihp-sg13g2"
+KIT        = runner.KIT
 TOPOLOGIES = ("nmc", "nmcnr", "rnmc", "proposed")
 BINDING    = ("a0", "ugf", "pm", "gm", "psrr_10k", "idd")
 STATISTICS = ("sigma",)
@@ -109,6 +109,12 @@ def in_figure_unit(value, figure):
 # ----------------------------------------------------------------------------
 # Target row
 # ----------------------------------------------------------------------------
+def plain(value):
+    if not NAME.fullmatch(value):
+        raise ValueError(f"{value!r} is not a plain name")
+    return value
+
+
 class Target(BaseModel):
     model_config = ConfigDict(extra="forbid", frozen=True)
 
@@ -120,12 +126,7 @@ class Target(BaseModel):
     samples:   Optional[StrictInt] = None
     statistic: Optional[StrictStr] = None
 
-    @field_validator("name")
-    @classmethod
-    def plain_name(cls, value):
-        if not NAME.fullmatch(value):
-            raise ValueError(f"{value!r} is not a plain name")
-        return value
+    plain_name = field_validator("name")(plain)
 
     @field_validator("figure")
     @classmethod
@@ -207,12 +208,7 @@ class Spec(BaseModel):
     corners:  list[Annotated[Corner, PlainValidator(corner)]]
     targets:  list[Target] = Field(alias="target")
 
-    @field_validator("name")
-    @classmethod
-    def plain_name(cls, value):
-        if not NAME.fullmatch(value):
-            raise ValueError(f"{value!r} is not a plain name")
-        return value
+    plain_name = field_validator("name")(plain)
 
     @field_validator("kit")
     @classmethod
@@ -332,15 +328,7 @@ def clashes(data):
 
 def load(path):
     shown = Path(path).as_posix()
-    try:
-        with open(path, "rb") as file:
-            data = tomllib.load(file)
-    except FileNotFoundError:
-        raise SpecError(f"{shown}: no such file") from None
-    except OSError as error:
-        raise SpecError(f"{shown}: cannot be read ({error.strerror})") from None
-    except tomllib.TOMLDecodeError as error:
-        raise SpecError(f"{shown}: not valid TOML ({error})") from None
+    data = read_toml(path, shown, SpecError)
 
     data.setdefault("name", Path(path).stem)
     errors = []

@@ -2,13 +2,13 @@
 # start.py   Compensation start values and passive sizers
 # ============================================================================
 import math
-import os
 import re
 from dataclasses import dataclass
 from decimal import ROUND_HALF_EVEN, Decimal
 from pathlib import Path
 
-KIT         = "ihp-sg13g2"
+from segnest.spice import runner
+
 GRID_UM     = Decimal("0.01")
 RC_PER_GM10 = 2.0
 RNMC_GBW_HZ = 10e6
@@ -83,7 +83,7 @@ def rnmc_second_stage(gm1, gm9, cl, gbw=RNMC_GBW_HZ):
 # Kit model files
 # ----------------------------------------------------------------------------
 def models_folder():
-    return Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / KIT / "libs.tech" / "ngspice" / "models"
+    return runner.kit_root() / "libs.tech" / "ngspice" / "models"
 
 
 def read(folder, name):
