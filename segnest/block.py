@@ -6,3 +6,11 @@ VDD_V   = 1.2
 VCM_V   = 0.6
 CL_F    = 10e-12
 IBIAS_A = 10e-6
+
+# Inner nodes of each topology that a bench may probe, as in its template
+NODES = {
+    "proposed": ("tail", "v1", "v2", "v3"),
+    "nmc":      ("tail", "v1", "v2"),
+    "nmcnr":    ("tail", "v1", "v2"),
+    "rnmc":     ("tail", "v1", "v2"),
+}

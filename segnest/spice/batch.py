@@ -68,6 +68,11 @@ NOISE = Bench("noise", ("vn_1k_nv", "vn_int_uv"))
 BENCHES = {bench.name: bench for bench in (LOOP, PSRR, STEP, NOISE)}
 
 
+def known_figures(topology):
+    """Every figure that the batch benches print, as {"bench.figure": None}, or the reason it does not apply."""
+    return {f"{bench.name}.{name}": None for bench in BENCHES.values() for name in (*bench.figures, *bench.post_figures)}
+
+
 @dataclass(frozen=True)
 class Job:
     bench: Bench
