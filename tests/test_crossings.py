@@ -1,6 +1,8 @@
 # ============================================================================
 # test_crossings.py   Report of the binding benches at the crossings
 # ============================================================================
+import re
+import subprocess
 from pathlib import Path
 
 import pytest
@@ -57,3 +59,57 @@ def test_figure_missing_at_one_crossing_fails():
 def test_missing_netlist_fails(tmp_path, capsys):
     assert crossings.main(["--netlist", str(tmp_path / "none.spice"), "--output", str(tmp_path / "r.md")]) == 1
     assert "no such netlist" in capsys.readouterr().err
+
+
+# ----------------------------------------------------------------------------
+# Commit of the drawn layout
+# ----------------------------------------------------------------------------
+DRAWN_FROM = ("sizes/amp3.toml", "layout/amp3.py")
+
+
+def git(*arguments, cwd=ROOT):
+    done = subprocess.run(["git", *arguments], capture_output=True, text=True, cwd=cwd)
+    assert done.returncode == 0, done.stderr
+    return done.stdout.strip()
+
+
+def test_drawn_at_names_last_change_of_sizes_and_layout():
+    commit = crossings.drawn_at()
+    assert re.fullmatch(r"[0-9a-f]{7,40}", commit)
+    assert git("rev-parse", "--verify", f"{commit}^{{commit}}")
+    touched = git("diff-tree", "--no-commit-id", "--name-only", "-r", "--root", commit).splitlines()
+    assert set(touched) & set(DRAWN_FROM)
+    assert git("diff", "--name-only", commit, "HEAD", "--", *DRAWN_FROM) == ""
+
+
+def test_drawn_at_outside_a_repository_fails(tmp_path, monkeypatch):
+    monkeypatch.setenv("GIT_DIR", str(tmp_path / "absent.git"))
+    with pytest.raises(evaluate.EvaluateError, match="git cannot name the commit"):
+        crossings.drawn_at()
+
+
+# The files exist in the work tree but no commit of this history holds them, so git
+# succeeds with no output.
+def test_drawn_at_without_a_commit_of_the_files_fails(tmp_path, monkeypatch):
+    other = tmp_path / "other"
+    other.mkdir()
+    (other / "README.md").write_text("other\n")
+    git("init", "-q", cwd=other)
+    git("add", "README.md", cwd=other)
+    git("-c", "user.name=segnest", "-c", "user.email=segnest@localhost", "commit", "-q", "-m", "other", cwd=other)
+    monkeypatch.setenv("GIT_DIR", str(other / ".git"))
+    monkeypatch.setenv("GIT_WORK_TREE", str(ROOT))
+    with pytest.raises(evaluate.EvaluateError, match="git cannot name the commit"):
+        crossings.drawn_at()
+
+
+@pytest.mark.parametrize("status, output", [(1, "de2c67e\n"), (128, ""), (0, "\n")],
+                         ids=["status-1-with-output", "status-128", "no-output"])
+def test_drawn_at_refuses_failed_git(monkeypatch, status, output):
+    def finished(command, **options):
+        return subprocess.CompletedProcess(command, status, stdout=output, stderr="")
+
+    monkeypatch.setattr(crossings.subprocess, "run", finished)
+    with pytest.raises(evaluate.EvaluateError, match="git cannot name the commit"):
+        crossings.drawn_at()
+
