@@ -35,8 +35,11 @@ def run(netlist, cell, folder, jobs_at_once=None, out=sys.stdout):
 
 def drawn_at():
     """The commit of the last change to the sizes or the layout generator, which the extraction follows."""
-    done = subprocess.run(["git", "log", "-1", "--format=%h", "--", "sizes/amp3.toml", "layout/amp3.py"],
-                          capture_output=True, text=True, cwd=Path(__file__).resolve().parent.parent)
+    try:
+        done = subprocess.run(["git", "log", "-1", "--format=%h", "--", "sizes/amp3.toml", "layout/amp3.py"],
+                              capture_output=True, text=True, cwd=Path(__file__).resolve().parent.parent)
+    except OSError as error:
+        raise evaluate.EvaluateError(f"git cannot be run ({error.strerror})") from None
     commit = done.stdout.strip()
     if done.returncode != 0 or not commit:
         raise evaluate.EvaluateError("git cannot name the commit of sizes/amp3.toml and layout/amp3.py")

@@ -113,3 +113,8 @@ def test_drawn_at_refuses_failed_git(monkeypatch, status, output):
     with pytest.raises(evaluate.EvaluateError, match="git cannot name the commit"):
         crossings.drawn_at()
 
+
+def test_drawn_at_without_git_fails(tmp_path, monkeypatch):
+    monkeypatch.setenv("PATH", str(tmp_path))
+    with pytest.raises(evaluate.EvaluateError, match="git cannot be run"):
+        crossings.drawn_at()
