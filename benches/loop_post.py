@@ -29,6 +29,7 @@ MIN_SETTLE_S      = 1e-6
 DECAY_LIMIT       = 0.1
 START_PHASE_MIN   = -135.0
 START_PHASE_MAX   = 45.0
+PHASE_STEP_MAX    = 120.0
 
 
 # ----------------------------------------------------------------------------
@@ -77,12 +78,24 @@ def loop_gain(folder):
 # ----------------------------------------------------------------------------
 # Margins
 # ----------------------------------------------------------------------------
-def unwrap_degrees(values):
+# A phase step of more than PHASE_STEP_MAX between two points is refused. Near 180 deg
+# the step unwraps either way, and every crossing of -180 deg after it would be a guess.
+def unwrap_degrees(freq, values):
     phase = [math.degrees(math.atan2(value.imag, value.real)) for value in values]
     for n in range(1, len(phase)):
         step = phase[n] - phase[n - 1]
         phase[n] -= 360 * round(step / 360)
+        step = phase[n] - phase[n - 1]
+        if abs(step) > PHASE_STEP_MAX:
+            raise MeasurementError(f"phase moves {step:+.1f} deg between {freq[n - 1]:g} Hz and {freq[n]:g} Hz, "
+                                   f"more than {PHASE_STEP_MAX:g} deg, so it cannot be unwrapped")
     return phase
+
+
+def between(freq, other, n, x):
+    """Frequency at share x of the way from point n to n + 1 in log f, with other there."""
+    logf = math.log10(freq[n]) + x * (math.log10(freq[n + 1]) - math.log10(freq[n]))
+    return 10 ** logf, other[n] + x * (other[n + 1] - other[n])
 
 
 def crossings(freq, curve, level, other):
@@ -92,9 +105,26 @@ def crossings(freq, curve, level, other):
         a, b = curve[n] - level, curve[n + 1] - level
         if (a >= 0) == (b >= 0):
             continue
-        x = a / (a - b)
-        logf = math.log10(freq[n]) + x * (math.log10(freq[n + 1]) - math.log10(freq[n]))
-        found.append((10 ** logf, other[n] + x * (other[n + 1] - other[n])))
+        found.append(between(freq, other, n, a / (a - b)))
+    return found
+
+
+def inversions(freq, phase, magnitude):
+    """Points where the phase reaches -180 deg modulo 360, with the magnitude there.
+
+    A point that lies exactly on such a level counts once, also where the phase only
+    touches it."""
+    found = []
+    for n in range(len(phase)):
+        if (phase[n] + 180) % 360 == 0:
+            found.append((freq[n], magnitude[n]))
+        if n + 1 == len(phase):
+            continue
+        low, high = sorted(phase[n:n + 2])
+        for turn in range(math.floor((low + 180) / 360) + 1, math.ceil((high + 180) / 360)):
+            level = 360 * turn - 180
+            a, b = phase[n] - level, phase[n + 1] - level
+            found.append(between(freq, magnitude, n, a / (a - b)))
     return found
 
 
@@ -103,7 +133,7 @@ def margins(freq, gain):
     if any(value == 0 for value in gain):
         raise MeasurementError("loop gain is zero at some frequency")
     magnitude = [20 * math.log10(abs(value)) for value in gain]
-    phase = unwrap_degrees(gain)
+    phase = unwrap_degrees(freq, gain)
 
     # A negative-feedback loop starts near 0 deg, or near -90 deg with its dominant
     # pole below the sweep. Near +90 or 180 deg the sign is wrong and PM would read high.
@@ -121,7 +151,7 @@ def margins(freq, gain):
     if len(unity) > 1:
         notes.append(f"|T| crosses 0 dB {len(unity)} times, ugf_mhz is the last crossing and pm_deg the least margin")
 
-    inverted = crossings(freq, phase, -180.0, magnitude)
+    inverted = inversions(freq, phase, magnitude)
     if inverted:
         gm = min(-level for _, level in inverted)
     else:

@@ -48,6 +48,15 @@ def zero(hz):
     return lambda f: (1 + 1j * f / hz, math.degrees(math.atan(f / hz)))
 
 
+def rhp_pole(hz):
+    return lambda f: (1 / (1 - 1j * f / hz), math.degrees(math.atan(f / hz)))
+
+
+# Right-half-plane zero over a pole at the same frequency, -180 deg at unit magnitude
+def allpass(hz):
+    return lambda f: ((1 - 1j * f / hz) / (1 + 1j * f / hz), -2 * math.degrees(math.atan(f / hz)))
+
+
 def pole_pair(hz, damping):
     def factor(f):
         x = f / hz
@@ -71,18 +80,23 @@ def evaluate(factors, f):
     return value, phase
 
 
+INVERSION_LEVELS = range(-1260, 1261, 360)
+
+
 def frequencies(per_decade=100, start=1.0, stop=10e9):
     count = round(per_decade * math.log10(stop / start))
     return [start * (stop / start) ** (n / count) for n in range(count + 1)]
 
 
 def reference_margins(factors):
-    """Crossings found by bisection on the model itself, as (f, PM) and (f, GM) lists."""
+    """Crossings found by bisection on the model itself, as (f, PM) and (f, GM) lists.
+
+    The GM list holds every crossing of -180 deg modulo 360, in order of frequency."""
     def magnitude(f):
         return 20 * math.log10(abs(evaluate(factors, f)[0]))
 
     def phase(f):
-        return evaluate(factors, f)[1] + 180
+        return evaluate(factors, f)[1]
 
     def bisect(function, low, high):
         for _ in range(80):
@@ -94,16 +108,18 @@ def reference_margins(factors):
         return math.sqrt(low * high)
 
     grid = frequencies(2000)
-    levels = [(magnitude(f) >= 0, phase(f) >= 0) for f in grid]
+    points = [(magnitude(f), phase(f)) for f in grid]
     unity, inverted = [], []
     for n in range(len(grid) - 1):
         low, high = grid[n], grid[n + 1]
-        if levels[n][0] != levels[n + 1][0]:
+        if (points[n][0] >= 0) != (points[n + 1][0] >= 0):
             f = bisect(magnitude, low, high)
-            unity.append((f, phase(f)))
-        if levels[n][1] != levels[n + 1][1]:
-            f = bisect(phase, low, high)
-            inverted.append((f, -magnitude(f)))
+            unity.append((f, phase(f) + 180))
+        bottom, top = sorted((points[n][1], points[n + 1][1]))
+        for level in INVERSION_LEVELS:
+            if bottom < level <= top:
+                f = bisect(lambda f, level=level: phase(f) - level, low, high)
+                inverted.append((f, -magnitude(f)))
     return unity, inverted
 
 
@@ -226,6 +242,18 @@ def inverted_twice(damping):
 
 TWO_POLE = [gain(1e4), pole(1e3), pole(50e6)]
 
+# A lead zero holds |T| near -18 dB while three right-half-plane zeros take the phase
+# past -180 deg near 80 MHz and past -540 deg between 1 and 3 GHz. A peak at 2 GHz
+# lifts |T| at the second crossing, and a pole at 500 MHz lowers it.
+def past_540(top_pole_hz, *extra):
+    return [integrator(10e6), zero(80e6), allpass(100e6), allpass(300e6), allpass(300e6), pole(top_pole_hz), *extra]
+
+LEAST_AT_540 = past_540(5e9, zero_pair(2e9, 0.5), pole_pair(2e9, 0.1))
+LEAST_AT_180 = past_540(0.5e9)
+
+# Right-half-plane poles lift the phase from -90 deg past +180 deg near 170 MHz
+PAST_PLUS_180 = [integrator(10e6), rhp_pole(20e6), rhp_pole(40e6), rhp_pole(80e6), rhp_pole(160e6)]
+
 # Review case 1: inner pair in the right half plane
 CASE_ONE = [integrator(12.4e6), pole_pair(158e6, -0.1), pole(400e6), pole(400e6)]
 
@@ -272,8 +300,75 @@ def test_three_unity_crossings(tmp_path, factors, least):
 
 
 # ----------------------------------------------------------------------------
-# Gain margin over every -180 deg crossing
+# Gain margin over every -180 deg crossing modulo 360
 # ----------------------------------------------------------------------------
+@pytest.mark.parametrize("factors, levels, least", [
+    (LEAST_AT_540, [-180, -540], 1),
+    (LEAST_AT_180, [-180, -540], 0),
+    (PAST_PLUS_180, [180], 0),
+], ids=["least-at-540", "least-at-180", "past-plus-180"])
+def test_inversions_modulo_360(tmp_path, factors, levels, least):
+    unity, inverted = reference_margins(factors)
+    margins = [gm for _, gm in inverted]
+    assert len(unity) == 1
+    assert [round(evaluate(factors, f)[1], 6) for f, _ in inverted] == levels
+    assert margins.index(min(margins)) == least
+    assert len(margins) == 1 or abs(margins[0] - margins[1]) > 5
+
+    result = bench(tmp_path, factors)
+    assert result.returncode == 0, result.stderr
+    assert figures(result)["gm_db"] == pytest.approx(min(margins), abs=0.2)
+    assert not any("-180" in line for line in notes(result))
+
+
+@pytest.mark.parametrize("phase, count", [
+    ([-170.0, -180.0, -190.0], 1),
+    ([-170.0, -180.0, -170.0], 1),
+    ([-190.0, -180.0, -190.0], 1),
+    ([-180.0, -170.0, -160.0], 1),
+    ([-160.0, -170.0, -180.0], 1),
+    ([-170.0, -179.9, -170.0], 0),
+    ([-190.0, -180.1, -190.0], 0),
+    ([-170.0, -190.0, -170.0], 2),
+    ([-530.0, -550.0, -560.0], 1),
+    ([170.0, 190.0, 200.0], 1),
+    ([179.9, 170.0, 179.9], 0),
+    ([-100.0, -210.0, -330.0, -450.0, -570.0], 2),
+], ids=["through-point", "touch-above", "touch-below", "first-point", "last-point", "short-above",
+        "short-below", "down-and-up", "at-540", "at-plus-180", "short-plus-180", "-180-and-540"])
+def test_inversion_count(phase, count):
+    freq = [10.0 ** n for n in range(len(phase))]
+    magnitude = [-10.0 * n for n in range(len(phase))]
+    assert len(loop_post.inversions(freq, phase, magnitude)) == count
+
+
+def test_inversion_place():
+    freq, magnitude = [1e6, 1e7, 1e8, 1e9], [0.0, -10.0, -20.0, -30.0]
+    found = loop_post.inversions(freq, [-170.0, -190.0, -530.0, -550.0], magnitude)
+    assert len(found) == 2
+    assert found[0] == pytest.approx((10 ** 6.5, -5.0))
+    assert found[1] == pytest.approx((10 ** 8.5, -25.0))
+
+    touched = loop_post.inversions([1e6, 1e8, 1e10], [-170.0, -180.0, -170.0], [0.0, -20.0, -40.0])
+    assert touched == [(1e8, -20.0)]
+
+
+# The least phase of the model is turned onto exactly -180 deg at one bench point,
+# which lies above the UGF for NEAR_INVERSION and three decades below it for DIP_BELOW.
+@pytest.mark.parametrize("factors", [NEAR_INVERSION, DIP_BELOW], ids=["above-ugf", "below-ugf"])
+def test_phase_touching_180(factors):
+    freq = frequencies(100)
+    points = [evaluate(factors, f) for f in freq]
+    lowest = min(range(len(freq)), key=lambda n: points[n][1])
+    turn = -180 - points[lowest][1]
+    loop = [abs(value) * cmath.exp(1j * math.radians(phase + turn)) for value, phase in points]
+    loop[lowest] = complex(-abs(points[lowest][0]), 0.0)
+
+    found, remarks = loop_post.margins(freq, loop)
+    assert found["gm_db"] == -20 * math.log10(abs(loop[lowest]))
+    assert not any("-180" in remark for remark in remarks)
+
+
 @pytest.mark.parametrize("damping, least", [(-0.1, 0), (-0.01, 1)], ids=["least-first", "least-second"])
 def test_two_phase_crossings(tmp_path, damping, least):
     factors = inverted_twice(damping)
@@ -374,6 +469,33 @@ def test_0db_at_bottom_of_sweep(tmp_path, bottom_db, passes):
         assert figures(result)["ugf_mhz"] == pytest.approx(reference_margins(factors)[0][-1][0] / 1e6, rel=5e-3)
     else:
         assert_failed(result, "never reaches 0 dB")
+
+
+# ----------------------------------------------------------------------------
+# Phase steps between bench points
+# ----------------------------------------------------------------------------
+# The phase of an integrator turns by `degrees` from one point to the next at 100 MHz.
+@pytest.mark.parametrize("degrees, passes", [(119.9, True), (120.1, False), (-119.9, True), (-120.1, False)])
+def test_phase_step_limit(tmp_path, degrees, passes):
+    freq = frequencies(100)
+    turn = cmath.exp(1j * math.radians(degrees))
+    write_sweep(tmp_path, freq, [evaluate([integrator(1e6)], f)[0] * (turn if f > 1e8 else 1) for f in freq])
+    write_step(tmp_path, settled_step())
+    result = run_post(tmp_path)
+    if passes:
+        assert result.returncode == 0, result.stderr
+    else:
+        assert_failed(result, "cannot be unwrapped")
+
+
+@pytest.mark.parametrize("point", [1, 450, 800, 1000])
+def test_phase_flipped_at_one_point(tmp_path, point):
+    freq = frequencies(100)
+    loop = [evaluate(TWO_POLE, f)[0] for f in freq]
+    loop[point] = -loop[point]
+    write_sweep(tmp_path, freq, loop)
+    write_step(tmp_path, settled_step())
+    assert_failed(run_post(tmp_path), "cannot be unwrapped")
 
 
 # ----------------------------------------------------------------------------
