@@ -241,3 +241,66 @@ def test_undefined_value_never_renders_empty(tmp_path, monkeypatch):
     monkeypatch.setattr(renderer, "TEMPLATES", tmp_path)
     with pytest.raises(renderer.RenderError, match="segnest/templates/proposed.spice.j2"):
         renderer.render("sizes/amp3.toml")
+
+
+# ----------------------------------------------------------------------------
+# Two writes to one netlist
+# ----------------------------------------------------------------------------
+FIRST  = "* first\n" + "m1 d g s b nmos\n" * 400
+SECOND = "* second\n" + "m2 d g s b pmos\n" * 400
+
+
+def listing(folder):
+    return sorted(path.name for path in folder.iterdir())
+
+
+# The second write runs whole while the first waits to rename its finished partial file.
+@pytest.mark.xfail(strict=True, reason="every write to one target uses the same NAME.partial file")
+def test_second_write_before_first_rename(tmp_path, monkeypatch):
+    output = tmp_path / "amp3.spice"
+    rename = os.replace
+    sources = []
+
+    def interleaved(source, target):
+        sources.append(Path(source))
+        if len(sources) == 1:
+            renderer.write(SECOND, output)
+        rename(source, target)
+
+    monkeypatch.setattr(os, "replace", interleaved)
+    renderer.write(FIRST, output)
+
+    assert output.read_text() == FIRST
+    assert listing(tmp_path) == ["amp3.spice"]
+    assert len(set(sources)) == 2
+    assert all(source.parent == output.parent for source in sources)
+
+
+# The second write runs whole while the first has written half of its partial file
+# through an open handle.
+@pytest.mark.xfail(strict=True, reason="every write to one target uses the same NAME.partial file")
+def test_second_write_inside_first_write(tmp_path, monkeypatch):
+    output = tmp_path / "amp3.spice"
+    whole = Path.write_text
+    paths = []
+
+    def interleaved(self, text, *arguments, **options):
+        paths.append(self)
+        if len(paths) > 1:
+            return whole(self, text, *arguments, **options)
+        half = len(text) // 2
+        with open(self, "w") as file:
+            file.write(text[:half])
+            file.flush()
+            renderer.write(SECOND, output)
+            assert output.read_text() == SECOND
+            file.write(text[half:])
+        return len(text)
+
+    monkeypatch.setattr(Path, "write_text", interleaved)
+    renderer.write(FIRST, output)
+
+    assert output.read_text() == FIRST
+    assert listing(tmp_path) == ["amp3.spice"]
+    assert len(set(paths)) == 2
+
