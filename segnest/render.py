@@ -236,12 +236,28 @@ def write(text, output):
     output.parent.mkdir(parents=True, exist_ok=True)
 
     # Write beside the target and rename, so a failed write never leaves half a netlist.
-    partial = output.with_name(output.name + ".partial")
+    # Each write takes a partial name of its own with O_EXCL, because two writes to one
+    # target that shared a name could rename or truncate each other's file.
+    tries = 100
+    for attempt in range(tries):
+        partial = output.with_name(f"{output.name}.{os.urandom(4).hex()}.partial")
+        try:
+            descriptor = os.open(partial, os.O_WRONLY | os.O_CREAT | os.O_EXCL, 0o666)
+        except FileExistsError:
+            if attempt + 1 == tries:
+                raise
+            continue
+        os.close(descriptor)
+        break
+
+    # Remove the partial file only on failure, since after the rename its name is free
+    # for another write to take.
     try:
         partial.write_text(text)
         os.replace(partial, output)
-    finally:
+    except BaseException:
         partial.unlink(missing_ok=True)
+        raise
 
 
 # ----------------------------------------------------------------------------

@@ -255,7 +255,6 @@ def listing(folder):
 
 
 # The second write runs whole while the first waits to rename its finished partial file.
-@pytest.mark.xfail(strict=True, reason="every write to one target uses the same NAME.partial file")
 def test_second_write_before_first_rename(tmp_path, monkeypatch):
     output = tmp_path / "amp3.spice"
     rename = os.replace
@@ -278,7 +277,6 @@ def test_second_write_before_first_rename(tmp_path, monkeypatch):
 
 # The second write runs whole while the first has written half of its partial file
 # through an open handle.
-@pytest.mark.xfail(strict=True, reason="every write to one target uses the same NAME.partial file")
 def test_second_write_inside_first_write(tmp_path, monkeypatch):
     output = tmp_path / "amp3.spice"
     whole = Path.write_text
@@ -304,3 +302,82 @@ def test_second_write_inside_first_write(tmp_path, monkeypatch):
     assert listing(tmp_path) == ["amp3.spice"]
     assert len(set(paths)) == 2
 
+
+def test_interrupted_write_leaves_no_partial(tmp_path, monkeypatch):
+    output = tmp_path / "amp3.spice"
+    output.write_text("old\n")
+    whole = Path.write_text
+
+    def interrupted(self, text, *arguments, **options):
+        whole(self, text[:len(text) // 2], *arguments, **options)
+        raise KeyboardInterrupt
+
+    monkeypatch.setattr(Path, "write_text", interrupted)
+    with pytest.raises(KeyboardInterrupt):
+        renderer.write(FIRST, output)
+    monkeypatch.undo()
+
+    assert output.read_text() == "old\n"
+    assert listing(tmp_path) == ["amp3.spice"]
+
+
+def names(*values):
+    drawn = iter(values)
+    return lambda count: bytes.fromhex(next(drawn))
+
+
+def test_partial_name_held_elsewhere_is_left_alone(tmp_path, monkeypatch):
+    output = tmp_path / "amp3.spice"
+    for held in ("00000001", "00000002"):
+        (tmp_path / f"amp3.spice.{held}.partial").write_text(f"held {held}\n")
+
+    monkeypatch.setattr(os, "urandom", names("00000001", "00000002", "00000003"))
+    renderer.write(FIRST, output)
+    monkeypatch.undo()
+
+    assert output.read_text() == FIRST
+    assert listing(tmp_path) == ["amp3.spice", "amp3.spice.00000001.partial", "amp3.spice.00000002.partial"]
+    assert (tmp_path / "amp3.spice.00000001.partial").read_text() == "held 00000001\n"
+    assert (tmp_path / "amp3.spice.00000002.partial").read_text() == "held 00000002\n"
+
+
+def test_every_partial_name_held_fails(tmp_path, monkeypatch, capsys):
+    output = tmp_path / "amp3.spice"
+    output.write_text("old\n")
+    held = tmp_path / "amp3.spice.0000000f.partial"
+    held.write_text("held\n")
+
+    monkeypatch.setattr(os, "urandom", names(*["0000000f"] * 100))
+    status, out, error = run(["render", "sizes/amp3.toml", "-o", str(output)], capsys)
+    monkeypatch.undo()
+
+    assert status != 0
+    assert "cannot be written (File exists)" in error
+    assert out == ""
+    assert output.read_text() == "old\n"
+    assert held.read_text() == "held\n"
+    assert listing(tmp_path) == ["amp3.spice", "amp3.spice.0000000f.partial"]
+
+
+def test_hundredth_partial_name_is_taken(tmp_path, monkeypatch):
+    output = tmp_path / "amp3.spice"
+    (tmp_path / "amp3.spice.0000000f.partial").write_text("held\n")
+
+    monkeypatch.setattr(os, "urandom", names(*["0000000f"] * 99, "00000010"))
+    renderer.write(FIRST, output)
+    monkeypatch.undo()
+
+    assert output.read_text() == FIRST
+    assert listing(tmp_path) == ["amp3.spice", "amp3.spice.0000000f.partial"]
+
+
+@pytest.mark.parametrize("mask", [0o022, 0o077])
+def test_netlist_mode_follows_umask(tmp_path, mask):
+    before = os.umask(mask)
+    try:
+        renderer.write(FIRST, tmp_path / "amp3.spice")
+        (tmp_path / "plain.spice").write_text(FIRST)
+    finally:
+        os.umask(before)
+    assert (tmp_path / "amp3.spice").stat().st_mode & 0o777 == 0o666 & ~mask
+    assert (tmp_path / "amp3.spice").stat().st_mode == (tmp_path / "plain.spice").stat().st_mode
