@@ -11,6 +11,12 @@ PASSIVES     = ("typ", "wcs", "bcs")
 TEMPERATURES = {"cold": -40.0, "hot": 125.0}
 ROOM         = 27.0
 VDD          = 1.2
+VDD_MIN      = 1.08
+VDD_MAX      = 1.65
+
+# Supply of the sg13_lv devices. The SG13G2 Process Specification (Rev. 1.2) gives the thin-oxide NMOS
+# and PMOS for a VGS of up to 1.65 V at 125 C (sections 2.1 and 2.2). The lower end is the nominal 1.2 V
+# of its section 1 less the usual 10 % supply tolerance.
 
 # Passives follow the transistors at the sign-off corners, so slow goes with worst case.
 FOLLOW = {"tt": "typ", "ss": "wcs", "ff": "bcs", "sf": "typ", "fs": "typ"}
@@ -38,6 +44,10 @@ class Corner:
         for kind, value in (("res", self.res), ("cap", self.cap)):
             if value not in PASSIVES:
                 raise CornerError(f"corner {self.name}: the kit has no {kind} corner {value!r}")
+        number = isinstance(self.vdd, (int, float)) and not isinstance(self.vdd, bool)
+        if not number or not VDD_MIN <= self.vdd <= VDD_MAX:
+            raise CornerError(f"corner {self.name}: supply {self.vdd!r} V is outside the accepted {VDD_MIN:g} V to"
+                              f" {VDD_MAX:g} V of the sg13_lv devices")
 
     def libraries(self):
         return [f".lib cornerMOSlv.lib mos_{self.process}",
@@ -49,8 +59,10 @@ class Corner:
         return [*self.libraries(), f".temp {self.temp:g}"]
 
 
-def parse(name):
-    """Corner from its name: process, then passives, temperature and supply, e.g. ss_bcs_cold or ff_hot_1v14."""
+def parse(name, vdd=VDD):
+    """Corner from its name: process, then passives, temperature and supply, e.g. ss_bcs_cold or ff_hot_1v14.
+
+    A name without a supply takes vdd."""
     match = NAME.fullmatch(name) if isinstance(name, str) else None
     if not match or match["process"] not in PROCESSES:
         raise CornerError(f"corner {name!r} is not one the kit has (process {', '.join(PROCESSES)},"
@@ -58,7 +70,8 @@ def parse(name):
     process = match["process"]
     passives = match["passives"] or FOLLOW[process]
     temp = TEMPERATURES[match["temp"]] if match["temp"] else ROOM
-    vdd = float(match["vdd"].replace("v", ".")) if match["vdd"] else VDD
+    if match["vdd"]:
+        vdd = float(match["vdd"].replace("v", "."))
     return Corner(name, process, temp, vdd, passives, passives)
 
 
