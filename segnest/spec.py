@@ -11,15 +11,28 @@ from pydantic import (BaseModel, ConfigDict, Field, PlainValidator, StrictBool, 
                       ValidationError, field_validator, model_validator)
 
 from segnest import block, units
-from segnest.render import read_toml
-from segnest.spice import runner
-from segnest.corners import Corner, CornerError, parse
+from segnest.render import RenderError, read_sizes, read_toml
+from segnest.spice import batch, runner
+from segnest.corners import VDD, VDD_MAX, VDD_MIN, Corner, CornerError, parse
 
 KIT        = runner.KIT
 TOPOLOGIES = ("nmc", "nmcnr", "rnmc", "proposed")
-BINDING    = ("a0", "ugf", "pm", "gm", "psrr_10k", "idd")
 STATISTICS = ("sigma",)
 BELOW_ONE  = ("m", "mil", "u", "n", "p", "f")
+SAMPLED    = "offset.vos_mv"
+COMP       = "comp.cc_total_pf"
+AREA       = "area_um2"
+
+# On-chip loads from a fraction of a pF to about a nF. A load in farads without a scale (cl = 10)
+# or with micro written for pico lands outside.
+CL_MIN     = 100e-15
+CL_MAX     = 1e-9
+
+# Below 100 nA the off-state leakage of a mirror device, up to 1 nA per um of width at 1.2 V (SG13G2
+# Process Specification, section 2.1), is no longer small beside the bias. The upper end is kept at
+# 1 mA so that milli written for micro lands outside.
+IBIAS_MIN  = 100e-9
+IBIAS_MAX  = 1e-3
 
 NAME   = re.compile(r"[A-Za-z][A-Za-z0-9_]*")
 FIGURE = re.compile(r"([a-z][a-z0-9_]*)\.([a-z][a-z0-9_]*)")
@@ -27,24 +40,30 @@ FIGURE = re.compile(r"([a-z][a-z0-9_]*)\.([a-z][a-z0-9_]*)")
 # ----------------------------------------------------------------------------
 # Figure units
 # ----------------------------------------------------------------------------
-# Suffix of a figure name, the unit name a SPICE string may carry, and the size of the
-# figure's unit in SI. A slew rate string is in V/s and carries no unit name, so "5MEG"
-# reads as 5 V/us. Area and percent limits are plain numbers only, because an SI prefix
-# does not square and a percentage has no SPICE form.
+# Suffix of a figure name, the unit name a SPICE string may carry, the size of the figure's unit
+# in SI, the range of a limit in that unit and the unit as shown. A slew rate string is in V/s and
+# carries no unit name, so "5MEG" reads as 5 V/us. Area and percent limits are plain numbers only
+# (no string), because an SI prefix does not square and a percentage has no SPICE form.
+#
+# The ranges hold any amplifier this kit can make, from 100 nA of bias into 1 nF to a fast cell
+# into 100 fF. A limit written in SI base units (5e6 for a 5 MHz ugf) lands outside every range
+# except those of the level and percent figures. A gain written as a ratio above 200 lands
+# outside the dB range, and a margin cannot exceed half a turn.
 FIGURE_UNITS = {
-    "_v_per_us": ("",    1e6),
-    "_db":       ("db",  1.0),
-    "_deg":      ("deg", 1.0),
-    "_mhz":      ("hz",  1e6),
-    "_ua":       ("a",   1e-6),
-    "_pf":       ("f",   1e-12),
-    "_mv":       ("v",   1e-3),
-    "_uv":       ("v",   1e-6),
-    "_nv":       ("v",   1e-9),
-    "_ns":       ("s",   1e-9),
-    "_v":        ("v",   1.0),
-    "_um2":      None,
-    "_pct":      None,
+    #              string  size    low     high     shown
+    "_v_per_us": ("",     1e6,    1e-5,   1e4,     "V/us"),
+    "_db":       ("db",   1.0,    -200.0, 200.0,   "dB"),
+    "_deg":      ("deg",  1.0,    -180.0, 180.0,   "deg"),
+    "_mhz":      ("hz",   1e6,    1e-4,   1e4,     "MHz"),
+    "_ua":       ("a",    1e-6,   1e-2,   1e5,     "uA"),
+    "_pf":       ("f",    1e-12,  1e-3,   1e3,     "pF"),
+    "_mv":       ("v",    1e-3,   1e-2,   1e3,     "mV"),
+    "_uv":       ("v",    1e-6,   1e-2,   1e4,     "uV"),
+    "_nv":       ("v",    1e-9,   1e-1,   1e5,     "nV/rtHz"),
+    "_ns":       ("s",    1e-9,   1e-2,   1e7,     "ns"),
+    "_v":        ("v",    1.0,    0.0,    VDD_MAX, "V"),
+    "_um2":      (None,   1.0,    1.0,    1e7,     "um2"),
+    "_pct":      (None,   1.0,    0.0,    100.0,   "%"),
 }
 
 
@@ -83,27 +102,44 @@ def si(value, unit):
     return float(f"{number:.12g}"), scale, name
 
 
+def quantity(value, unit):
+    """A value in SI with the prefix that keeps it at 1 or above, as in 100 fF or 10 uF."""
+    for prefix, size in (("", 1.0), ("m", 1e-3), ("u", 1e-6), ("n", 1e-9), ("p", 1e-12), ("f", 1e-15)):
+        if abs(value) >= size:
+            return f"{value / size:.4g} {prefix}{unit}"
+    return f"{value:g} {unit}"
+
+
+def within(value, low, high, shown):
+    if not low <= value <= high:
+        raise ValueError(f"{shown(value)} is outside the accepted {shown(low)} to {shown(high)}")
+    return value
+
+
 def in_figure_unit(value, figure):
     ending = suffix(figure)
+    unit, size, low, high, shown = FIGURE_UNITS[ending]
     if value is None:
         return None
+
     if not isinstance(value, str):
-        return units.spice_number(value)
-    if FIGURE_UNITS[ending] is None:
+        number = units.spice_number(value)
+    elif unit is None:
         raise ValueError(f"{value!r}: a {ending[1:]} limit is written as a plain number")
+    else:
+        number, scale, name = si(value, unit)
+        if size != 1.0 and not (scale or name):
+            raise ValueError(f"{value!r} would read as SI without a scale, write it as a plain number"
+                             f" in {ending[1:]} or add a scale")
 
-    unit, size = FIGURE_UNITS[ending]
-    number, scale, name = si(value, unit)
-    if size != 1.0 and not (scale or name):
-        raise ValueError(f"{value!r} would read as SI without a scale, write it as a plain number"
-                         f" in {ending[1:]} or add a scale")
+        # A frequency limit below 1 Hz is always a slip for mega, as in "5mhz", so small scales are refused.
+        if ending == "_mhz" and scale in BELOW_ONE:
+            raise ValueError(f"{value!r} reads as {number:g} Hz, write MEG for mega")
 
-    # A frequency limit below 1 Hz is always a slip for mega, as in "5mhz", so small scales are refused.
-    if ending == "_mhz" and scale in BELOW_ONE:
-        raise ValueError(f"{value!r} reads as {number:g} Hz, write MEG for mega")
+        # Round off the float noise of the scale, so "250u" gives 250.0 and not 249.99999999999997.
+        number = float(f"{number / size:.12g}")
 
-    # Round off the float noise of the scale, so "250u" gives 250.0 and not 249.99999999999997.
-    return float(f"{number / size:.12g}")
+    return within(number, low, high, lambda limit: f"{limit:g} {shown}")
 
 
 # ----------------------------------------------------------------------------
@@ -166,6 +202,12 @@ class Target(BaseModel):
             raise ValueError(f"{given} given, exactly one is needed")
         return self
 
+    @model_validator(mode="after")
+    def sampled_offset(self):
+        if self.figure == SAMPLED and (self.samples is None or self.statistic is None):
+            raise ValueError(f"{SAMPLED} is taken over mismatch samples, so it needs samples and statistic")
+        return self
+
     @property
     def bench(self):
         return self.figure.split(".")[0]
@@ -188,10 +230,14 @@ class Target(BaseModel):
 # ----------------------------------------------------------------------------
 # Specification
 # ----------------------------------------------------------------------------
-def corner(name):
+def corner(name, info):
     if not isinstance(name, str):
         raise ValueError(f"{name!r} is not a corner name")
-    return parse(name)
+    return parse(name, info.data.get("vdd", VDD))
+
+
+def sizes_path(value, folder):
+    return Path(os.path.normpath(Path(folder) / value))
 
 
 class Spec(BaseModel):
@@ -231,10 +277,13 @@ class Spec(BaseModel):
     def sizes_present(cls, value, info):
         if not isinstance(value, str):
             raise ValueError(f"{value!r} is not a path")
-        folder = (info.context or {}).get("folder", Path("."))
-        path = Path(os.path.normpath(Path(folder) / value))
+        path = sizes_path(value, (info.context or {}).get("folder", Path(".")))
         if not path.is_file():
             raise ValueError(f"{value!r}: no such file")
+        try:
+            read_sizes(path)
+        except RenderError as error:
+            raise ValueError(" ".join(str(error).splitlines())) from None
         return path
 
     @field_validator("vdd", "vcm", "cl", "ibias", mode="before")
@@ -245,10 +294,14 @@ class Spec(BaseModel):
 
     @field_validator("vdd", "cl", "ibias")
     @classmethod
-    def positive(cls, value):
+    def in_range(cls, value, info):
+        unit, low, high = {"vdd":   ("V", VDD_MIN, VDD_MAX),
+                           "cl":    ("F", CL_MIN, CL_MAX),
+                           "ibias": ("A", IBIAS_MIN, IBIAS_MAX)}[info.field_name]
         if value <= 0:
-            raise ValueError(f"{value:g} is not positive")
-        return value
+            raise ValueError(f"{value:g} {unit} is not positive, the accepted range is {quantity(low, unit)}"
+                             f" to {quantity(high, unit)}")
+        return within(value, low, high, lambda number: quantity(number, unit))
 
     @field_validator("vcm")
     @classmethod
@@ -263,6 +316,13 @@ class Spec(BaseModel):
     def some_corners(cls, value):
         if not value:
             raise ValueError("no corners")
+        return value
+
+    @field_validator("targets")
+    @classmethod
+    def some_rows(cls, value):
+        if not value:
+            raise ValueError("no rows")
         return value
 
 
@@ -289,8 +349,17 @@ def reason(error):
     return f"{error['msg'].lower()}, not {error['input']!r}"
 
 
+def supply(data):
+    """The vdd of the raw table when it is a valid supply, else None."""
+    try:
+        value = si(data.get("vdd"), "v")[0]
+    except ValueError:
+        return None
+    return value if VDD_MIN <= value <= VDD_MAX else None
+
+
 def clashes(data):
-    """Rows and corners given twice, missing binding rows and binding rows marked stretch."""
+    """Rows and corners given twice."""
     errors = []
     rows = data.get("target")
     if isinstance(rows, list):
@@ -303,17 +372,16 @@ def clashes(data):
                 errors.append(f"target[{index}].name: {name!r} is given twice, first in target[{first[name]}]")
                 continue
             first[name] = index
-            if name in BINDING and row.get("stretch") is True:
-                errors.append(f"target[{index}].stretch: {name!r} is a binding row")
-        errors += [f"target: binding row {name!r} is missing" for name in BINDING if name not in first]
 
-    # Corners are compared without their names, so tt and tt_typ count as one corner.
+    # Corners are compared without their names, so tt and tt_typ count as one corner. A name without
+    # a supply takes vdd, so the comparison waits for a valid vdd, whose own error is reported otherwise.
     names = data.get("corners")
-    if isinstance(names, list):
+    vdd = supply(data)
+    if isinstance(names, list) and vdd is not None:
         first = {}
         for index, name in enumerate(names):
             try:
-                conditions = replace(parse(name), name="")
+                conditions = replace(parse(name, vdd), name="")
             except CornerError:
                 continue
             if conditions not in first:
@@ -326,17 +394,79 @@ def clashes(data):
     return errors
 
 
+# ----------------------------------------------------------------------------
+# Figures
+# ----------------------------------------------------------------------------
+def figures(topology, cell):
+    """Every figure a row may ask for, as {"bench.figure": None, or the reason it does not apply}."""
+    known = batch.known_figures(topology)
+    shaped = isinstance(known, dict) and all(
+        isinstance(figure, str) and (why is None or isinstance(why, str) and why.strip())
+        for figure, why in known.items())
+    if not shaped:
+        raise SpecError(f"segnest.spice.batch.known_figures({topology!r}) gave {known!r},"
+                        f" not a table of figures, each None or a reason")
+    found = dict(known)
+    found.setdefault(COMP, None)
+    found.setdefault(SAMPLED, None)
+    if cell is not None:
+        found.setdefault(f"{cell}.{AREA}", None)
+    return found
+
+
+def sizes_cell(data, folder):
+    """The cell of the sizes file, or None when the file is missing or unreadable (its own error is reported)."""
+    value = data.get("sizes")
+    if not isinstance(value, str):
+        return None
+    try:
+        return read_sizes(sizes_path(value, folder))[0]
+    except RenderError:
+        return None
+
+
+def figure_errors(data, folder):
+    """Rows on a figure that no bench prints, or that does not apply to the topology."""
+    topology = data.get("topology")
+    rows = data.get("target")
+    if not isinstance(topology, str) or topology not in TOPOLOGIES or not isinstance(rows, list):
+        return []
+
+    cell = sizes_cell(data, folder)
+    try:
+        known = figures(topology, cell)
+    except SpecError as error:
+        return [f"topology: {error}"]
+    listed = ", ".join(sorted(figure for figure, why in known.items() if why is None))
+
+    errors = []
+    for index, row in enumerate(rows):
+        figure = row.get("figure") if isinstance(row, dict) else None
+        if not isinstance(figure, str) or not FIGURE.fullmatch(figure) or not figure.endswith(tuple(FIGURE_UNITS)):
+            continue
+        if cell is None and figure.endswith(f".{AREA}"):
+            continue
+        where = f"target[{index}].figure: row {row.get('name')!r} asks for {figure!r}"
+        if figure not in known:
+            errors.append(f"{where}, which no bench prints for {topology}. The figures are {listed}")
+        elif known[figure] is not None:
+            errors.append(f"{where}, which does not apply to {topology} ({known[figure]})")
+    return errors
+
+
 def load(path):
     shown = Path(path).as_posix()
     data = read_toml(path, shown, SpecError)
 
     data.setdefault("name", Path(path).stem)
+    folder = Path(path).parent
     errors = []
     try:
-        spec = Spec.model_validate(data, context={"folder": Path(path).parent})
+        spec = Spec.model_validate(data, context={"folder": folder})
     except ValidationError as failure:
         errors += [f"{key(error['loc'])}: {reason(error)}" for error in failure.errors()]
     errors += clashes(data)
+    errors += figure_errors(data, folder)
 
     if errors:
         raise SpecError("\n".join(f"{shown}: {error}" for error in errors))

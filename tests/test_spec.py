@@ -9,6 +9,7 @@ from pathlib import Path
 import pytest
 
 from segnest import block, corners, spec
+from segnest.spice import batch
 
 ROOT   = Path(__file__).resolve().parent.parent
 SPEC   = ROOT / "specs" / "amp3.toml"
@@ -176,10 +177,8 @@ ERRORS = {
     "limit infinite":        (("min    = 5\n", "min    = inf\n"), "target[1].min", "not finite"),
     "unknown figure unit":   (('"loop.ugf_mhz"', '"loop.ugf_khz"'), "target[1].figure", "known unit"),
     "figure without bench":  (('"loop.ugf_mhz"', '"ugf_mhz"'), "target[1].figure", "bench.figure_unit"),
-    "both min and max":      (("max    = 250\n", "max    = 250\nmin    = 0\n"), "target[5]", "both"),
+    "both min and max":      (("max    = 250\n", "max    = 250\nmin    = 10\n"), "target[5]", "both"),
     "neither min nor max":   (("min    = 60\n", ""), "target[2]", "neither"),
-    "binding row stretch":   (("max    = 250\n", "max    = 250\nstretch = true\n"), "target[5].stretch",
-                              "binding"),
     "corner xx_cold":        (('"tt_hot"', '"xx_cold"'), "corners[2]", "not one the kit has"),
     "corner tt_warm":        (('"tt_hot"', '"tt_warm"'), "corners[2]", "not one the kit has"),
     "corner not a string":   (('"tt_hot"', "27"), "corners[2]", "not a corner name"),
@@ -268,9 +267,15 @@ def test_garbled_file():
     assert "line 11" in line
 
 
-def test_missing_binding_row():
-    path = CASES / "spec_missing_idd.toml"
-    assert failure(path) == [f"{path.as_posix()}: target: binding row 'idd' is missing"]
+def test_amp3_without_idd_row_loads():
+    loaded = spec.load(CASES / "spec_missing_idd.toml")
+    assert "idd" not in [target.name for target in loaded.targets]
+    assert len(loaded.targets) == 11
+
+
+def test_binding_name_may_be_a_stretch_row(tmp_path):
+    path = variant(tmp_path, ("max    = 250\n", "max    = 250\nstretch = true\n"))
+    assert row(spec.load(path), "idd").stretch
 
 
 def test_no_rows(tmp_path):
@@ -279,3 +284,120 @@ def test_no_rows(tmp_path):
     lines = failure(path)
     for key in ("topology", "sizes", "vdd", "vcm", "ibias", "corners", "target"):
         assert has(lines, path, key, "missing"), key
+
+
+def test_one_row_loads():
+    loaded = spec.load(CASES / "spec_one_row.toml")
+    assert [(target.name, target.figure, target.limit) for target in loaded.targets] == [("ugf", "loop.ugf_mhz", 5.0)]
+
+
+def test_no_rows_in_an_empty_list(tmp_path):
+    path = variant(tmp_path)
+    text = path.read_text()
+    path.write_text(text[:text.index("[[target]]")] + "target = []\n")
+    assert has(failure(path), path, "target", "no rows")
+
+
+@pytest.mark.parametrize("case, key, words", [
+    ("spec_bad_no_ibias.toml",   "ibias", "missing"),
+    ("spec_bad_ibias_text.toml", "ibias", "not a SPICE number"),
+    ("spec_bad_cl_farad.toml",   "cl",    "10 F is outside the accepted 100 fF to 1 nF"),
+])
+def test_missing_or_garbled_value(case, key, words):
+    path = CASES / case
+    lines = failure(path)
+    assert len(lines) == 1 and has(lines, path, key, words), lines
+
+
+# ----------------------------------------------------------------------------
+# Figures the benches print
+# ----------------------------------------------------------------------------
+def one_row(tmp_path, figure, topology="proposed", cell="amp3", extra=""):
+    """A specification with the one row 'probe' on the figure, beside a copy of sizes/<cell>.toml."""
+    (tmp_path / "sizes").mkdir(exist_ok=True)
+    shutil.copy(ROOT / "sizes" / f"{cell}.toml", tmp_path / "sizes" / f"{cell}.toml")
+    path = tmp_path / "probe.toml"
+    path.write_text(f'topology = "{topology}"\nsizes    = "sizes/{cell}.toml"\nvdd      = 1.2\nvcm      = 0.6\n'
+                    f'ibias    = "10u"\ncorners  = ["tt"]\n\n[[target]]\nname   = "probe"\nfigure = "{figure}"\n'
+                    f'max    = 1\n{extra}')
+    return path
+
+
+def stand_in(topology):
+    return {"loop.a0_db": None, "loop.pm_deg": None, "step.v3_low_v": f"{topology} has no node v3"}
+
+
+@pytest.mark.parametrize("case, index, name, figure", [
+    ("spec_bad_phase.toml", 1, "pm", "loop.phase_deg"),
+    ("spec_bad_bench.toml", 0, "gm", "lop.gm_db"),
+])
+def test_mistyped_figure_names_file_row_and_figures(case, index, name, figure):
+    path = CASES / case
+    [line] = failure(path)
+    assert has([line], path, f"target[{index}].figure", f"row {name!r} asks for {figure!r}")
+    listed = line.split("The figures are ")[1].split(", ")
+    expected = [known for known, why in spec.figures("proposed", "amp3").items() if why is None]
+    assert sorted(listed) == sorted(expected)
+    assert {"loop.pm_deg", "loop.gm_db", "comp.cc_total_pf", "offset.vos_mv", "amp3.area_um2"} <= set(listed)
+
+
+def test_mistyped_figure_fails_evaluate_before_any_run(tmp_path, capsys):
+    from segnest.__main__ import main
+    path = CASES / "spec_bad_phase.toml"
+    assert main(["evaluate", str(path), "--folder", str(tmp_path / "run"), "-o", str(tmp_path / "r.md")]) == 1
+    assert "loop.phase_deg" in capsys.readouterr().err
+    assert not (tmp_path / "run").exists() and not (tmp_path / "r.md").exists()
+
+
+def test_figure_that_does_not_apply_gives_the_reason(tmp_path, monkeypatch):
+    monkeypatch.setattr(batch, "known_figures", stand_in)
+    path = one_row(tmp_path, "step.v3_low_v", topology="nmc", cell="nmc")
+    [line] = failure(path)
+    assert has([line], path, "target[0].figure", "does not apply to nmc (nmc has no node v3)")
+
+
+def test_figures_listed_come_from_the_benches(tmp_path, monkeypatch):
+    monkeypatch.setattr(batch, "known_figures", stand_in)
+    path = one_row(tmp_path, "loop.phase_deg", topology="nmc", cell="nmc")
+    [line] = failure(path)
+    assert line.endswith("The figures are comp.cc_total_pf, loop.a0_db, loop.pm_deg, nmc.area_um2, offset.vos_mv")
+
+
+@pytest.mark.parametrize("figure", ["loop.a0_db", "comp.cc_total_pf", "nmc.area_um2"])
+def test_figure_that_applies_loads(tmp_path, monkeypatch, figure):
+    monkeypatch.setattr(batch, "known_figures", stand_in)
+    spec.load(one_row(tmp_path, figure, topology="nmc", cell="nmc"))
+
+
+def test_area_of_another_cell_fails(tmp_path):
+    path = one_row(tmp_path, "amp3.area_um2", topology="nmc", cell="nmc")
+    [line] = failure(path)
+    assert has([line], path, "target[0].figure", "no bench prints for nmc") and "nmc.area_um2" in line
+
+
+def test_area_with_unreadable_sizes_names_the_sizes(tmp_path):
+    path = one_row(tmp_path, "amp3.area_um2")
+    (tmp_path / "sizes" / "amp3.toml").write_text('cell = "amp3"\n')
+    lines = failure(path)
+    assert len(lines) == 1 and has(lines, path, "sizes", "no topology"), lines
+
+
+@pytest.mark.parametrize("given", [["loop.a0_db"], {"loop.a0_db": 3}, {"loop.a0_db": ""}, {3: None}, None])
+def test_garbled_bench_figures_fail(tmp_path, monkeypatch, given):
+    monkeypatch.setattr(batch, "known_figures", lambda topology: given)
+    path = one_row(tmp_path, "loop.a0_db")
+    assert has(failure(path), path, "topology", "not a table of figures")
+
+
+@pytest.mark.parametrize("extra, words", [
+    ("", "needs samples and statistic"),
+    ("samples = 30\n", "needs samples and statistic"),
+    ('statistic = "sigma"\n', "needs samples and statistic"),
+])
+def test_offset_needs_its_samples(tmp_path, extra, words):
+    path = one_row(tmp_path, "offset.vos_mv", extra=extra)
+    assert has(failure(path), path, "target[0]", words)
+
+
+def test_offset_with_its_samples_loads(tmp_path):
+    spec.load(one_row(tmp_path, "offset.vos_mv", extra='samples = 30\nstatistic = "sigma"\n'))
