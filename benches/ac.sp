@@ -3,7 +3,11 @@ amp3 open-loop gain with the DC loop closed through an inductor
 * ac.sp   Open-loop AC of amp3, cross-check of the loop bench
 * ============================================================================
 
+* sign-off values, set by the batch runner from the corner and the specification
 .param vdd=1.2
+.param cl=10p
+.param vcm=0.6
+.param ibias=10u
 
 * standalone models and block, dropped by signoff
 .include ../netlists/amp3.spice
@@ -15,9 +19,9 @@ amp3 open-loop gain with the DC loop closed through an inductor
 * Follower at DC, open at AC
 * ----------------------------------------------------------------------------
 vdd     vdd    0      {vdd}
-ibias   vdd    ibias  10u
-vinp    inp    0      dc 0.6 ac 1
-cl      out    0      10p
+ibias   vdd    ibias  {ibias}
+vinp    inp    0      dc {vcm} ac 1
+cl      out    0      {cl}
 xdut    vdd    0      inp    inn    out    ibias  amp3
 lopen   out    inn    1G
 chold   inn    0      1

@@ -3,7 +3,11 @@ amp3 loop gain with Tian's probe in the closed follower
 * loop.sp   Loop gain of amp3 by closed-loop probe
 * ============================================================================
 
+* sign-off values, set by the batch runner from the corner and the specification
 .param vdd=1.2
+.param cl=10p
+.param vcm=0.6
+.param ibias=10u
 
 * standalone models and block, dropped by signoff
 .include ../netlists/amp3.spice
@@ -15,9 +19,9 @@ amp3 loop gain with Tian's probe in the closed follower
 * Unity-gain follower
 * ----------------------------------------------------------------------------
 vdd     vdd    0      {vdd}
-ibias   vdd    ibias  10u
-vinp    inp    0      dc 0.6 pulse(0.6 0.603 50n 0.1n 0.1n 10u 20u)
-cl      out    0      10p
+ibias   vdd    ibias  {ibias}
+vinp    inp    0      dc {vcm} pulse({vcm} {vcm+0.003} 50n 0.1n 0.1n 10u 20u)
+cl      out    0      {cl}
 xdut    vdd    0      inp    fb     out    ibias  amp3
 
 * probe in the feedback wire, iprobe on the + node of vprobe

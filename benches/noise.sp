@@ -3,7 +3,11 @@ amp3 input-referred noise in the unity-gain follower
 * noise.sp   Input-referred noise density and its integral
 * ============================================================================
 
+* sign-off values, set by the batch runner from the corner and the specification
 .param vdd=1.2
+.param cl=10p
+.param vcm=0.6
+.param ibias=10u
 
 * standalone models and block, dropped by signoff
 .include ../netlists/amp3.spice
@@ -16,9 +20,9 @@ amp3 input-referred noise in the unity-gain follower
 * ----------------------------------------------------------------------------
 * vinp needs its AC value, because ngspice aborts .noise on an input source without one.
 vdd     vdd    0      {vdd}
-ibias   vdd    ibias  10u
-vinp    inp    0      dc 0.6 ac 1
-cl      out    0      10p
+ibias   vdd    ibias  {ibias}
+vinp    inp    0      dc {vcm} ac 1
+cl      out    0      {cl}
 xdut    vdd    0      inp    out    out    ibias  amp3
 
 .control

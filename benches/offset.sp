@@ -3,7 +3,11 @@ amp3 input offset in the unity-gain follower
 * offset.sp   OUT minus INP at the operating point
 * ============================================================================
 
+* sign-off values, set by the batch runner from the corner and the specification
 .param vdd=1.2
+.param cl=10p
+.param vcm=0.6
+.param ibias=10u
 
 * standalone models and block, dropped by signoff
 .include ../netlists/amp3.spice
@@ -15,9 +19,9 @@ amp3 input offset in the unity-gain follower
 * Unity-gain follower at VCM
 * ----------------------------------------------------------------------------
 vdd     vdd    0      {vdd}
-ibias   vdd    ibias  10u
-vinp    inp    0      dc 0.6
-cl      out    0      10p
+ibias   vdd    ibias  {ibias}
+vinp    inp    0      dc {vcm}
+cl      out    0      {cl}
 xdut    vdd    0      inp    out    out    ibias  amp3
 
 .control

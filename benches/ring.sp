@@ -3,7 +3,11 @@ amp3 inner-loop ringing, follower and AC-opened loop side by side
 * ring.sp   Ringing of amp3 inner nodes with no input
 * ============================================================================
 
+* sign-off values, set by the batch runner from the corner and the specification
 .param vdd=1.2
+.param cl=10p
+.param vcm=0.6
+.param ibias=10u
 
 * standalone models and block, dropped by signoff
 .include ../netlists/amp3.spice
@@ -15,24 +19,24 @@ amp3 inner-loop ringing, follower and AC-opened loop side by side
 * Supply, bias and input
 * ----------------------------------------------------------------------------
 vdd       vdd    0       {vdd}
-ibclosed  vdd    ibc     10u
-ibopen    vdd    ibo     10u
+ibclosed  vdd    ibc     {ibias}
+ibopen    vdd    ibo     {ibias}
 
 * A 1 mV, 1 ns kick at 100 ns is the only input. It disturbs a marginal inner
 * loop that the exact operating point alone would leave at rest.
-vinp      inp    0       dc 0.6 pulse(0.6 0.601 100n 0.1n 0.1n 1n 10u)
+vinp      inp    0       dc {vcm} pulse({vcm} {vcm+0.001} 100n 0.1n 0.1n 1n 10u)
 
 * ----------------------------------------------------------------------------
 * Closed unity-gain follower
 * ----------------------------------------------------------------------------
 xclosed   vdd    0       inp    outc   outc   ibc    amp3
-clc       outc   0       10p
+clc       outc   0       {cl}
 
 * ----------------------------------------------------------------------------
 * Loop open at AC, closed at DC through the inductor
 * ----------------------------------------------------------------------------
 xopen     vdd    0       inp    inno   outo   ibo    amp3
-clo       outo   0       10p
+clo       outo   0       {cl}
 lopen     outo   inno    1G
 chold     inno   0       1
 

@@ -3,7 +3,11 @@ amp3 step response, 50 mV follower and 500 mV inverting stage
 * step.sp   Slew and settling of amp3 on small and large steps
 * ============================================================================
 
+* sign-off values, set by the batch runner from the corner and the specification
 .param vdd=1.2
+.param cl=10p
+.param vcm=0.6
+.param ibias=10u
 
 * standalone models and block, dropped by signoff
 .include ../netlists/amp3.spice
@@ -23,18 +27,18 @@ vdd     vdd     0       {vdd}
 * ----------------------------------------------------------------------------
 * Unity-gain follower, 50 mV at INP
 * ----------------------------------------------------------------------------
-ib50    vdd     ib50    10u
-vin50   in50    0       dc 0.6 pulse(0.6 0.65 200n 50n 50n 3u 10u)
-cl50    out50   0       10p
+ib50    vdd     ib50    {ibias}
+vin50   in50    0       dc {vcm} pulse({vcm} {vcm+0.05} 200n 50n 50n 3u 10u)
+cl50    out50   0       {cl}
 xdut    vdd     0       in50    out50   out50   ib50    amp3
 
 * ----------------------------------------------------------------------------
-* Inverting stage of gain -1, OUT from 0.35 V to 0.85 V
+* Inverting stage of gain -1, OUT 250 mV either side of VCM
 * ----------------------------------------------------------------------------
-ib500   vdd     ib500   10u
-vcm     cm      0       0.6
-vin500  in500   0       dc 0.85 pulse(0.85 0.35 200n 50n 50n 3u 10u)
-cl500   out500  0       10p
+ib500   vdd     ib500   {ibias}
+vcm     cm      0       {vcm}
+vin500  in500   0       dc {vcm+0.25} pulse({vcm+0.25} {vcm-0.25} 200n 50n 50n 3u 10u)
+cl500   out500  0       {cl}
 xinv    vdd     0       cm      inn500  out500  ib500   amp3
 
 * The feedback resistor is driven from an ideal copy of OUT, so OUT carries CL

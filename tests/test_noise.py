@@ -205,7 +205,7 @@ def test_channel_noise_of_the_first_stage_against_hand(typical, generators, hand
 # ----------------------------------------------------------------------------
 @pytest.mark.parametrize("old, new, message", [
     ("noise v(out) vinp dec 50 10 10meg\n", "",            "vector inoise_total is not available"),
-    ("dc 0.6 ac 1",                          "dc 0.6",      "exited with 1"),
+    ("dc {vcm} ac 1",                        "dc {vcm}",    "exited with 1"),
     ("setplot previous\n",                   "",            "no such vector inoise_spectrum"),
     ("noise v(out) vinp lin 1 1k 1k\n",      "",            "printed no vn_1k_nv"),
     ("print vn_int_uv\n",                    "",            "printed no vn_int_uv"),

@@ -31,10 +31,22 @@ def deck_line(pattern):
     return match
 
 
+def deck_value(text):
+    """A number of the deck, or a parameter of it plus or minus one, as in {vcm+0.25}."""
+    if not text.startswith("{"):
+        return spice_number(text)
+    match = re.fullmatch(r"\{([a-z]\w*)(?:([-+])([^}]+))?\}", text)
+    assert match, f"step.sp: {text} is not a parameter plus or minus a number"
+    value = spice_number(deck_line(rf"^\.param {match[1]}=(\S+)$")[1])
+    if match[2]:
+        value += spice_number(match[3]) * (1 if match[2] == "+" else -1)
+    return value
+
+
 def pulse(source):
     """Levels and edge time of a source's pulse in the deck."""
     match = deck_line(rf"^{source}\s.*pulse\((\S+) (\S+) (\S+) (\S+) (\S+) (\S+) (\S+)\)")
-    return [spice_number(value) for value in match.groups()]
+    return [deck_value(value) for value in match.groups()]
 
 
 @pytest.fixture(scope="module")

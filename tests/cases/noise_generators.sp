@@ -4,6 +4,9 @@ amp3 noise generators of the first stage in the unity-gain follower
 * ============================================================================
 
 .param vdd=1.2
+.param cl=10p
+.param vcm=0.6
+.param ibias=10u
 
 * standalone models and block, replaced by the batch runner
 .include ../../netlists/amp3.spice
@@ -15,9 +18,9 @@ amp3 noise generators of the first stage in the unity-gain follower
 * Unity-gain follower as in the noise bench
 * ----------------------------------------------------------------------------
 vdd     vdd    0      {vdd}
-ibias   vdd    ibias  10u
-vinp    inp    0      dc 0.6 ac 1
-cl      out    0      10p
+ibias   vdd    ibias  {ibias}
+vinp    inp    0      dc {vcm} ac 1
+cl      out    0      {cl}
 xdut    vdd    0      inp    out    out    ibias  amp3
 
 .control

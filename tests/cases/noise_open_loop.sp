@@ -4,6 +4,9 @@ amp3 input-referred noise at 1 kHz with the loop open at AC
 * ============================================================================
 
 .param vdd=1.2
+.param cl=10p
+.param vcm=0.6
+.param ibias=10u
 
 * standalone models and block, replaced by the batch runner
 .include ../../netlists/amp3.spice
@@ -15,9 +18,9 @@ amp3 input-referred noise at 1 kHz with the loop open at AC
 * Follower at DC, open at AC as in the ac bench
 * ----------------------------------------------------------------------------
 vdd     vdd    0      {vdd}
-ibias   vdd    ibias  10u
-vinp    inp    0      dc 0.6 ac 1
-cl      out    0      10p
+ibias   vdd    ibias  {ibias}
+vinp    inp    0      dc {vcm} ac 1
+cl      out    0      {cl}
 xdut    vdd    0      inp    inn    out    ibias  amp3
 lopen   out    inn    1G
 chold   inn    0      1
