@@ -60,7 +60,12 @@ set wr_vecnames
 set numdgt=15
 
 tran 1n 6.3u 0 1n
-wrdata step_tran.dat v(in50) v(out50) v(in500) v(out500) v(xinv.v3) v(xinv.tail)
+wrdata step_tran.dat v(in50) v(out50) v(in500) v(out500)
+
+* Each inner node is written to a file of its own, so a topology without the
+* node loses that line alone.
+wrdata step_tail.dat v(xinv.tail)
+wrdata step_v3.dat  v(xinv.v3)
 
 * least tail voltage of the inverting stage's input pair
 let tail_min_v = vecmin(v(xinv.tail))

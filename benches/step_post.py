@@ -2,6 +2,7 @@
 # ============================================================================
 # step_post.py   Slew, settling and V3 levels from the step bench
 # ============================================================================
+import argparse
 import math
 import os
 import sys
@@ -15,8 +16,13 @@ from wavedata import MeasurementError, read_table  # noqa: E402
 # ----------------------------------------------------------------------------
 # Bench contract
 # ----------------------------------------------------------------------------
-STEP_RUN = "step_tran.dat"
-HEADER   = ["time", "v(in50)", "v(out50)", "v(in500)", "v(out500)", "v(xinv.v3)", "v(xinv.tail)"]
+STEP_RUN  = "step_tran.dat"
+HEADER    = ["time", "v(in50)", "v(out50)", "v(in500)", "v(out500)"]
+V3_RUN    = "step_v3.dat"
+V3_HEADER = ["time", "v(xinv.v3)"]
+
+# inner nodes that a run may declare absent
+OPTIONAL  = ("v3",)
 
 # input column, output column, nominal input step in V, closed-loop gain
 SMALL = ("v(in50)", "v(out50)", 0.05, 1.0)
@@ -45,7 +51,7 @@ V3_DRIFT        = 5e-3
 # ----------------------------------------------------------------------------
 # Reading
 # ----------------------------------------------------------------------------
-def read_run(folder):
+def read_run(folder, absent=()):
     rows = read_table(Path(folder) / STEP_RUN, HEADER)
     if len(rows) < 2:
         raise MeasurementError(f"{STEP_RUN}: {len(rows)} points")
@@ -54,7 +60,15 @@ def read_run(folder):
     if widest > MAX_TIME_STEP * (1 + 1e-6):
         raise MeasurementError(f"{STEP_RUN}: time step reaches {widest * 1e9:.3g} ns, "
                                f"more than {MAX_TIME_STEP * 1e9:g} ns")
-    return {name: [row[index] for row in rows] for index, name in enumerate(HEADER)}
+    data = {name: [row[index] for row in rows] for index, name in enumerate(HEADER)}
+
+    # V3 comes from the same transient, so its file must hold the same time points.
+    if "v3" not in absent:
+        inner = read_table(Path(folder) / V3_RUN, V3_HEADER)
+        if [row[0] for row in inner] != time:
+            raise MeasurementError(f"{V3_RUN}: time points differ from {STEP_RUN}, so the two are not one run")
+        data[V3] = [row[1] for row in inner]
+    return data
 
 
 # ----------------------------------------------------------------------------
@@ -191,39 +205,43 @@ def v3_level(time, wave, step):
 # ----------------------------------------------------------------------------
 # Figures
 # ----------------------------------------------------------------------------
-def figures(folder):
-    data = read_run(folder)
+def figures(folder, absent=()):
+    data = read_run(folder, absent)
     time = data["time"]
     small = measure(data, *SMALL, (BAND, FINE_BAND))
     large = measure(data, *LARGE, (BAND,))
     rising = next(step for step in large if step["sense"] == "rising")
     falling = next(step for step in large if step["sense"] == "falling")
 
-    return {
+    found = {
         "sr_v_per_us":   min(slew(time, data[LARGE[1]], step) for step in large) / 1e6,
         "ts50_ns":       max(step["settle"][BAND] for step in small) * 1e9,
         "ts500_ns":      max(step["settle"][BAND] for step in large) * 1e9,
         "ts50_fine_ns":  max(step["settle"][FINE_BAND] for step in small) * 1e9,
         "overshoot_pct": max(step["overshoot"] for step in small + large) * 100,
-        "v3_low_v":      v3_level(time, data[V3], falling),
-        "v3_high_v":     v3_level(time, data[V3], rising),
     }
+    if "v3" not in absent:
+        found["v3_low_v"] = v3_level(time, data[V3], falling)
+        found["v3_high_v"] = v3_level(time, data[V3], rising)
+    return found
 
 
 # ----------------------------------------------------------------------------
 # Main
 # ----------------------------------------------------------------------------
 def main(argv):
-    if len(argv) > 1:
-        folder = argv[1]
-    elif os.environ.get("SIGNOFF_DIR"):
-        folder = os.environ["SIGNOFF_DIR"]
-    else:
+    parser = argparse.ArgumentParser(prog="step_post", description="Figures of the step bench from its run folder.")
+    parser.add_argument("folder", nargs="?", help="run folder (default: SIGNOFF_DIR)")
+    parser.add_argument("--absent", action="append", default=[], choices=OPTIONAL,
+                        help="an inner node that the topology lacks, so its figures are not measured")
+    arguments = parser.parse_args(argv[1:])
+    folder = arguments.folder or os.environ.get("SIGNOFF_DIR")
+    if not folder:
         print("step_post: give the run folder as argument or in SIGNOFF_DIR", file=sys.stderr)
         return 2
 
     try:
-        found = figures(folder)
+        found = figures(folder, set(arguments.absent))
     except MeasurementError as error:
         print(f"step_post: {error}", file=sys.stderr)
         return 1

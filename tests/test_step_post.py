@@ -39,6 +39,9 @@ WINDOWS = ((STARTS[1] - 0.2 * (STARTS[1] - MIDDLES[0]), STARTS[1]),
 V3_AT_LOW  = 0.82
 V3_AT_HIGH = 0.43
 
+# columns of the made-up run, the last of which goes to the V3 file
+COLUMNS = [*step_post.HEADER, step_post.V3]
+
 
 # ----------------------------------------------------------------------------
 # Responses, each 0 before the input edge's midpoint and 1 when settled
@@ -113,20 +116,27 @@ def rows(small=(exponential(15e-9), exponential(15e-9)), large=(ramp(80e-9), ram
             large_input(t) if large_input else trapezoid(t, 0.85, 0.35),
             output(t, 0.3501, 0.5 * -large_gain, *large),
             output(t, V3_AT_LOW, V3_AT_HIGH - V3_AT_LOW, v3, v3),
-            output(t, 0.33, -0.03, v3, v3),
         ]
         for column, (volts, edge) in (drift or {}).items():
             begin, end = WINDOWS[edge]
-            row[step_post.HEADER.index(column)] += volts * min(1.0, max(0.0, (t - begin) / (end - begin)))
+            row[COLUMNS.index(column)] += volts * min(1.0, max(0.0, (t - begin) / (end - begin)))
         found.append(row)
     return found
 
 
-def write_rows(path, table, header=None):
-    header = header or step_post.HEADER
+def write_rows(path, table, header):
     lines = [" " + " ".join(f"{name:<22}" for name in header)]
     lines += [" " + " ".join(f"{value: .15e}" for value in row) for row in table]
     path.write_text("\n".join(lines) + "\n")
+
+
+def write_run(folder, table, header=None, v3_header=None, v3=True):
+    """The two files of one run, the waves and, unless v3 is False, V3 on the same time points."""
+    outer = len(step_post.HEADER)
+    write_rows(folder / step_post.STEP_RUN, [row[:outer] for row in table], header or step_post.HEADER)
+    if v3:
+        write_rows(folder / step_post.V3_RUN, [[row[0], *row[outer:]] for row in table],
+                   v3_header or step_post.V3_HEADER)
 
 
 def run_post(*arguments, env=None):
@@ -144,7 +154,7 @@ def figures(result):
 
 
 def bench(folder, **options):
-    write_rows(folder / step_post.STEP_RUN, rows(**options))
+    write_run(folder, rows(**options))
     result = run_post(folder)
     assert result.returncode == 0, result.stderr
     return figures(result)
@@ -157,7 +167,7 @@ def assert_failed(result, words):
 
 
 def failed(folder, words, **options):
-    write_rows(folder / step_post.STEP_RUN, rows(**options))
+    write_run(folder, rows(**options))
     assert_failed(run_post(folder), words)
 
 
@@ -178,7 +188,7 @@ def test_clean_run(tmp_path):
 
 
 def test_run_folder_from_signoff_dir(tmp_path):
-    write_rows(tmp_path / step_post.STEP_RUN, rows())
+    write_run(tmp_path, rows())
     result = run_post(env=dict(os.environ, SIGNOFF_DIR=str(tmp_path)))
     assert result.returncode == 0, result.stderr
     assert figures(result)["ts500_ns"] == pytest.approx(80 * 0.99, abs=0.05)
@@ -373,24 +383,29 @@ def test_empty_file(tmp_path):
 
 
 def test_header_only(tmp_path):
-    write_rows(tmp_path / step_post.STEP_RUN, [])
+    write_run(tmp_path, [])
     assert_failed(run_post(tmp_path), "0 points")
 
 
 def test_wrong_header(tmp_path):
-    header = [*step_post.HEADER[:-2], "v(xdut.v3)", step_post.HEADER[-1]]
-    write_rows(tmp_path / step_post.STEP_RUN, rows(), header)
-    assert_failed(run_post(tmp_path), "header is")
+    header = [*step_post.HEADER[:-1], "v(xdut.out500)"]
+    write_run(tmp_path, rows(), header)
+    assert_failed(run_post(tmp_path), "step_tran.dat: header is")
+
+
+def test_wrong_v3_header(tmp_path):
+    write_run(tmp_path, rows(), v3_header=["time", "v(xdut.v3)"])
+    assert_failed(run_post(tmp_path), "step_v3.dat: header is")
 
 
 @pytest.mark.parametrize("damage, words", [
     (lambda line: line.replace("e-", "x-", 1), "not a number"),
-    (lambda line: line.rsplit(" ", 1)[0], "columns, expected 7"),
+    (lambda line: line.rsplit(" ", 1)[0], "columns, expected 5"),
     (lambda line: " ".join([*line.split()[:3], "nan", *line.split()[4:]]), "not finite"),
 ], ids=["not-a-number", "short-line", "nan"])
 def test_garbled_line(tmp_path, damage, words):
     path = tmp_path / step_post.STEP_RUN
-    write_rows(path, rows())
+    write_run(tmp_path, rows())
     lines = path.read_text().splitlines()
     lines[3000] = damage(lines[3000])
     path.write_text("\n".join(lines) + "\n")
@@ -400,13 +415,71 @@ def test_garbled_line(tmp_path, damage, words):
 def test_time_not_rising(tmp_path):
     table = rows()
     table[3000][0] = table[2999][0]
-    write_rows(tmp_path / step_post.STEP_RUN, table)
+    write_run(tmp_path, table)
     assert_failed(run_post(tmp_path), "time does not rise")
 
 
 def test_truncated_file(tmp_path):
     path = tmp_path / step_post.STEP_RUN
-    write_rows(path, rows())
+    write_run(tmp_path, rows())
     path.write_text(path.read_text()[:len(path.read_text()) // 3])
     result = run_post(tmp_path)
     assert result.returncode != 0 and result.stdout == ""
+
+
+# ----------------------------------------------------------------------------
+# Topologies without V3
+# ----------------------------------------------------------------------------
+OUTER = ["sr_v_per_us", "ts50_ns", "ts500_ns", "ts50_fine_ns", "overshoot_pct"]
+
+
+def test_declared_absent_v3_gives_the_other_figures(tmp_path):
+    for name in ("with", "without"):
+        (tmp_path / name).mkdir()
+    with_v3 = bench(tmp_path / "with")
+    write_run(tmp_path / "without", rows(), v3=False)
+    result = run_post(tmp_path / "without", "--absent", "v3")
+    assert result.returncode == 0, result.stderr
+    found = figures(result)
+    assert list(found) == OUTER
+    assert found == {name: with_v3[name] for name in OUTER}
+
+
+def test_missing_v3_file_without_declaration_fails(tmp_path):
+    write_run(tmp_path, rows(), v3=False)
+    assert_failed(run_post(tmp_path), "step_v3.dat is missing")
+
+
+def test_missing_v3_file_under_signoff_fails(tmp_path):
+    write_run(tmp_path, rows(), v3=False)
+    assert_failed(run_post(env=dict(os.environ, SIGNOFF_DIR=str(tmp_path))), "step_v3.dat is missing")
+
+
+def test_garbled_v3_file_fails(tmp_path):
+    write_run(tmp_path, rows())
+    path = tmp_path / step_post.V3_RUN
+    lines = path.read_text().splitlines()
+    lines[2000] = lines[2000].replace("e-", "x-", 1)
+    path.write_text("\n".join(lines) + "\n")
+    assert_failed(run_post(tmp_path), "step_v3.dat line 2001: not a number")
+
+
+def test_v3_file_of_another_run_fails(tmp_path):
+    write_run(tmp_path, rows())
+    write_rows(tmp_path / step_post.V3_RUN, [[row[0], row[-1]] for row in rows(dt=0.8e-9)], step_post.V3_HEADER)
+    assert_failed(run_post(tmp_path), "time points differ")
+
+
+def test_v3_file_one_point_short_fails(tmp_path):
+    table = rows()
+    write_run(tmp_path, table)
+    write_rows(tmp_path / step_post.V3_RUN, [[row[0], row[-1]] for row in table[:-1]], step_post.V3_HEADER)
+    assert_failed(run_post(tmp_path), "time points differ")
+
+
+@pytest.mark.parametrize("node", ["tail", "v1", ""])
+def test_other_absent_node_is_refused(tmp_path, node):
+    write_run(tmp_path, rows())
+    result = run_post(tmp_path, "--absent", node)
+    assert result.returncode == 2 and result.stdout == ""
+    assert "--absent" in result.stderr
