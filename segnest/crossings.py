@@ -15,10 +15,11 @@ CROSSINGS = ("ss_bcs_cold", "ss_bcs_hot", "ff_wcs_cold", "ff_wcs_hot",
 BENCHES   = (batch.LOOP, batch.PSRR)
 
 
-def run(netlist, cell, folder, jobs_at_once=None, out=sys.stdout):
+def run(netlist, cell, folder, jobs_at_once=None, out=sys.stdout, conditions=batch.SIGNOFF):
     """Loop and psrr figures at every crossing, as {corner: {"bench.figure": value}}."""
     drawn = (batch.Candidate("drawn"),)
-    jobs = [batch.Job(bench, Path(netlist), cell, corners.parse(name), drawn, Path(folder) / f"{name}_{bench.name}")
+    jobs = [batch.Job(bench, Path(netlist), cell, corners.parse(name), drawn, Path(folder) / f"{name}_{bench.name}",
+                      conditions)
             for name in CROSSINGS for bench in BENCHES]
 
     def progress(done, total, result):
@@ -87,7 +88,8 @@ def main(argv=None):
         netlist = Path(arguments.netlist)
         if not netlist.is_file():
             raise evaluate.EvaluateError(f"{netlist}: no such netlist, run signoff run signoff/amp3.toml first")
-        figures = run(netlist, arguments.cell, arguments.folder, arguments.jobs)
+        figures = run(netlist, arguments.cell, arguments.folder, arguments.jobs,
+                      conditions=evaluate.conditions(spec))
         text = report(spec, render.shown(netlist), figures, render.shown(arguments.spec), drawn_at())
         render.write(text, arguments.output)
     except (specification.SpecError, batch.BatchError, evaluate.EvaluateError) as error:

@@ -55,18 +55,20 @@ def worst(target, values, corners):
 # ----------------------------------------------------------------------------
 # Simulation
 # ----------------------------------------------------------------------------
-def check_conditions(spec):
-    """The benches are the sign-off decks, so the specification must state their conditions."""
-    expected = {"cl": block.CL_F, "vcm": block.VCM_V, "ibias": block.IBIAS_A, "vdd": block.VDD_V}
-    for key, value in expected.items():
-        given = getattr(spec, key)
-        if not math.isclose(given, value, rel_tol=1e-9):
-            raise EvaluateError(f"{spec.name}: {key} is {given:g}, but the benches are written for {value:g}")
+def conditions(spec):
+    """Load, common mode and reference current of the specification, for every job."""
+    try:
+        return batch.Conditions(spec.cl, spec.vcm, spec.ibias)
+    except batch.BatchError as error:
+        raise EvaluateError(f"{spec.name}: {error}") from None
 
 
 def simulate(spec, folder, jobs_at_once=None, out=sys.stdout):
     """Figures of the current sizes as {corner: {"bench.figure": value}}."""
-    check_conditions(spec)
+    # Each corner sets the supply, so a specification at another nominal VDD would not be simulated as written.
+    if not math.isclose(spec.vdd, block.VDD_V, rel_tol=1e-9):
+        raise EvaluateError(f"{spec.name}: vdd is {spec.vdd:g}, but the corners set the supply, {block.VDD_V:g} V"
+                            f" unless the corner's name gives another")
     cell, topology, _ = render.read_sizes(spec.sizes)
     if topology != spec.topology:
         raise EvaluateError(f"{render.shown(spec.sizes)} holds topology {topology}, the specification asks for"
@@ -76,7 +78,8 @@ def simulate(spec, folder, jobs_at_once=None, out=sys.stdout):
     render.write(render.render(spec.sizes), netlist)
 
     current = (batch.Candidate("current"),)
-    jobs = [batch.Job(bench, netlist, cell, corner, current, folder / f"{corner.name}_{bench.name}")
+    given = conditions(spec)
+    jobs = [batch.Job(bench, netlist, cell, corner, current, folder / f"{corner.name}_{bench.name}", given)
             for corner in spec.corners for bench in batch.BENCHES.values()]
 
     def progress(done, total, result):
@@ -116,7 +119,7 @@ def sampled(spec, netlist, cell, folder, jobs_at_once=None, out=sys.stdout):
         if target.figure != "offset.vos_mv" or target.statistic != "sigma":
             raise EvaluateError(f"{target.name}: only the sigma of offset.vos_mv is sampled here")
         offsets = montecarlo.sample_offsets(netlist, cell, target.samples, Path(folder) / f"mc_{target.name}",
-                                            jobs_at_once)
+                                            jobs_at_once, conditions(spec))
         found[target.name] = montecarlo.statistics(offsets)[1]
         print(f"[mc] {target.name}: sigma {found[target.name]:.4g} mV over {target.samples} samples at tt",
               file=out, flush=True)

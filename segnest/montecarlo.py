@@ -67,13 +67,13 @@ def statistics(values):
 # ----------------------------------------------------------------------------
 # One sample
 # ----------------------------------------------------------------------------
-def sample_deck(netlist, cell, seed):
+def sample_deck(netlist, cell, seed, conditions=batch.SIGNOFF):
     """The offset bench on the netlist, with the mismatch section of the tt library and a fixed seed."""
     where = batch.shown_path(BENCH)
     if not BENCH.is_file():
         raise MonteCarloError(f"{where}: no such bench")
     circuit, control = batch.split_bench(BENCH.read_text(), where)
-    lines = batch.circuit_lines(circuit, netlist, cell, TYPICAL, where)
+    lines = batch.circuit_lines(circuit, netlist, cell, TYPICAL, where, conditions)
     if lines.count(NOMINAL) != 1:
         raise MonteCarloError(f"the tt corner no longer reads {NOMINAL!r}, so its mismatch section cannot be put in")
     lines = [MISMATCH if line == NOMINAL else line for line in lines]
@@ -94,9 +94,9 @@ def read_sample(text, folder):
         raise MonteCarloError(str(error)) from None
 
 
-def run_sample(netlist, cell, index, folder):
+def run_sample(netlist, cell, index, folder, conditions=batch.SIGNOFF):
     """Sample number index in its own folder: a fresh ngspice process that parses netlist and models."""
-    deck = sample_deck(netlist, cell, seed(index))
+    deck = sample_deck(netlist, cell, seed(index), conditions)
     try:
         text = runner.run(deck, folder, "offset", extra=["set ngdebug"])
     except runner.SpiceError as error:
@@ -115,7 +115,7 @@ def check_netlist(netlist, cell):
     batch.cell_parameters(netlist.read_text(), cell)
 
 
-def run_samples(netlist, cell, count, folder, jobs=None, progress=None):
+def run_samples(netlist, cell, count, folder, jobs=None, progress=None, conditions=batch.SIGNOFF):
     """Every sample, up to jobs ngspice processes at once; samples in the order of their seeds."""
     check_count(count, folder)
     check_netlist(netlist, cell)
@@ -123,7 +123,7 @@ def run_samples(netlist, cell, count, folder, jobs=None, progress=None):
     folders = [folder / f"sample_{index:03d}" for index in range(1, count + 1)]
 
     with ThreadPoolExecutor(max_workers=batch.workers(jobs)) as pool:
-        futures = [pool.submit(run_sample, netlist, cell, index, sample_folder)
+        futures = [pool.submit(run_sample, netlist, cell, index, sample_folder, conditions)
                    for index, sample_folder in enumerate(folders, 1)]
         try:
             for done, future in enumerate(as_completed(futures), 1):
@@ -137,9 +137,9 @@ def run_samples(netlist, cell, count, folder, jobs=None, progress=None):
     return [future.result() for future in futures]
 
 
-def sample_offsets(netlist_path, cell, count, folder, jobs=None):
+def sample_offsets(netlist_path, cell, count, folder, jobs=None, conditions=batch.SIGNOFF):
     """Offset of each mismatch sample in mV, in the order of the seeds."""
-    return [sample.vos_mv for sample in run_samples(netlist_path, cell, count, folder, jobs)]
+    return [sample.vos_mv for sample in run_samples(netlist_path, cell, count, folder, jobs, conditions=conditions)]
 
 
 # ----------------------------------------------------------------------------
@@ -151,7 +151,6 @@ def netlist_of(path, cell, folder):
     if path.suffix != ".toml":
         return path, cell or path.stem
     spec = specification.load(path)
-    evaluate.check_conditions(spec)
     sized_cell, topology, _ = render.read_sizes(spec.sizes)
     if topology != spec.topology:
         raise MonteCarloError(f"{render.shown(spec.sizes)} holds topology {topology}, the specification asks"

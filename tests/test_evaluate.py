@@ -134,10 +134,10 @@ def test_corner_missing_fails():
 # ----------------------------------------------------------------------------
 # Simulation
 # ----------------------------------------------------------------------------
-@pytest.mark.parametrize("key, value", [("cl", 20e-12), ("vcm", 0.5), ("ibias", 5e-6), ("vdd", 1.1)])
-def test_conditions_other_than_the_benches_fail(tmp_path, key, value):
-    with pytest.raises(evaluate.EvaluateError, match=f"{key} is"):
-        evaluate.simulate(amp3(**{key: value}), tmp_path)
+@pytest.mark.parametrize("value", [1.1, 1.3])
+def test_supply_other_than_the_corners_fails(tmp_path, value):
+    with pytest.raises(evaluate.EvaluateError, match=f"vdd is {value:g}, but the corners set the supply"):
+        evaluate.simulate(amp3(vdd=value), tmp_path)
 
 
 def test_topology_other_than_the_sizes_fails(tmp_path):

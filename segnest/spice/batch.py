@@ -1,6 +1,7 @@
 # ============================================================================
 # batch.py   Many candidates per ngspice process, one per corner
 # ============================================================================
+import math
 import os
 import re
 import subprocess
@@ -9,6 +10,7 @@ from concurrent.futures import ThreadPoolExecutor, as_completed
 from dataclasses import dataclass, field
 from pathlib import Path
 
+from segnest import block
 from segnest.spice import runner
 
 ROOT = Path(__file__).resolve().parent.parent.parent
@@ -23,6 +25,10 @@ READ = re.compile(r"(?m)^max line length \d+, max subst\. per line \d+, number o
 PARAMETER = re.compile(r"[a-z][a-z0-9_]*")
 VALUE     = re.compile(r"[-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?[a-z]*")
 NAME      = re.compile(r"[A-Za-z0-9][A-Za-z0-9_.-]*")
+
+# .param lines of a bench that the runner sets, each on a line of its own
+DECK_PARAMETERS = ("vdd", "cl", "vcm", "ibias")
+ASSIGNMENT      = re.compile(r"([a-z_][a-z0-9_]*)\s*=")
 
 
 class BatchError(runner.SpiceError):
@@ -44,6 +50,31 @@ class Candidate:
         for key, value in self.params.items():
             if not PARAMETER.fullmatch(str(key)) or not VALUE.fullmatch(str(value).lower()):
                 raise BatchError(f"candidate {self.name}: {key}={value!r} is not a parameter assignment")
+
+
+@dataclass(frozen=True)
+class Conditions:
+    """Load, input common mode and reference current of a run, in F, V and A."""
+    cl: float = block.CL_F
+    vcm: float = block.VCM_V
+    ibias: float = block.IBIAS_A
+
+    def __post_init__(self):
+        for key in ("cl", "vcm", "ibias"):
+            value = getattr(self, key)
+            if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+                raise BatchError(f"conditions: {key} = {value!r} is not a finite number")
+        for key in ("cl", "ibias"):
+            if getattr(self, key) <= 0:
+                raise BatchError(f"conditions: {key} = {getattr(self, key):g} is not positive")
+        if self.vcm < 0:
+            raise BatchError(f"conditions: vcm = {self.vcm:g} is below ground")
+
+    def values(self, corner):
+        return {"vdd": corner.vdd, "cl": self.cl, "vcm": self.vcm, "ibias": self.ibias}
+
+
+SIGNOFF = Conditions()
 
 
 @dataclass(frozen=True)
@@ -81,6 +112,8 @@ class Job:
     corner: object
     candidates: tuple
     folder: Path
+    conditions: Conditions = SIGNOFF
+    topology: str = "proposed"
 
 
 @dataclass
@@ -109,9 +142,11 @@ def split_bench(text, where):
     return lines[:start[0]], lines[start[0] + 1:stop[0]]
 
 
-def circuit_lines(lines, netlist, cell, corner, where):
-    """The bench's circuit on the given netlist and cell, at the corner's libraries, temperature and supply."""
-    kept, included, instances = [], 0, 0
+def circuit_lines(lines, netlist, cell, corner, where, conditions=SIGNOFF):
+    """The bench's circuit on the given netlist and cell, at the corner's libraries, temperature and supply,
+    with the load, common mode and reference current of the conditions."""
+    values = conditions.values(corner)
+    kept, included, instances, found = [], 0, 0, dict.fromkeys(DECK_PARAMETERS, 0)
     for line in lines:
         words = line.split()
         low = line.strip().lower()
@@ -120,8 +155,13 @@ def circuit_lines(lines, netlist, cell, corner, where):
         if low.startswith(".include") and low.endswith("amp3.spice"):
             kept.append(f".include {Path(netlist).resolve()}")
             included += 1
-        elif re.fullmatch(r"\.param\s+vdd\s*=\s*\S+", low):
-            kept.append(f".param vdd={corner.vdd:g}")
+        elif low.startswith(".param") and set(ASSIGNMENT.findall(low)) & set(DECK_PARAMETERS):
+            match = re.fullmatch(r"\.param\s+([a-z]+)\s*=\s*\S+", low)
+            if not match or match[1] not in DECK_PARAMETERS:
+                raise BatchError(f"{where}: {line.strip()!r} must set one of {', '.join(DECK_PARAMETERS)}"
+                                 f" alone on its line")
+            found[match[1]] += 1
+            kept.append(f".param {match[1]}={values[match[1]]:.12g}")
         elif words and words[0].lower().startswith("x") and words[-1].lower() == "amp3":
             kept.append(" ".join([*words[:-1], cell]))
             instances += 1
@@ -130,6 +170,12 @@ def circuit_lines(lines, netlist, cell, corner, where):
     if included != 1 or instances < 1:
         raise BatchError(f"{where}: needs one .include of amp3.spice and an instance of amp3,"
                          f" found {included} and {instances}")
+
+    # A deck without the line would run on its own literal value, whatever the specification says.
+    wrong = [f"{key} {count} times" for key, count in found.items() if count != 1]
+    if wrong:
+        raise BatchError(f"{where}: needs one .param line each of {', '.join(DECK_PARAMETERS)}, sets"
+                         f" {', '.join(wrong)}")
     return [*kept, *corner.header()]
 
 
@@ -155,7 +201,7 @@ def cell_parameters(text, cell):
     return values
 
 
-def batch_deck(bench, netlist, cell, corner, candidates):
+def batch_deck(bench, netlist, cell, corner, candidates, conditions=SIGNOFF):
     where = shown_path(bench.path)
     if not bench.path.is_file():
         raise BatchError(f"{where}: no such bench")
@@ -174,7 +220,7 @@ def batch_deck(bench, netlist, cell, corner, candidates):
         unknown = sorted(set(candidate.params) - set(defaults))
         if unknown:
             raise BatchError(f"candidate {candidate.name}: {cell} has no parameter {unknown[0]}")
-    lines = [*circuit_lines(circuit, netlist, cell, corner, where), ".control"]
+    lines = [*circuit_lines(circuit, netlist, cell, corner, where, conditions), ".control"]
 
     # Each candidate runs in its own folder, so files that the bench writes are kept apart.
     for candidate in candidates:
@@ -223,7 +269,7 @@ def run(job):
     folder = Path(job.folder)
     for candidate in job.candidates:
         (folder / candidate.name).mkdir(parents=True, exist_ok=True)
-    deck = batch_deck(job.bench, job.netlist, job.cell, job.corner, job.candidates)
+    deck = batch_deck(job.bench, job.netlist, job.cell, job.corner, job.candidates, job.conditions)
     try:
         text = runner.run(deck, folder, job.bench.name, extra=["set ngdebug"])
     except runner.SpiceError as error:
