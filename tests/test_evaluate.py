@@ -149,9 +149,11 @@ def test_one_corner_end_to_end(tmp_path):
     spec = amp3(corners=[corners.parse("tt")])
     cell, made = evaluate.simulate(spec, tmp_path, 2, out=io.StringIO())
     assert cell == "amp3"
-    assert sorted(made["tt"]) == ["comp.cc_total_pf", "loop.a0_db", "loop.gm_db", "loop.idd_ua", "loop.pm_deg", "loop.ugf_mhz",
+    assert sorted(made["tt"]) == ["ac.a0_ol_db", "ac.ugf_ol_mhz",
+                                  "comp.cc_total_pf", "loop.a0_db", "loop.gm_db", "loop.idd_ua", "loop.pm_deg", "loop.ugf_mhz",
                                   "noise.vn_1k_nv", "noise.vn_int_uv",
                                   "psrr.psrr_10k_db", "psrr.psrr_1meg_db",
+                                  "ring.ring_v1_mv", "ring.ring_v2_mv", "ring.v3_closed_v", "ring.v3_open_v",
                                   "step.overshoot_pct", "step.sr_v_per_us", "step.tail_min_v", "step.ts500_ns",
                                   "step.ts50_fine_ns", "step.ts50_ns", "step.v3_high_v", "step.v3_low_v"]
     assert 150 < made["tt"]["loop.idd_ua"] < 250

@@ -79,29 +79,55 @@ SIGNOFF = Conditions()
 
 @dataclass(frozen=True)
 class Bench:
-    """A deck of benches/ with the figures its control block prints and an optional post script."""
+    """A deck of benches/ with the figures its control block prints and an optional post script.
+
+    needs pairs a figure with the inner node of the cell that it probes."""
     name: str
     figures: tuple
     post: str = None
     post_figures: tuple = ()
     deck: Path = None
+    needs: tuple = ()
+
+    def __post_init__(self):
+        inner = set().union(*block.NODES.values())
+        for figure, node in self.needs:
+            if figure not in (*self.figures, *self.post_figures):
+                raise BatchError(f"bench {self.name}: {figure} needs {node}, but the bench prints no {figure}")
+            if node not in inner:
+                raise BatchError(f"bench {self.name}: {figure} needs {node}, which no topology lists")
 
     @property
     def path(self):
         return Path(self.deck) if self.deck else ROOT / "benches" / f"{self.name}.sp"
 
+    def absent(self, topology):
+        """{figure: node} of the figures that probe a node the topology lacks."""
+        if topology not in block.NODES:
+            raise BatchError(f"no topology {topology!r}, expected one of {', '.join(block.NODES)}")
+        return {figure: node for figure, node in self.needs if node not in block.NODES[topology]}
 
-LOOP = Bench("loop", ("idd_ua",), "benches/loop_post.py", ("a0_db", "ugf_mhz", "pm_deg", "gm_db"))
-PSRR = Bench("psrr", ("psrr_10k_db", "psrr_1meg_db"))
-STEP = Bench("step", ("tail_min_v",), "benches/step_post.py",
-             ("sr_v_per_us", "ts50_ns", "ts500_ns", "ts50_fine_ns", "overshoot_pct", "v3_low_v", "v3_high_v"))
+
+LOOP  = Bench("loop", ("idd_ua",), "benches/loop_post.py", ("a0_db", "ugf_mhz", "pm_deg", "gm_db"))
+PSRR  = Bench("psrr", ("psrr_10k_db", "psrr_1meg_db"))
+STEP  = Bench("step", ("tail_min_v",), "benches/step_post.py",
+              ("sr_v_per_us", "ts50_ns", "ts500_ns", "ts50_fine_ns", "overshoot_pct", "v3_low_v", "v3_high_v"),
+              needs=(("tail_min_v", "tail"), ("v3_low_v", "v3"), ("v3_high_v", "v3")))
 NOISE = Bench("noise", ("vn_1k_nv", "vn_int_uv"))
-BENCHES = {bench.name: bench for bench in (LOOP, PSRR, STEP, NOISE)}
+RING  = Bench("ring", ("ring_v1_mv", "ring_v2_mv", "v3_closed_v", "v3_open_v"),
+              needs=(("v3_closed_v", "v3"), ("v3_open_v", "v3")))
+AC    = Bench("ac", ("a0_ol_db", "ugf_ol_mhz"))
+BENCHES = {bench.name: bench for bench in (LOOP, PSRR, STEP, NOISE, RING, AC)}
 
 
 def known_figures(topology):
     """Every figure that the batch benches print, as {"bench.figure": None}, or the reason it does not apply."""
-    return {f"{bench.name}.{name}": None for bench in BENCHES.values() for name in (*bench.figures, *bench.post_figures)}
+    found = {}
+    for bench in BENCHES.values():
+        absent = bench.absent(topology)
+        for name in (*bench.figures, *bench.post_figures):
+            found[f"{bench.name}.{name}"] = f"{topology} has no node {absent[name]}" if name in absent else None
+    return found
 
 
 @dataclass(frozen=True)
@@ -179,6 +205,22 @@ def circuit_lines(lines, netlist, cell, corner, where, conditions=SIGNOFF):
     return [*kept, *corner.header()]
 
 
+def probes(line):
+    """Inner nodes that a deck line reads through an instance, such as v3 of v(xinv.v3)."""
+    return set(re.findall(r"\bx[a-z0-9_]*\.([a-z0-9_]+)\b", line.lower()))
+
+
+def without_absent(lines, bench, topology):
+    """The lines less those that probe an inner node the topology lacks or name a figure that needs one.
+
+    Only nodes that some topology lists count, because an instance path such as xdut.xm8 names a device."""
+    absent = bench.absent(topology)
+    missing = set().union(*block.NODES.values()) - set(block.NODES[topology])
+    names = re.compile(rf"\b(?:{'|'.join(map(re.escape, absent))})\b") if absent else None
+    return [line for line in lines
+            if not probes(line) & missing and not (names and names.search(line.lower()))]
+
+
 def cell_parameters(text, cell):
     """The .param values inside the cell's subcircuit, in netlist order."""
     values, inside = {}, False
@@ -201,7 +243,7 @@ def cell_parameters(text, cell):
     return values
 
 
-def batch_deck(bench, netlist, cell, corner, candidates, conditions=SIGNOFF):
+def batch_deck(bench, netlist, cell, corner, candidates, conditions=SIGNOFF, topology="proposed"):
     where = shown_path(bench.path)
     if not bench.path.is_file():
         raise BatchError(f"{where}: no such bench")
@@ -211,6 +253,8 @@ def batch_deck(bench, netlist, cell, corner, candidates, conditions=SIGNOFF):
     if len(set(names)) != len(names):
         raise BatchError(f"{where}: candidate names repeat")
     circuit, control = split_bench(bench.path.read_text(), where)
+    circuit = without_absent(circuit, bench, topology)
+    control = without_absent(control, bench, topology)
     defaults = cell_parameters(Path(netlist).read_text(), cell)
 
     # An extracted netlist has literal sizes, so it runs as drawn and nothing can be altered.
@@ -255,13 +299,18 @@ def sections(text, names, folder):
     return found
 
 
-def post_figures(bench, folder):
-    done = subprocess.run([sys.executable, str(ROOT / bench.post), str(folder)], capture_output=True, text=True)
+def post_figures(bench, folder, topology="proposed"):
+    absent = bench.absent(topology)
+    arguments = [word for node in sorted({absent[name] for name in bench.post_figures if name in absent})
+                 for word in ("--absent", node)]
+    done = subprocess.run([sys.executable, str(ROOT / bench.post), str(folder), *arguments], capture_output=True,
+                          text=True)
     if done.returncode != 0:
         reason = (done.stderr.strip() or f"exit {done.returncode}").splitlines()[-1]
         raise BatchError(f"{folder}: {bench.post} failed: {reason}")
     notes = [line[len("note: "):] for line in done.stdout.splitlines() if line.startswith("note: ")]
-    return runner.figures(done.stdout, bench.post_figures, where=f"{folder}: {bench.post}"), notes
+    names = [name for name in bench.post_figures if name not in absent]
+    return runner.figures(done.stdout, names, where=f"{folder}: {bench.post}"), notes
 
 
 def run(job):
@@ -269,7 +318,7 @@ def run(job):
     folder = Path(job.folder)
     for candidate in job.candidates:
         (folder / candidate.name).mkdir(parents=True, exist_ok=True)
-    deck = batch_deck(job.bench, job.netlist, job.cell, job.corner, job.candidates, job.conditions)
+    deck = batch_deck(job.bench, job.netlist, job.cell, job.corner, job.candidates, job.conditions, job.topology)
     try:
         text = runner.run(deck, folder, job.bench.name, extra=["set ngdebug"])
     except runner.SpiceError as error:
@@ -280,11 +329,13 @@ def run(job):
 
     figures, notes = {}, {}
     parts = sections(text, [candidate.name for candidate in job.candidates], folder)
+    absent = job.bench.absent(job.topology)
+    printed = [name for name in job.bench.figures if name not in absent]
     for candidate in job.candidates:
         where = f"{folder / candidate.name}"
-        figures[candidate.name] = runner.figures(parts[candidate.name], job.bench.figures, where=where)
+        figures[candidate.name] = runner.figures(parts[candidate.name], printed, where=where)
         if job.bench.post:
-            more, notes[candidate.name] = post_figures(job.bench, folder / candidate.name)
+            more, notes[candidate.name] = post_figures(job.bench, folder / candidate.name, job.topology)
             figures[candidate.name].update(more)
     return Result(job, figures, reads, notes)
 
