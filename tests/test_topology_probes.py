@@ -256,7 +256,7 @@ def test_report_of_proposed_has_no_such_table():
     spec = specification.load(CASES / "spec_cl5p.toml")
     text = evaluate.report(spec, CASES / "spec_cl5p.toml", "amp3", made_up(spec))
     assert "| figure | reason |" not in text.splitlines()
-    assert "CL 5 pF" in text
+    assert "CL 5 pF" in text and "the loop, psrr, step, noise, ring and ac benches" in text
 
 
 def test_row_of_a_figure_that_does_not_apply_names_the_reason():
