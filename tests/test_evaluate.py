@@ -134,10 +134,10 @@ def test_corner_missing_fails():
 # ----------------------------------------------------------------------------
 # Simulation
 # ----------------------------------------------------------------------------
-@pytest.mark.parametrize("key, value", [("cl", 20e-12), ("vcm", 0.5), ("ibias", 5e-6), ("vdd", 1.1)])
-def test_conditions_other_than_the_benches_fail(tmp_path, key, value):
-    with pytest.raises(evaluate.EvaluateError, match=f"{key} is"):
-        evaluate.simulate(amp3(**{key: value}), tmp_path)
+@pytest.mark.parametrize("value", [1.1, 1.3])
+def test_supply_other_than_the_corners_fails(tmp_path, value):
+    with pytest.raises(evaluate.EvaluateError, match=f"vdd is {value:g}, but the corners set the supply"):
+        evaluate.simulate(amp3(vdd=value), tmp_path)
 
 
 def test_topology_other_than_the_sizes_fails(tmp_path):
@@ -149,9 +149,11 @@ def test_one_corner_end_to_end(tmp_path):
     spec = amp3(corners=[corners.parse("tt")])
     cell, made = evaluate.simulate(spec, tmp_path, 2, out=io.StringIO())
     assert cell == "amp3"
-    assert sorted(made["tt"]) == ["comp.cc_total_pf", "loop.a0_db", "loop.gm_db", "loop.idd_ua", "loop.pm_deg", "loop.ugf_mhz",
+    assert sorted(made["tt"]) == ["ac.a0_ol_db", "ac.ugf_ol_mhz",
+                                  "comp.cc_total_pf", "loop.a0_db", "loop.gm_db", "loop.idd_ua", "loop.pm_deg", "loop.ugf_mhz",
                                   "noise.vn_1k_nv", "noise.vn_int_uv",
                                   "psrr.psrr_10k_db", "psrr.psrr_1meg_db",
+                                  "ring.ring_v1_mv", "ring.ring_v2_mv", "ring.v3_closed_v", "ring.v3_open_v",
                                   "step.overshoot_pct", "step.sr_v_per_us", "step.tail_min_v", "step.ts500_ns",
                                   "step.ts50_fine_ns", "step.ts50_ns", "step.v3_high_v", "step.v3_low_v"]
     assert 150 < made["tt"]["loop.idd_ua"] < 250

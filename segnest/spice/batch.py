@@ -1,6 +1,7 @@
 # ============================================================================
 # batch.py   Many candidates per ngspice process, one per corner
 # ============================================================================
+import math
 import os
 import re
 import subprocess
@@ -9,6 +10,7 @@ from concurrent.futures import ThreadPoolExecutor, as_completed
 from dataclasses import dataclass, field
 from pathlib import Path
 
+from segnest import block
 from segnest.spice import runner
 
 ROOT = Path(__file__).resolve().parent.parent.parent
@@ -23,6 +25,10 @@ READ = re.compile(r"(?m)^max line length \d+, max subst\. per line \d+, number o
 PARAMETER = re.compile(r"[a-z][a-z0-9_]*")
 VALUE     = re.compile(r"[-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?[a-z]*")
 NAME      = re.compile(r"[A-Za-z0-9][A-Za-z0-9_.-]*")
+
+# .param lines of a bench that the runner sets, each on a line of its own
+DECK_PARAMETERS = ("vdd", "cl", "vcm", "ibias")
+ASSIGNMENT      = re.compile(r"([a-z_][a-z0-9_]*)\s*=")
 
 
 class BatchError(runner.SpiceError):
@@ -47,30 +53,81 @@ class Candidate:
 
 
 @dataclass(frozen=True)
+class Conditions:
+    """Load, input common mode and reference current of a run, in F, V and A."""
+    cl: float = block.CL_F
+    vcm: float = block.VCM_V
+    ibias: float = block.IBIAS_A
+
+    def __post_init__(self):
+        for key in ("cl", "vcm", "ibias"):
+            value = getattr(self, key)
+            if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+                raise BatchError(f"conditions: {key} = {value!r} is not a finite number")
+        for key in ("cl", "ibias"):
+            if getattr(self, key) <= 0:
+                raise BatchError(f"conditions: {key} = {getattr(self, key):g} is not positive")
+        if self.vcm < 0:
+            raise BatchError(f"conditions: vcm = {self.vcm:g} is below ground")
+
+    def values(self, corner):
+        return {"vdd": corner.vdd, "cl": self.cl, "vcm": self.vcm, "ibias": self.ibias}
+
+
+SIGNOFF = Conditions()
+
+
+@dataclass(frozen=True)
 class Bench:
-    """A deck of benches/ with the figures its control block prints and an optional post script."""
+    """A deck of benches/ with the figures its control block prints and an optional post script.
+
+    needs pairs a figure with the inner node of the cell that it probes."""
     name: str
     figures: tuple
     post: str = None
     post_figures: tuple = ()
     deck: Path = None
+    needs: tuple = ()
+
+    def __post_init__(self):
+        inner = set().union(*block.NODES.values())
+        for figure, node in self.needs:
+            if figure not in (*self.figures, *self.post_figures):
+                raise BatchError(f"bench {self.name}: {figure} needs {node}, but the bench prints no {figure}")
+            if node not in inner:
+                raise BatchError(f"bench {self.name}: {figure} needs {node}, which no topology lists")
 
     @property
     def path(self):
         return Path(self.deck) if self.deck else ROOT / "benches" / f"{self.name}.sp"
 
+    def absent(self, topology):
+        """{figure: node} of the figures that probe a node the topology lacks."""
+        if topology not in block.NODES:
+            raise BatchError(f"no topology {topology!r}, expected one of {', '.join(block.NODES)}")
+        return {figure: node for figure, node in self.needs if node not in block.NODES[topology]}
 
-LOOP = Bench("loop", ("idd_ua",), "benches/loop_post.py", ("a0_db", "ugf_mhz", "pm_deg", "gm_db"))
-PSRR = Bench("psrr", ("psrr_10k_db", "psrr_1meg_db"))
-STEP = Bench("step", ("tail_min_v",), "benches/step_post.py",
-             ("sr_v_per_us", "ts50_ns", "ts500_ns", "ts50_fine_ns", "overshoot_pct", "v3_low_v", "v3_high_v"))
+
+LOOP  = Bench("loop", ("idd_ua",), "benches/loop_post.py", ("a0_db", "ugf_mhz", "pm_deg", "gm_db"))
+PSRR  = Bench("psrr", ("psrr_10k_db", "psrr_1meg_db"))
+STEP  = Bench("step", ("tail_min_v",), "benches/step_post.py",
+              ("sr_v_per_us", "ts50_ns", "ts500_ns", "ts50_fine_ns", "overshoot_pct", "v3_low_v", "v3_high_v"),
+              needs=(("tail_min_v", "tail"), ("v3_low_v", "v3"), ("v3_high_v", "v3")))
 NOISE = Bench("noise", ("vn_1k_nv", "vn_int_uv"))
-BENCHES = {bench.name: bench for bench in (LOOP, PSRR, STEP, NOISE)}
+RING  = Bench("ring", ("ring_v1_mv", "ring_v2_mv", "v3_closed_v", "v3_open_v"),
+              needs=(("v3_closed_v", "v3"), ("v3_open_v", "v3")))
+AC    = Bench("ac", ("a0_ol_db", "ugf_ol_mhz"))
+BENCHES = {bench.name: bench for bench in (LOOP, PSRR, STEP, NOISE, RING, AC)}
 
 
 def known_figures(topology):
     """Every figure that the batch benches print, as {"bench.figure": None}, or the reason it does not apply."""
-    return {f"{bench.name}.{name}": None for bench in BENCHES.values() for name in (*bench.figures, *bench.post_figures)}
+    found = {}
+    for bench in BENCHES.values():
+        absent = bench.absent(topology)
+        for name in (*bench.figures, *bench.post_figures):
+            found[f"{bench.name}.{name}"] = f"{topology} has no node {absent[name]}" if name in absent else None
+    return found
 
 
 @dataclass(frozen=True)
@@ -81,6 +138,8 @@ class Job:
     corner: object
     candidates: tuple
     folder: Path
+    conditions: Conditions = SIGNOFF
+    topology: str = "proposed"
 
 
 @dataclass
@@ -109,9 +168,11 @@ def split_bench(text, where):
     return lines[:start[0]], lines[start[0] + 1:stop[0]]
 
 
-def circuit_lines(lines, netlist, cell, corner, where):
-    """The bench's circuit on the given netlist and cell, at the corner's libraries, temperature and supply."""
-    kept, included, instances = [], 0, 0
+def circuit_lines(lines, netlist, cell, corner, where, conditions=SIGNOFF):
+    """The bench's circuit on the given netlist and cell, at the corner's libraries, temperature and supply,
+    with the load, common mode and reference current of the conditions."""
+    values = conditions.values(corner)
+    kept, included, instances, found = [], 0, 0, dict.fromkeys(DECK_PARAMETERS, 0)
     for line in lines:
         words = line.split()
         low = line.strip().lower()
@@ -120,8 +181,13 @@ def circuit_lines(lines, netlist, cell, corner, where):
         if low.startswith(".include") and low.endswith("amp3.spice"):
             kept.append(f".include {Path(netlist).resolve()}")
             included += 1
-        elif re.fullmatch(r"\.param\s+vdd\s*=\s*\S+", low):
-            kept.append(f".param vdd={corner.vdd:g}")
+        elif low.startswith(".param") and set(ASSIGNMENT.findall(low)) & set(DECK_PARAMETERS):
+            match = re.fullmatch(r"\.param\s+([a-z]+)\s*=\s*\S+", low)
+            if not match or match[1] not in DECK_PARAMETERS:
+                raise BatchError(f"{where}: {line.strip()!r} must set one of {', '.join(DECK_PARAMETERS)}"
+                                 f" alone on its line")
+            found[match[1]] += 1
+            kept.append(f".param {match[1]}={values[match[1]]:.12g}")
         elif words and words[0].lower().startswith("x") and words[-1].lower() == "amp3":
             kept.append(" ".join([*words[:-1], cell]))
             instances += 1
@@ -130,7 +196,29 @@ def circuit_lines(lines, netlist, cell, corner, where):
     if included != 1 or instances < 1:
         raise BatchError(f"{where}: needs one .include of amp3.spice and an instance of amp3,"
                          f" found {included} and {instances}")
+
+    # A deck without the line would run on its own literal value, whatever the specification says.
+    wrong = [f"{key} {count} times" for key, count in found.items() if count != 1]
+    if wrong:
+        raise BatchError(f"{where}: needs one .param line each of {', '.join(DECK_PARAMETERS)}, sets"
+                         f" {', '.join(wrong)}")
     return [*kept, *corner.header()]
+
+
+def probes(line):
+    """Inner nodes that a deck line reads through an instance, such as v3 of v(xinv.v3)."""
+    return set(re.findall(r"\bx[a-z0-9_]*\.([a-z0-9_]+)\b", line.lower()))
+
+
+def without_absent(lines, bench, topology):
+    """The lines less those that probe an inner node the topology lacks or name a figure that needs one.
+
+    Only nodes that some topology lists count, because an instance path such as xdut.xm8 names a device."""
+    absent = bench.absent(topology)
+    missing = set().union(*block.NODES.values()) - set(block.NODES[topology])
+    names = re.compile(rf"\b(?:{'|'.join(map(re.escape, absent))})\b") if absent else None
+    return [line for line in lines
+            if not probes(line) & missing and not (names and names.search(line.lower()))]
 
 
 def cell_parameters(text, cell):
@@ -155,7 +243,7 @@ def cell_parameters(text, cell):
     return values
 
 
-def batch_deck(bench, netlist, cell, corner, candidates):
+def batch_deck(bench, netlist, cell, corner, candidates, conditions=SIGNOFF, topology="proposed"):
     where = shown_path(bench.path)
     if not bench.path.is_file():
         raise BatchError(f"{where}: no such bench")
@@ -165,6 +253,8 @@ def batch_deck(bench, netlist, cell, corner, candidates):
     if len(set(names)) != len(names):
         raise BatchError(f"{where}: candidate names repeat")
     circuit, control = split_bench(bench.path.read_text(), where)
+    circuit = without_absent(circuit, bench, topology)
+    control = without_absent(control, bench, topology)
     defaults = cell_parameters(Path(netlist).read_text(), cell)
 
     # An extracted netlist has literal sizes, so it runs as drawn and nothing can be altered.
@@ -174,7 +264,7 @@ def batch_deck(bench, netlist, cell, corner, candidates):
         unknown = sorted(set(candidate.params) - set(defaults))
         if unknown:
             raise BatchError(f"candidate {candidate.name}: {cell} has no parameter {unknown[0]}")
-    lines = [*circuit_lines(circuit, netlist, cell, corner, where), ".control"]
+    lines = [*circuit_lines(circuit, netlist, cell, corner, where, conditions), ".control"]
 
     # Each candidate runs in its own folder, so files that the bench writes are kept apart.
     for candidate in candidates:
@@ -209,13 +299,18 @@ def sections(text, names, folder):
     return found
 
 
-def post_figures(bench, folder):
-    done = subprocess.run([sys.executable, str(ROOT / bench.post), str(folder)], capture_output=True, text=True)
+def post_figures(bench, folder, topology="proposed"):
+    absent = bench.absent(topology)
+    arguments = [word for node in sorted({absent[name] for name in bench.post_figures if name in absent})
+                 for word in ("--absent", node)]
+    done = subprocess.run([sys.executable, str(ROOT / bench.post), str(folder), *arguments], capture_output=True,
+                          text=True)
     if done.returncode != 0:
         reason = (done.stderr.strip() or f"exit {done.returncode}").splitlines()[-1]
         raise BatchError(f"{folder}: {bench.post} failed: {reason}")
     notes = [line[len("note: "):] for line in done.stdout.splitlines() if line.startswith("note: ")]
-    return runner.figures(done.stdout, bench.post_figures, where=f"{folder}: {bench.post}"), notes
+    names = [name for name in bench.post_figures if name not in absent]
+    return runner.figures(done.stdout, names, where=f"{folder}: {bench.post}"), notes
 
 
 def run(job):
@@ -223,7 +318,7 @@ def run(job):
     folder = Path(job.folder)
     for candidate in job.candidates:
         (folder / candidate.name).mkdir(parents=True, exist_ok=True)
-    deck = batch_deck(job.bench, job.netlist, job.cell, job.corner, job.candidates)
+    deck = batch_deck(job.bench, job.netlist, job.cell, job.corner, job.candidates, job.conditions, job.topology)
     try:
         text = runner.run(deck, folder, job.bench.name, extra=["set ngdebug"])
     except runner.SpiceError as error:
@@ -234,11 +329,13 @@ def run(job):
 
     figures, notes = {}, {}
     parts = sections(text, [candidate.name for candidate in job.candidates], folder)
+    absent = job.bench.absent(job.topology)
+    printed = [name for name in job.bench.figures if name not in absent]
     for candidate in job.candidates:
         where = f"{folder / candidate.name}"
-        figures[candidate.name] = runner.figures(parts[candidate.name], job.bench.figures, where=where)
+        figures[candidate.name] = runner.figures(parts[candidate.name], printed, where=where)
         if job.bench.post:
-            more, notes[candidate.name] = post_figures(job.bench, folder / candidate.name)
+            more, notes[candidate.name] = post_figures(job.bench, folder / candidate.name, job.topology)
             figures[candidate.name].update(more)
     return Result(job, figures, reads, notes)
 
