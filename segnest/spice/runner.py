@@ -6,11 +6,13 @@ import os
 import re
 import shutil
 import subprocess
+import tempfile
 from pathlib import Path
 
 KIT = "ihp-sg13g2"
 
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
+FAILED = re.compile(r"(?m)^\s*(Error|ERROR)\b.*$")
 # ngspice goes on after these and exits 0, so each is taken as a failed run.
 ERROR  = re.compile(r"(?m)^\s*(Error|ERROR)\b|^\S+: no such command available in ngspice"
                     r"|^Warning from checkvalid: vector \S+ is not available"
@@ -28,6 +30,20 @@ def kit_root():
 
 def kit_spiceinit():
     return kit_root() / "libs.tech" / "ngspice" / ".spiceinit"
+
+
+def check_folder(folder):
+    """The folder, made if it is missing, once a file could be written in it; an error naming it otherwise."""
+    folder = Path(folder)
+    if folder.exists() and not folder.is_dir():
+        raise SpiceError(f"{folder}: not a folder, so nothing can be written in it")
+    try:
+        folder.mkdir(parents=True, exist_ok=True)
+        with tempfile.TemporaryFile(dir=folder):
+            pass
+    except OSError as error:
+        raise SpiceError(f"{folder}: cannot write in this folder ({error.strerror or error})") from None
+    return folder
 
 
 def prepare(folder, extra=()):
@@ -53,13 +69,17 @@ def run(deck, folder, name, extra=()):
     if shutil.which("ngspice") is None:
         raise SpiceError(f"{folder}: ngspice is not on PATH")
     (folder / f"{name}.sp").write_text(deck)
-    environment = dict(os.environ, PDK=KIT, OMP_NUM_THREADS="1")
+
+    # The kit's .spiceinit reads $PDK_ROOT, so the default that kit_root() falls back on is passed on too.
+    environment = dict(os.environ, PDK_ROOT=str(kit_root().parent), PDK=KIT, OMP_NUM_THREADS="1")
     done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True,
                           env=environment)
     text = done.stdout + done.stderr
     (folder / f"{name}.log").write_text(text)
     if done.returncode != 0:
-        raise SpiceError(f"{folder}: ngspice exited with {done.returncode} on {name}.sp, see {name}.log")
+        failed = FAILED.search(text)
+        reason = f": {failed[0].strip()}" if failed else ""
+        raise SpiceError(f"{folder}: ngspice exited with {done.returncode} on {name}.sp{reason}, see {name}.log")
     error = ERROR.search(text)
     if error:
         line = text[error.start():].splitlines()[0].strip()
