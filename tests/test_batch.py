@@ -1,8 +1,11 @@
 # ============================================================================
 # test_batch.py   Batch ngspice runner
 # ============================================================================
+import argparse
 import math
+import os
 import re
+import threading
 from pathlib import Path
 
 import pytest
@@ -251,3 +254,101 @@ def test_extracted_netlist_takes_one_candidate(tmp_path):
 def test_extracted_netlist_refuses_a_size(tmp_path):
     with pytest.raises(batch.BatchError, match="has no parameter m8_w"):
         batch.run(job(tmp_path, batch.Candidate("one", {"m8_w": "20u"}), netlist=EXTRACTED))
+
+
+# ----------------------------------------------------------------------------
+# Workers and --jobs
+# ----------------------------------------------------------------------------
+def test_workers_default_to_the_core_count():
+    assert batch.workers() == batch.workers(None) == (os.cpu_count() or 1)
+
+
+@pytest.mark.parametrize("requested", [1, 2])
+def test_workers_take_a_count_of_one_or_more(requested):
+    assert batch.workers(requested) == min(requested, os.cpu_count() or 1)
+
+
+def test_workers_never_exceed_the_core_count():
+    assert batch.workers((os.cpu_count() or 1) + 1) == (os.cpu_count() or 1)
+
+
+@pytest.mark.parametrize("requested", [0, -1, True, 2.0, "2"])
+def test_workers_refuse_a_count_below_one_or_not_whole(requested):
+    with pytest.raises(batch.BatchError, match="at least 1 is needed"):
+        batch.workers(requested)
+
+
+def jobs_parser():
+    parser = argparse.ArgumentParser(prog="tool")
+    batch.add_jobs_argument(parser)
+    return parser
+
+
+@pytest.mark.parametrize("words, expected", [([], os.cpu_count() or 1), (["--jobs", "1"], 1), (["--jobs", "3"], 3)])
+def test_jobs_argument(words, expected):
+    assert jobs_parser().parse_args(words).jobs == expected
+
+
+@pytest.mark.parametrize("value", ["0", "-1", "x", "1.5", ""])
+def test_jobs_argument_refuses_a_count_below_one_or_garbled(value, capsys):
+    with pytest.raises(SystemExit) as caught:
+        jobs_parser().parse_args(["--jobs", value])
+    assert caught.value.code == 2
+    errors = [line for line in capsys.readouterr().err.splitlines() if "error" in line]
+    assert errors == [f"tool: error: argument --jobs: {value!r} is not a whole number of at least 1"]
+
+
+# ----------------------------------------------------------------------------
+# A failed job stops the queue
+# ----------------------------------------------------------------------------
+def counted_run(monkeypatch, failing, barrier=None):
+    """batch.run replaced by a stand-in that records each job it starts and fails those named."""
+    started = []
+
+    def run(job):
+        started.append(job.folder.name)
+
+        # Only the failing jobs meet, so both are running before either fails.
+        if barrier and job.folder.name in failing:
+            barrier.wait()
+        job.folder.mkdir(parents=True, exist_ok=True)
+        (job.folder / "debug-out2.txt").write_text("parsed deck\n")
+        if job.folder.name in failing:
+            raise batch.BatchError(f"{job.folder}: stand-in failure")
+        return batch.Result(job, {"one": {}}, 1, {})
+
+    monkeypatch.setattr(batch, "run", run)
+    return started
+
+
+def queue(folder, count):
+    return [job(folder / f"job{index}", batch.Candidate("one")) for index in range(count)]
+
+
+@pytest.mark.parametrize("failing, expected", [({"job0"}, ["job0"]), ({"job2"}, ["job0", "job1", "job2"])])
+def test_failed_job_starts_no_queued_job(tmp_path, monkeypatch, failing, expected):
+    started = counted_run(monkeypatch, failing)
+    with pytest.raises(batch.BatchError, match="stand-in failure"):
+        batch.run_all(queue(tmp_path, 6), 1)
+    assert started == expected
+
+
+def test_failed_jobs_at_once_start_no_queued_job(tmp_path, monkeypatch):
+    started = counted_run(monkeypatch, {"job0", "job1"}, threading.Barrier(2))
+    with pytest.raises(batch.BatchError, match="stand-in failure"):
+        batch.run_all(queue(tmp_path, 6), 2)
+    assert sorted(started) == ["job0", "job1"]
+
+
+def test_passed_job_loses_its_deck_dump_and_failed_job_keeps_it(tmp_path, monkeypatch):
+    counted_run(monkeypatch, {"job2"})
+    with pytest.raises(batch.BatchError):
+        batch.run_all(queue(tmp_path, 3), 1)
+    assert [(tmp_path / name / "debug-out2.txt").exists() for name in ("job0", "job1", "job2")] == [False, False, True]
+
+
+def test_kit_default_without_pdk_root(tmp_path, monkeypatch):
+    monkeypatch.delenv("PDK_ROOT", raising=False)
+    result = batch.run_all([job(tmp_path, batch.Candidate("current"), bench=batch.PSRR)], 1)[0]
+    assert 50 < result.figures["current"]["psrr_10k_db"] < 80
+    assert not list(tmp_path.glob("debug-out*.txt"))

@@ -1,10 +1,12 @@
 # ============================================================================
 # batch.py   Many candidates per ngspice process, one per corner
 # ============================================================================
+import argparse
 import os
 import re
 import subprocess
 import sys
+import threading
 from concurrent.futures import ThreadPoolExecutor, as_completed
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -244,8 +246,29 @@ def run(job):
 
 
 def workers(requested=None):
+    """ngspice processes at once: the core count, or fewer when asked."""
     count = os.cpu_count() or 1
-    return max(1, min(requested or count, count))
+    if requested is None:
+        return count
+    if isinstance(requested, bool) or not isinstance(requested, int) or requested < 1:
+        raise BatchError(f"{requested!r} ngspice processes at once, at least 1 is needed")
+    return min(requested, count)
+
+
+def job_count(text):
+    try:
+        value = int(text)
+    except ValueError:
+        value = 0
+    if value < 1:
+        raise argparse.ArgumentTypeError(f"{text!r} is not a whole number of at least 1")
+    return value
+
+
+def add_jobs_argument(parser):
+    """--jobs of every command that starts ngspice, defaulting to the core count."""
+    parser.add_argument("--jobs", type=job_count, default=workers(), metavar="N",
+                        help=f"ngspice processes at once (default: the core count, {workers()} here)")
 
 
 def run_all(jobs, jobs_at_once=None, progress=None):
@@ -254,11 +277,42 @@ def run_all(jobs, jobs_at_once=None, progress=None):
     if len(set(folders)) != len(folders):
         raise BatchError("two jobs share a run folder")
     results = [None] * len(jobs)
-    with ThreadPoolExecutor(max_workers=workers(jobs_at_once)) as pool:
-        pending = {pool.submit(run, job): index for index, job in enumerate(jobs)}
-        for done, future in enumerate(as_completed(pending), 1):
-            index = pending[future]
-            results[index] = future.result()
-            if progress:
-                progress(done, len(jobs), results[index])
+    count = workers(jobs_at_once)
+
+    # A worker sets stop itself before it takes the next job, because the pool hands out
+    # queued jobs before the calling thread can cancel them.
+    stop = threading.Event()
+
+    def guarded(job):
+        if stop.is_set():
+            return None
+        try:
+            result = run(job)
+
+            # With ngdebug set, ngspice dumps the parsed deck into the job folder, 3 to 6 MB a job.
+            # Only a failed job needs it, so it is removed once the job has passed.
+            for dump in Path(job.folder).glob("debug-out*.txt"):
+                dump.unlink()
+        except BaseException:
+            stop.set()
+            raise
+        return result
+
+    with ThreadPoolExecutor(max_workers=count) as pool:
+        pending = {pool.submit(guarded, job): index for index, job in enumerate(jobs)}
+        done = 0
+        try:
+            for future in as_completed(pending):
+                result = future.result()
+                if result is None:
+                    continue
+                done += 1
+                results[pending[future]] = result
+                if progress:
+                    progress(done, len(jobs), result)
+        except BaseException:
+            stop.set()
+            for future in pending:
+                future.cancel()
+            raise
     return results
