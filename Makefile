@@ -89,8 +89,10 @@ equations: routh-sample
 	  --misses build/routh/routh_misses.csv
 
 # Current sizes at every corner. The report is committed, so CI writes its own copy under build/.
+# JOBS=n sets the ngspice processes at once, the core count when it is not given.
 evaluate: $(PYTHON_READY)
-	$(PYTHON) -m segnest evaluate $(SPEC) --folder build/evaluate/amp3 -o build/evaluate/amp3/proposed.md
+	$(PYTHON) -m segnest evaluate $(SPEC) --folder build/evaluate/amp3 -o build/evaluate/amp3/proposed.md \
+	  $(if $(JOBS),--jobs $(JOBS))
 
 signoff:
 	$(SIGNOFF) run signoff/amp3.toml
@@ -104,7 +106,7 @@ pending:
 # Main job: amp3 at every corner of its specification
 # ----------------------------------------------------------------------------
 run: $(PYTHON_READY)
-	$(PYTHON) -m segnest evaluate $(SPEC)
+	$(PYTHON) -m segnest evaluate $(SPEC) $(if $(JOBS),--jobs $(JOBS))
 
 # ----------------------------------------------------------------------------
 # Everything from source

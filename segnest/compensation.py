@@ -331,7 +331,7 @@ def level(netlist, corner, folder, seed=None):
     return sorted(levels, key=lambda found: found["out"])
 
 
-def settling_run(text, folder, studies=None):
+def settling_run(text, folder, studies=None, jobs_at_once=2):
     """Linear model, step bench and V3 levels of one circuit at the seven corners."""
     corners = linear.corners()
     folder = Path(folder)
@@ -344,7 +344,7 @@ def settling_run(text, folder, studies=None):
     jobs = [batch.Job(batch.STEP, netlist, "amp3", corner, (batch.Candidate("step", {}),), folder / "step" / name)
             for name, corner in corners.items()]
     try:
-        for result in batch.run_all(jobs, jobs_at_once=2):
+        for result in batch.run_all(jobs, jobs_at_once):
             found[result.job.corner.name]["step"] = result.figures["step"]
             found[result.job.corner.name]["swing"] = transient_v3(Path(result.job.folder) / "step" / "step_tran.dat")
     except spice.SpiceError as error:
@@ -558,7 +558,7 @@ def judged(result):
             "unstable": any(not p.real < 0 for p in result[f"closed_{source}"])}
 
 
-def run(text, folder):
+def run(text, folder, jobs_at_once=2):
     """Every study and ring run of the report, the drawn circuit once per corner."""
     corners = linear.corners()
     absent = [name for name in CORNERS if name not in corners]
@@ -595,14 +595,15 @@ def run(text, folder):
     found["settling"] = []
     for number, (label, variant) in enumerate(settling_variants(text)):
         reused = found["drawn"] if number == 0 else None
-        found["settling"].append((label, settling_run(variant, folder / "settling" / f"variant{number}", reused)))
+        found["settling"].append((label, settling_run(variant, folder / "settling" / f"variant{number}", reused,
+                                                      jobs_at_once)))
     found["samples"] = mismatch_levels(text, folder / "settling" / "mismatch")
     return found
 
 
-def report(netlist, folder):
+def report(netlist, folder, jobs_at_once=2):
     text = Path(netlist).read_text()
-    found = run(text, folder)
+    found = run(text, folder, jobs_at_once)
     corners, drawn, studies, rings, ring_max = (found[key] for key in ("corners", "drawn", "studies", "rings", "ring_max"))
 
     # Verdict of the drawn circuit
@@ -715,9 +716,10 @@ def main(argv=None):
     parser.add_argument("--netlist", default="netlists/amp3.spice")
     parser.add_argument("--folder", default="build/compensation")
     parser.add_argument("--output", default="reports/amp3/compensation.md")
+    batch.add_jobs_argument(parser)
     args = parser.parse_args(argv)
     try:
-        text, passed, reasons = report(args.netlist, args.folder)
+        text, passed, reasons = report(args.netlist, args.folder, args.jobs)
     except (linear.LinearError, kit_corners.CornerError) as error:
         print(f"compensation: {error}", file=sys.stderr)
         return 1

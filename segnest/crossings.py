@@ -80,17 +80,21 @@ def main(argv=None):
     parser.add_argument("--cell", default="amp3")
     parser.add_argument("--folder", default="build/crossings")
     parser.add_argument("--output", default="reports/amp3/crossings.md")
-    parser.add_argument("--jobs", type=int)
+    batch.add_jobs_argument(parser)
     arguments = parser.parse_args(argv)
     try:
         spec = specification.load(arguments.spec)
         netlist = Path(arguments.netlist)
         if not netlist.is_file():
             raise evaluate.EvaluateError(f"{netlist}: no such netlist, run signoff run signoff/amp3.toml first")
+        if Path(arguments.output).is_dir():
+            raise evaluate.EvaluateError(f"{arguments.output}: a folder, not a report file")
+        batch.runner.check_folder(arguments.folder)
+        batch.runner.check_folder(Path(arguments.output).parent)
         figures = run(netlist, arguments.cell, arguments.folder, arguments.jobs)
         text = report(spec, render.shown(netlist), figures, render.shown(arguments.spec), drawn_at())
         render.write(text, arguments.output)
-    except (specification.SpecError, batch.BatchError, evaluate.EvaluateError) as error:
+    except (specification.SpecError, batch.runner.SpiceError, evaluate.EvaluateError, OSError) as error:
         print(f"crossings: error: {error}", file=sys.stderr)
         return 1
     print(f"crossings: wrote {arguments.output}")

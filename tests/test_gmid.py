@@ -457,19 +457,32 @@ def test_command_writes_one_table_per_corner(tmp_path, monkeypatch, capsys):
     assert (tmp_path / "run" / "tt_pmos" / ".spiceinit").is_file()
 
 
-@pytest.mark.parametrize("spec, extra, message", [
-    ("gmid_spec_nokit.toml",       [],              "corners[1]: corner 'nokit' is not one the kit has"),
-    ("gmid_spec_absent.toml",      [],              "no such file"),
-    ("gmid_spec_garbled.toml",     [],              "not valid TOML"),
-    ("gmid_spec_no_corners.toml",  [],              "corners: missing"),
-    ("gmid_spec.toml",             ["--jobs", "0"], "--jobs 0 leaves no worker"),
+@pytest.mark.parametrize("spec, message", [
+    ("gmid_spec_nokit.toml",       "corners[1]: corner 'nokit' is not one the kit has"),
+    ("gmid_spec_absent.toml",      "no such file"),
+    ("gmid_spec_garbled.toml",     "not valid TOML"),
+    ("gmid_spec_no_corners.toml",  "corners: missing"),
 ])
-def test_command_fails_with_a_message(tmp_path, capsys, spec, extra, message):
-    assert main(["gmid", str(CASES / spec), "-o", str(tmp_path), *extra]) == 1
+def test_command_fails_with_a_message(tmp_path, capsys, spec, message):
+    assert main(["gmid", str(CASES / spec), "-o", str(tmp_path)]) == 1
     error = capsys.readouterr().err
     assert error.startswith("segnest gmid: ")
     assert message in error
     assert not list(tmp_path.glob("*.npz"))
+
+
+def test_command_refuses_zero_jobs(tmp_path, capsys):
+    with pytest.raises(SystemExit):
+        main(["gmid", str(CASES / "gmid_spec.toml"), "-o", str(tmp_path), "--jobs", "0"])
+    assert "argument --jobs: '0' is not a whole number of at least 1" in capsys.readouterr().err
+    assert not list(tmp_path.iterdir())
+
+
+@pytest.mark.parametrize("jobs", [0, -1])
+def test_build_with_no_worker_fails(tmp_path, jobs):
+    with pytest.raises(GmidError, match=f"--jobs {jobs} leaves no worker"):
+        gmid.build([TT], tmp_path, jobs, TINY)
+    assert not list(tmp_path.iterdir())
 
 
 def test_corner_named_twice_fails(tmp_path):

@@ -1023,11 +1023,12 @@ def main(argv=None):
     parser.add_argument("--output", default="reports/equations.md")
     parser.add_argument("--folder", default="build/equations/report")
     parser.add_argument("--misses", default=str(MISSES))
+    batch.add_jobs_argument(parser)
     args = parser.parse_args(argv)
     try:
         read_misses(args.misses)
         predicted = predictions(Path(args.folder) / "op")
-        measured = bench_figures(Path(args.folder) / "bench")
+        measured = bench_figures(Path(args.folder) / "bench", args.jobs)
         run = f"python -m segnest.sizing.equations --output {args.output}, run folder {args.folder}"
         text = report(predicted, measured, args.misses, run)
     except (EquationError, linear.LinearError, batch.BatchError) as error:

@@ -16,6 +16,7 @@ import numpy
 
 from segnest import corners, spice
 from segnest import spec as specification
+from segnest.spice import batch
 
 DEVICES    = {"nmos": "sg13_lv_nmos", "pmos": "sg13_lv_pmos"}
 AXES       = ("l", "vgs", "vds", "vbs")
@@ -567,7 +568,7 @@ def spec_corners(path):
 def describe(parser):
     parser.add_argument("spec", metavar="SPEC", help="TOML specification whose corners list names the corners")
     parser.add_argument("-o", "--output", default=str(OUTPUT), help=f"folder of the tables (default {OUTPUT})")
-    parser.add_argument("--jobs", type=int, default=JOBS, help=f"ngspice runs at a time (default {JOBS})")
+    batch.add_jobs_argument(parser)
 
 
 def command(arguments):

@@ -20,9 +20,8 @@ ROOT   = Path(__file__).resolve().parent.parent.parent
 FOLDER = ROOT / "build" / "routh" / "sample"
 MISSES = ROOT / "reports" / "routh_misses.csv"
 
-SEED         = 61120
-COUNT        = 200
-JOBS_AT_ONCE = 2
+SEED  = 61120
+COUNT = 200
 
 # Log-uniform spread of each kind of parameter, as the largest factor either
 # way. A gds that is a supply share takes the factor of its node's lumped
@@ -483,13 +482,14 @@ def main(argv=None):
     parser.add_argument("--topology", action="append", choices=module.TOPOLOGIES)
     parser.add_argument("--folder", type=Path, default=FOLDER)
     parser.add_argument("--misses", type=Path, default=MISSES)
+    batch.add_jobs_argument(parser)
     arguments = parser.parse_args(argv)
     if arguments.count < 1:
         parser.error("--count must be at least 1")
     topologies = tuple(dict.fromkeys(arguments.topology or module.TOPOLOGIES))
 
     start = time.perf_counter()
-    with ThreadPoolExecutor(max_workers=JOBS_AT_ONCE) as pool:
+    with ThreadPoolExecutor(max_workers=arguments.jobs) as pool:
         futures = [pool.submit(run_topology, topology, arguments.count, arguments.folder) for topology in topologies]
         try:
             outcomes = [future.result() for future in futures]
