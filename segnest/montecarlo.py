@@ -1,14 +1,18 @@
 # ============================================================================
 # montecarlo.py   Offset over mismatch samples, one ngspice start each
 # ============================================================================
+import contextlib
+import contextvars
 import math
 import re
+import shutil
 import sys
+import threading
 from concurrent.futures import ThreadPoolExecutor, as_completed
 from dataclasses import dataclass
 from pathlib import Path
 
-from segnest import evaluate, render, spec as specification
+from segnest import render, spec as specification
 from segnest.corners import parse
 from segnest.spice import batch, runner
 
@@ -23,6 +27,9 @@ NOMINAL  = ".lib cornerMOSlv.lib mos_tt"
 MISMATCH = ".lib cornerMOSlv.lib mos_tt_mismatch"
 
 PRINTED = re.compile(rf"(?m)^\s*{FIGURE}\s*=")
+
+# A sample that passes loses its folder, some 3 MB, unless the caller keeps every folder.
+KEEP = contextvars.ContextVar("keep", default=False)
 
 
 class MonteCarloError(runner.SpiceError):
@@ -115,22 +122,53 @@ def check_netlist(netlist, cell):
     batch.cell_parameters(netlist.read_text(), cell)
 
 
+@contextlib.contextmanager
+def keeping(keep=True):
+    """Inside the block every sample keeps its folder, not only a failed one."""
+    token = KEEP.set(keep)
+    try:
+        yield
+    finally:
+        KEEP.reset(token)
+
+
 def run_samples(netlist, cell, count, folder, jobs=None, progress=None):
     """Every sample, up to jobs ngspice processes at once; samples in the order of their seeds."""
     check_count(count, folder)
     check_netlist(netlist, cell)
     folder = Path(folder)
     folders = [folder / f"sample_{index:03d}" for index in range(1, count + 1)]
+    keep = KEEP.get()
+
+    # A worker sets stop itself before it takes the next sample, because the pool hands out
+    # queued samples before the calling thread can cancel them.
+    stop = threading.Event()
+
+    def guarded(index, sample_folder):
+        if stop.is_set():
+            return None
+        try:
+            sample = run_sample(netlist, cell, index, sample_folder)
+            if not keep:
+                shutil.rmtree(sample_folder)
+        except BaseException:
+            stop.set()
+            raise
+        return sample
 
     with ThreadPoolExecutor(max_workers=batch.workers(jobs)) as pool:
-        futures = [pool.submit(run_sample, netlist, cell, index, sample_folder)
-                   for index, sample_folder in enumerate(folders, 1)]
+        futures = [pool.submit(guarded, index, sample_folder) for index, sample_folder in enumerate(folders, 1)]
+        done = 0
         try:
-            for done, future in enumerate(as_completed(futures), 1):
+            for future in as_completed(futures):
                 sample = future.result()
+                if sample is None:
+                    continue
+                done += 1
                 if progress:
                     progress(done, count, sample)
         except BaseException:
+            stop.set()
             for future in futures:
                 future.cancel()
             raise
@@ -150,6 +188,9 @@ def netlist_of(path, cell, folder):
     path = Path(path)
     if path.suffix != ".toml":
         return path, cell or path.stem
+
+    # evaluate imports this module, so the conditions check is imported only when a specification is given
+    from segnest import evaluate
     spec = specification.load(path)
     evaluate.check_conditions(spec)
     sized_cell, topology, _ = render.read_sizes(spec.sizes)
@@ -168,23 +209,32 @@ def describe(parser):
     parser.add_argument("--samples", type=int, default=SAMPLES, help=f"mismatch samples (default {SAMPLES})")
     parser.add_argument("--cell", help="subcircuit (default: the netlist's name, or the specification's cell)")
     parser.add_argument("--folder", help="run folder (default build/mc/<name>)")
-    parser.add_argument("--jobs", type=int, help="ngspice processes at once (default: the core count)")
+    parser.add_argument("--keep", action="store_true", help="keep the folder of every sample, not only of a failed one")
+    batch.add_jobs_argument(parser)
 
 
 def command(arguments):
     folder = Path(arguments.folder or f"build/mc/{Path(arguments.netlist).stem}")
     try:
-        check_count(arguments.samples, folder)
+        # arguments before any ngspice start
+        if arguments.samples < 2:
+            raise MonteCarloError(f"{folder}: {arguments.samples} samples, a sigma needs at least 2")
+        runner.check_folder(folder)
         netlist, cell = netlist_of(arguments.netlist, arguments.cell, folder)
+        check_netlist(netlist, cell)
         print(f"segnest mc: {cell} of {render.shown(netlist)}, {arguments.samples} samples at tt with mismatch,"
               f" seeds {seed(1)} to {seed(arguments.samples)}, run folder {render.shown(folder)}", flush=True)
 
         def progress(done, total, sample):
             print(f"[{done:>3}/{total}] seed {sample.seed}  {FIGURE} {sample.vos_mv:+.4f}", flush=True)
 
-        samples = run_samples(netlist, cell, arguments.samples, folder, arguments.jobs, progress)
+        with keeping(arguments.keep):
+            samples = run_samples(netlist, cell, arguments.samples, folder, arguments.jobs, progress)
         mean, sigma = statistics(sample.vos_mv for sample in samples)
-    except (specification.SpecError, render.RenderError, evaluate.EvaluateError, runner.SpiceError) as error:
+
+    # The conditions check raises EvaluateError, which is caught as the ValueError it derives from
+    # because evaluate is not imported at load.
+    except (specification.SpecError, render.RenderError, runner.SpiceError, ValueError, OSError) as error:
         for line in str(error).splitlines():
             print(f"segnest mc: error: {line}", file=sys.stderr)
         return 1

@@ -5,11 +5,13 @@ import math
 import re
 import subprocess
 import sys
+import threading
 from pathlib import Path
 
 import pytest
 
-from segnest import montecarlo
+from segnest import corners, montecarlo
+from segnest.__main__ import main
 from segnest.spice import batch, runner
 
 ROOT    = Path(__file__).resolve().parent.parent
@@ -56,7 +58,8 @@ def test_two_seeds_differ(tmp_path):
 # Samples
 # ----------------------------------------------------------------------------
 def test_one_parse_per_sample(tmp_path):
-    samples = montecarlo.run_samples(NETLIST, "amp3", 3, tmp_path, JOBS)
+    with montecarlo.keeping():
+        samples = montecarlo.run_samples(NETLIST, "amp3", 3, tmp_path, JOBS)
     assert [sample.seed for sample in samples] == [1001, 1002, 1003]
     assert len({sample.folder for sample in samples}) == 3
     logs = [(sample.folder / "offset.log").read_text() for sample in samples]
@@ -167,7 +170,7 @@ def printed_samples(text):
 
 @pytest.mark.parametrize("source", [NETLIST, SPEC])
 def test_command_end_to_end(tmp_path, source):
-    done = segnest(source, "--samples", 3, "--jobs", JOBS, "--folder", tmp_path)
+    done = segnest(source, "--samples", 3, "--jobs", JOBS, "--folder", tmp_path, "--keep")
     assert done.returncode == 0, done.stderr
     assert "seeds 1001 to 1003" in done.stdout
     assert "model parses 3, equal to the 3 samples" in done.stdout
@@ -181,6 +184,13 @@ def test_command_end_to_end(tmp_path, source):
     assert sorted(path.name for path in tmp_path.glob("sample_*")) == ["sample_001", "sample_002", "sample_003"]
     if source == SPEC:
         assert (tmp_path / "amp3.spice").read_text() == NETLIST.read_text()
+
+
+def test_command_without_pdk_root_takes_the_default_kit(tmp_path, monkeypatch):
+    monkeypatch.delenv("PDK_ROOT", raising=False)
+    done = segnest(NETLIST, "--samples", 2, "--jobs", JOBS, "--folder", tmp_path)
+    assert done.returncode == 0, done.stderr
+    assert "model parses 2, equal to the 2 samples" in done.stdout
 
 
 def test_command_with_zero_samples_fails(tmp_path):
@@ -200,3 +210,150 @@ def test_command_with_refused_sample_fails(tmp_path):
                    "--folder", tmp_path)
     assert done.returncode == 1
     assert re.search(rf"segnest mc: error: {re.escape(str(tmp_path))}/sample_00[12]: ngspice exited", done.stderr)
+
+
+def test_command_with_refused_sample_keeps_only_the_failed_folder(tmp_path):
+    done = segnest(CASES / "mc_refused.spice", "--cell", "amp3", "--samples", 2, "--jobs", 1, "--folder", tmp_path)
+    assert done.returncode == 1
+    assert [path.name for path in tmp_path.glob("sample_*")] == ["sample_001"]
+    assert (tmp_path / "sample_001" / "offset.log").is_file()
+
+
+# ----------------------------------------------------------------------------
+# Arguments checked before any ngspice start
+# ----------------------------------------------------------------------------
+def counted_runner(monkeypatch):
+    """runner.run replaced by a stand-in that makes the folder, as ngspice would, and prints one offset."""
+    calls = []
+    text = (CASES / "mc_output_good.txt").read_text()
+
+    def run(deck, folder, name, extra=()):
+        calls.append(Path(folder).name)
+        Path(folder).mkdir(parents=True, exist_ok=True)
+        (Path(folder) / f"{name}.log").write_text(text)
+        return text
+
+    monkeypatch.setattr(runner, "run", run)
+    return calls
+
+
+def blocked(tmp_path):
+    (tmp_path / "file").write_text("")
+    return tmp_path / "file" / "run"
+
+
+@pytest.mark.parametrize("words, message", [
+    ([NETLIST, "--samples", 1],                  "1 samples, a sigma needs at least 2"),
+    ([NETLIST, "--samples", 0],                  "0 samples, a sigma needs at least 2"),
+    ([NETLIST, "--samples", -3],                 "-3 samples, a sigma needs at least 2"),
+    ([CASES / "absent.spice"],                   "absent.spice: no such netlist"),
+    ([NETLIST, "--cell", "nmc"],                 "the netlist has no subcircuit nmc"),
+    ([CASES / "spec_minimal.toml"],              "sizes/amp3.toml holds topology proposed, the specification asks for nmc"),
+    ([SPEC, "--cell", "nmc"],                    "sizes/amp3.toml sizes cell amp3, not nmc"),
+    ([CASES / "spec_garbled.toml"],              "spec_garbled.toml"),
+    ([NETLIST, "--folder", "BLOCKED"],           "cannot write in this folder (Not a directory)"),
+])
+def test_bad_argument_starts_no_ngspice(tmp_path, monkeypatch, capsys, words, message):
+    calls = counted_runner(monkeypatch)
+    words = [str(blocked(tmp_path)) if word == "BLOCKED" else str(word) for word in words]
+    if "--folder" not in words:
+        words += ["--folder", str(tmp_path / "run")]
+    assert main(["mc", *words]) == 1
+    errors = capsys.readouterr().err.splitlines()
+    assert len(errors) == 1 and errors[0].startswith("segnest mc: error: ") and message in errors[0], errors
+    assert calls == []
+    assert not list(tmp_path.glob("run/sample_*"))
+
+
+def test_two_samples_are_enough(tmp_path, monkeypatch, capsys):
+    calls = counted_runner(monkeypatch)
+    assert main(["mc", str(NETLIST), "--samples", "2", "--jobs", "1", "--folder", str(tmp_path)]) == 0
+    assert sorted(calls) == ["sample_001", "sample_002"]
+    assert "offset sigma 0.0000 mV, mean -1.2346 mV over 2 samples" in capsys.readouterr().out
+
+
+# ----------------------------------------------------------------------------
+# Sample folders
+# ----------------------------------------------------------------------------
+def test_passed_samples_lose_their_folders(tmp_path, monkeypatch):
+    counted_runner(monkeypatch)
+    assert main(["mc", str(NETLIST), "--samples", "3", "--jobs", "1", "--folder", str(tmp_path)]) == 0
+    assert not list(tmp_path.glob("sample_*"))
+
+
+def test_keep_holds_every_sample_folder(tmp_path, monkeypatch):
+    counted_runner(monkeypatch)
+    assert main(["mc", str(NETLIST), "--samples", "3", "--jobs", "1", "--folder", str(tmp_path), "--keep"]) == 0
+    assert sorted(path.name for path in tmp_path.glob("sample_*")) == ["sample_001", "sample_002", "sample_003"]
+    assert montecarlo.KEEP.get() is False
+
+
+def counted_samples(monkeypatch, failing, barrier=None):
+    """run_sample replaced by a stand-in that records each sample it starts and fails those numbered."""
+    started = []
+
+    def run_sample(netlist, cell, index, folder, *more, **named):
+        started.append(index)
+
+        # Only the failing samples meet, so both are running before either fails.
+        if barrier and index in failing:
+            barrier.wait()
+        Path(folder).mkdir(parents=True)
+        if index in failing:
+            raise montecarlo.MonteCarloError(f"{folder}: stand-in failure")
+        return montecarlo.Sample(index, montecarlo.seed(index), Path(folder), float(index), 1)
+
+    monkeypatch.setattr(montecarlo, "run_sample", run_sample)
+    return started
+
+
+@pytest.mark.parametrize("failing, expected", [({1}, [1]), ({3}, [1, 2, 3])])
+def test_failed_sample_starts_no_queued_sample(tmp_path, monkeypatch, failing, expected):
+    started = counted_samples(monkeypatch, failing)
+    with pytest.raises(montecarlo.MonteCarloError, match="stand-in failure"):
+        montecarlo.run_samples(NETLIST, "amp3", 6, tmp_path, 1)
+    assert started == expected
+    assert [path.name for path in tmp_path.glob("sample_*")] == [f"sample_{expected[-1]:03d}"]
+
+
+def test_failed_samples_at_once_start_no_queued_sample(tmp_path, monkeypatch):
+    started = counted_samples(monkeypatch, {1, 2}, threading.Barrier(2))
+    with pytest.raises(montecarlo.MonteCarloError, match="stand-in failure"):
+        montecarlo.run_samples(NETLIST, "amp3", 6, tmp_path, 2)
+    assert sorted(started) == [1, 2]
+
+
+def test_keeping_holds_the_folders_of_passed_samples(tmp_path, monkeypatch):
+    counted_samples(monkeypatch, {3})
+    with montecarlo.keeping(), pytest.raises(montecarlo.MonteCarloError):
+        montecarlo.run_samples(NETLIST, "amp3", 4, tmp_path, 1)
+    assert sorted(path.name for path in tmp_path.glob("sample_*")) == ["sample_001", "sample_002", "sample_003"]
+
+
+# ----------------------------------------------------------------------------
+# Imports
+# ----------------------------------------------------------------------------
+def test_montecarlo_does_not_import_evaluate():
+    code = "import sys, segnest.montecarlo; print('segnest.evaluate' in sys.modules)"
+    done = subprocess.run([sys.executable, "-c", code], cwd=ROOT, capture_output=True, text=True)
+    assert done.returncode == 0, done.stderr
+    assert done.stdout.strip() == "False"
+
+
+# ----------------------------------------------------------------------------
+# Mismatch section of the tt library
+# ----------------------------------------------------------------------------
+class Twice:
+    """The tt corner with its transistor library named twice."""
+    tt = corners.parse("tt")
+    vdd = tt.vdd
+
+    def header(self):
+        return [*self.tt.header(), montecarlo.NOMINAL]
+
+
+@pytest.mark.parametrize("corner", [corners.parse("ss"), corners.parse("ff_hot"), Twice()])
+def test_corner_without_exactly_one_tt_library_fails(monkeypatch, corner):
+    monkeypatch.setattr(montecarlo, "TYPICAL", corner)
+    with pytest.raises(montecarlo.MonteCarloError, match="mismatch section cannot be put in"):
+        montecarlo.sample_deck(NETLIST, "amp3", 1001)
