@@ -207,7 +207,9 @@ def describe(parser):
                         help="specification (TOML, default specs/amp3.toml)")
     parser.add_argument("-o", "--output", help="report to write (default reports/<spec>/<topology>.md)")
     parser.add_argument("--folder", help="run folder (default build/evaluate/<spec>)")
-    parser.add_argument("--jobs", type=int, help="ngspice processes at once (default: the core count)")
+    parser.add_argument("--keep", action="store_true",
+                        help="keep the folder of every mismatch sample, not only of a failed one")
+    batch.add_jobs_argument(parser)
 
 
 def command(arguments):
@@ -215,13 +217,20 @@ def command(arguments):
         spec = specification.load(arguments.spec)
         folder = Path(arguments.folder or f"build/evaluate/{spec.name}")
         output = Path(arguments.output or f"reports/{spec.name}/{spec.topology}.md")
+
+        # both folders before any simulation
+        if output.is_dir():
+            raise EvaluateError(f"{output}: a folder, not a report file")
+        batch.runner.check_folder(folder)
+        batch.runner.check_folder(output.parent)
+
         print(f"segnest evaluate: {spec.name}, {spec.topology}, {len(spec.corners)} corners, run folder {folder}",
               flush=True)
         cell, figures = simulate(spec, folder, arguments.jobs)
-        statistics = sampled(spec, folder / f"{cell}.spice", cell, folder, arguments.jobs)
+        with montecarlo.keeping(arguments.keep):
+            statistics = sampled(spec, folder / f"{cell}.spice", cell, folder, arguments.jobs)
         render.write(report(spec, arguments.spec, cell, figures, statistics), output)
-    except (specification.SpecError, render.RenderError, batch.BatchError, montecarlo.MonteCarloError,
-            EvaluateError) as error:
+    except (specification.SpecError, render.RenderError, batch.runner.SpiceError, EvaluateError, OSError) as error:
         for line in str(error).splitlines():
             print(f"segnest evaluate: error: {line}", file=sys.stderr)
         return 1

@@ -57,3 +57,27 @@ def test_figure_missing_at_one_crossing_fails():
 def test_missing_netlist_fails(tmp_path, capsys):
     assert crossings.main(["--netlist", str(tmp_path / "none.spice"), "--output", str(tmp_path / "r.md")]) == 1
     assert "no such netlist" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("place", ["folder", "output"])
+def test_unwritable_folder_fails_before_any_run(tmp_path, monkeypatch, capsys, place):
+    runs = []
+    monkeypatch.setattr(crossings, "run", lambda *arguments: runs.append(arguments))
+    (tmp_path / "file").write_text("")
+    blocked = tmp_path / "file" / "under"
+    paths = {"folder": tmp_path / "run", "output": tmp_path / "r.md"}
+    paths[place] = blocked / "r.md" if place == "output" else blocked
+    assert crossings.main(["--netlist", str(ROOT / "netlists" / "amp3.spice"), "--folder", str(paths["folder"]),
+                           "--output", str(paths["output"])]) == 1
+    assert capsys.readouterr().err.splitlines() == [f"crossings: error: {blocked}: cannot write in this folder"
+                                                    " (Not a directory)"]
+    assert runs == []
+
+
+def test_report_path_that_is_a_folder_fails_before_any_run(tmp_path, monkeypatch, capsys):
+    runs = []
+    monkeypatch.setattr(crossings, "run", lambda *arguments: runs.append(arguments))
+    assert crossings.main(["--netlist", str(ROOT / "netlists" / "amp3.spice"), "--folder", str(tmp_path / "run"),
+                           "--output", str(tmp_path)]) == 1
+    assert "a folder, not a report file" in capsys.readouterr().err
+    assert runs == []

@@ -3,11 +3,12 @@
 # ============================================================================
 import io
 import math
+import re
 from pathlib import Path
 
 import pytest
 
-from segnest import corners, evaluate, spec as specification
+from segnest import corners, evaluate, montecarlo, spec as specification
 
 ROOT    = Path(__file__).resolve().parent.parent
 AMP3    = ROOT / "specs" / "amp3.toml"
@@ -200,3 +201,67 @@ def test_failing_comp_bench_fails(tmp_path, monkeypatch):
 def test_comp_bench_follows_the_capacitor_corner(corner, expected):
     value = evaluate.compensation_capacitance(ROOT / "tests" / "cases" / "evaluate_two_caps.spice", corners.parse(corner))
     assert value == pytest.approx(expected, rel=1e-4)
+
+
+@pytest.mark.parametrize("case, reason", [
+    ("h3_comp_prints_then_fails.py", "comp: the netlist was cut short after its figure"),
+    ("h3_comp_refuses.py",           "comp: cap_cmim c1 has no l"),
+    ("h3_comp_fails_silently.py",    "exit 4"),
+])
+def test_comp_bench_that_exits_non_zero_fails_with_its_reason(monkeypatch, case, reason):
+    monkeypatch.setattr(evaluate, "COMP", ROOT / "tests" / "cases" / case)
+    with pytest.raises(evaluate.EvaluateError, match="^" + re.escape(f"benches/comp.py at ss_hot: {reason}") + "$"):
+        evaluate.compensation_capacitance(ROOT / "netlists" / "amp3.spice", corners.parse("ss_hot"))
+
+
+# ----------------------------------------------------------------------------
+# Command
+# ----------------------------------------------------------------------------
+@pytest.fixture
+def stand_ins(monkeypatch):
+    """simulate and sampled replaced by stand-ins that record what the command hands them."""
+    seen = {"simulate": [], "sampled": []}
+
+    def simulate(spec, folder, jobs_at_once=None, *more, **named):
+        seen["simulate"].append((Path(folder), jobs_at_once))
+        return "amp3", figures()
+
+    def sampled(spec, netlist, cell, folder, jobs_at_once=None, *more, **named):
+        seen["sampled"].append((jobs_at_once, montecarlo.KEEP.get()))
+        return {"offset": 1.5}
+
+    monkeypatch.setattr(evaluate, "simulate", simulate)
+    monkeypatch.setattr(evaluate, "sampled", sampled)
+    return seen
+
+
+def evaluate_command(*words):
+    from segnest.__main__ import main
+    return main(["evaluate", str(AMP3), *map(str, words)])
+
+
+@pytest.mark.parametrize("place", ["folder", "output"])
+def test_unwritable_folder_fails_before_simulating(tmp_path, capsys, stand_ins, place):
+    (tmp_path / "file").write_text("")
+    blocked = tmp_path / "file" / "under"
+    paths = {"folder": tmp_path / "run", "output": tmp_path / "r.md"}
+    paths[place] = blocked / "r.md" if place == "output" else blocked
+    assert evaluate_command("--folder", paths["folder"], "-o", paths["output"]) == 1
+    assert capsys.readouterr().err.splitlines() == [f"segnest evaluate: error: {blocked}: cannot write in this folder"
+                                                    " (Not a directory)"]
+    assert stand_ins == {"simulate": [], "sampled": []}
+
+
+def test_report_path_that_is_a_folder_fails_before_simulating(tmp_path, capsys, stand_ins):
+    assert evaluate_command("--folder", tmp_path / "run", "-o", tmp_path) == 1
+    assert "a folder, not a report file" in capsys.readouterr().err
+    assert stand_ins["simulate"] == []
+
+
+@pytest.mark.parametrize("words, keep", [([], False), (["--keep"], True)])
+def test_keep_reaches_the_mismatch_samples(tmp_path, stand_ins, words, keep):
+    assert evaluate_command("--folder", tmp_path / "run", "-o", tmp_path / "r.md", "--jobs", 1, *words) == 0
+    assert stand_ins["simulate"] == [(tmp_path / "run", 1)]
+    assert stand_ins["sampled"] == [(1, keep)]
+    assert "| offset (stretch) |" in (tmp_path / "r.md").read_text()
+    assert montecarlo.KEEP.get() is False
