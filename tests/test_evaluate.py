@@ -156,6 +156,8 @@ def test_one_corner_end_to_end(tmp_path):
                                   "step.overshoot_pct", "step.sr_v_per_us", "step.tail_min_v", "step.ts500_ns",
                                   "step.ts50_fine_ns", "step.ts50_ns", "step.v3_high_v", "step.v3_low_v"]
     assert 150 < made["tt"]["loop.idd_ua"] < 250
+    assert sorted(path.name for path in tmp_path.glob("tt_*")) == ["tt_loop", "tt_noise", "tt_psrr", "tt_step"]
+    assert not list(tmp_path.glob("**/debug-out*.txt"))
     text = evaluate.report(spec, AMP3, cell, made)
     assert row_of(text, "a0")[4] == "tt"
 
