@@ -6,7 +6,6 @@ with .pz in ngspice and the nodal eigenvalues beside them, the ring bench at
 the same corners, and a short report."""
 
 import argparse
-import importlib.util
 import math
 import numbers
 import re
@@ -37,13 +36,6 @@ SLOW_BELOW_HZ = 3e6
 SIGNOFF      = linear.ROOT / "signoff" / "amp3.toml"
 RING_ROWS    = {"ring_v1": "ring_v1_mv", "ring_v2": "ring_v2_mv"}
 RING_FIGURES = tuple(RING_ROWS.values())
-
-
-def loop_post():
-    spec = importlib.util.spec_from_file_location("loop_post", linear.ROOT / "benches" / "loop_post.py")
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
 
 
 # ----------------------------------------------------------------------------
@@ -126,7 +118,7 @@ def study(text, corner, folder):
         result[f"{loop}_eigen"] = second
         result[f"{loop}_agreement"] = disagreement(poles, second)
     frequencies = numpy.logspace(0, 10, 1001)
-    post = loop_post()
+    post = linear.loop_post()
     try:
         result["figures"], result["notes"] = post.margins(list(frequencies),
                                                           list(linear.open_loop_response(ports, elements, frequencies)))

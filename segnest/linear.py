@@ -5,6 +5,7 @@
 the poles of the linear model with ngspice .pz and, as a second method, with
 the generalised eigenvalues of its nodal matrices."""
 
+import importlib.util
 import math
 import re
 from dataclasses import dataclass, field
@@ -100,6 +101,17 @@ def run_bench(name, netlist, folder, corner=None):
         deck = re.sub(r"(?m)^\.lib .*\n", "", deck)
         deck = deck.replace(".control", "\n".join([*corner.libraries(), f".temp {corner.temp}", ".control"]), 1)
     return run_ngspice(deck, folder, name if corner is None else f"{name}_{corner.name}")
+
+
+def loop_post():
+    """The loop bench's post script as a module, loaded afresh on every call."""
+    path = ROOT / "benches" / "loop_post.py"
+    if not path.is_file():
+        raise LinearError(f"no post script {path.name}")
+    spec = importlib.util.spec_from_file_location("loop_post", path)
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
 
 
 def operating_point(netlist_text, corner, folder, cell="amp3"):

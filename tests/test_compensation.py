@@ -275,13 +275,13 @@ def test_study_gives_v3_and_the_passives(typical):
 
 
 def test_loop_figures_that_cannot_be_measured_fail(monkeypatch, tmp_path):
-    post = compensation.loop_post()
+    post = linear.loop_post()
 
     def margins(frequencies, gain):
         raise post.MeasurementError("loop gain never falls below 0 dB")
 
     monkeypatch.setattr(post, "margins", margins)
-    monkeypatch.setattr(compensation, "loop_post", lambda: post)
+    monkeypatch.setattr(linear, "loop_post", lambda: post)
     with pytest.raises(linear.LinearError, match="never falls below 0 dB"):
         compensation.study(NETLIST, linear.corners()["tt"], tmp_path)
 

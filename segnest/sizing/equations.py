@@ -15,7 +15,7 @@ import sympy
 from sympy import ZZ
 from sympy.polys.rings import ring
 
-from segnest import compensation, linear
+from segnest import linear
 from segnest.corners import parse as parse_corner
 from segnest.spice import batch
 
@@ -529,7 +529,7 @@ class Model:
 
 @functools.cache
 def loop_post():
-    return compensation.loop_post()
+    return linear.loop_post()
 
 
 # ----------------------------------------------------------------------------
