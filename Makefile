@@ -73,9 +73,16 @@ routh-check: $(PYTHON_READY)
 
 # Inner-loop damping of the linear model and the ring bench at tt, ss_cold and ff_hot.
 # The report is committed, so CI writes its own copy under build/ and fails on a difference.
+# Each copy names the commit and tools of its own run, so that one line is left out of the diff.
+WITHOUT_RUN = $(PYTHON) -c 'import sys; from segnest.provenance import without_run; \
+                            sys.stdout.write(without_run(open(sys.argv[1]).read()))'
+
 study: $(PYTHON_READY)
 	$(PYTHON) -m segnest.compensation --folder build/compensation --output build/compensation/compensation.md
-	@diff -u reports/amp3/compensation.md build/compensation/compensation.md \
+	@$(WITHOUT_RUN) reports/amp3/compensation.md > build/compensation/committed_without_run.md
+	@$(WITHOUT_RUN) build/compensation/compensation.md > build/compensation/fresh_without_run.md
+	@diff -u --label reports/amp3/compensation.md --label build/compensation/compensation.md \
+	    build/compensation/committed_without_run.md build/compensation/fresh_without_run.md \
 	  || { echo "reports/amp3/compensation.md differs from a fresh run of the study, shown above" >&2; exit 1; }
 
 # Routh–Hurwitz verdicts of 200 sampled candidates per topology against closed-loop .pz,

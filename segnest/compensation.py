@@ -16,7 +16,8 @@ from pathlib import Path
 import numpy
 
 from segnest import corners as kit_corners
-from segnest import linear, montecarlo, spice
+from segnest import linear, montecarlo, provenance, spice
+from segnest.progress import Progress, step
 from segnest.spice import batch
 from segnest.units import spice_number
 
@@ -323,26 +324,34 @@ def level(netlist, corner, folder, seed=None):
     return sorted(levels, key=lambda found: found["out"])
 
 
-def settling_run(text, folder, studies=None):
+def settling_run(text, folder, studies=None, progress=None, label="settling"):
     """Linear model, step bench and V3 levels of one circuit at the seven corners."""
     corners = linear.corners()
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     netlist = folder / "amp3.spice"
     netlist.write_text(text)
-    studies = studies or {name: study(text, corner, folder / "linear" / name) for name, corner in corners.items()}
+    if not studies:
+        studies = {}
+        for name, corner in corners.items():
+            studies[name] = study(text, corner, folder / "linear" / name)
+            step(progress, f"{label}: linear model at {name}")
     found = {name: {"study": studies[name], **doublet(studies[name])} for name in corners}
+
+    def finished(done, total, result):
+        step(progress, f"{label}: step bench at {result.job.corner.name}")
 
     jobs = [batch.Job(batch.STEP, netlist, "amp3", corner, (batch.Candidate("step", {}),), folder / "step" / name)
             for name, corner in corners.items()]
     try:
-        for result in batch.run_all(jobs, jobs_at_once=2):
+        for result in batch.run_all(jobs, jobs_at_once=2, progress=finished):
             found[result.job.corner.name]["step"] = result.figures["step"]
             found[result.job.corner.name]["swing"] = transient_v3(Path(result.job.folder) / "step" / "step_tran.dat")
     except spice.SpiceError as error:
         raise linear.LinearError(str(error)) from None
     for name, corner in corners.items():
         found[name]["levels"] = level(netlist, corner, folder / "level" / name)
+        step(progress, f"{label}: V3 level at {name}")
     return found
 
 
@@ -354,14 +363,18 @@ def transient_v3(path):
     return min(values), max(values)
 
 
-def mismatch_levels(text, folder, count=montecarlo.SAMPLES):
+def mismatch_levels(text, folder, count=montecarlo.SAMPLES, progress=None):
     """V3 levels over the mismatch samples at tt, each a fresh parse with its own seed."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     netlist = folder / "amp3.spice"
     netlist.write_text(text)
     typical = kit_corners.parse("tt")
-    return [level(netlist, typical, folder / f"sample_{index:03d}", montecarlo.seed(index)) for index in range(1, count + 1)]
+    levels = []
+    for index in range(1, count + 1):
+        levels.append(level(netlist, typical, folder / f"sample_{index:03d}", montecarlo.seed(index)))
+        step(progress, f"V3 level of mismatch sample {index}")
+    return levels
 
 
 def spread(values, digits):
@@ -558,41 +571,64 @@ def run(text, folder):
         raise linear.LinearError(f"the sign-off limits have no corner {', '.join(absent)}")
     folder = Path(folder)
     found = {"corners": corners, "variants": variants(text), "ring_max": ring_limits()}
+    ringing = list(enumerate(found["variants"]))[:2]
+    attempts = gain_attempts(text)
+    settling = settling_variants(text)
 
-    found["drawn"] = {name: study(text, corner, folder / "drawn" / name) for name, corner in corners.items()}
+    # Steps of the run, the first settling variant reusing the drawn studies
+    total = sum([len(corners),
+                 (len(found["variants"]) - 1) * len(CORNERS),
+                 len(ringing) * len(CORNERS),
+                 2 * len(CROSSINGS),
+                 len(attempts) * len(corners),
+                 (3 * len(settling) - 1) * len(corners),
+                 montecarlo.SAMPLES])
+    progress = Progress("compensation", total)
+
+    found["drawn"] = {}
+    for name, corner in corners.items():
+        found["drawn"][name] = study(text, corner, folder / "drawn" / name)
+        progress.step(f"linear model of the drawn circuit at {name}")
     found["studies"] = {(0, name): found["drawn"][name] for name in CORNERS}
     for number, (label, variant) in list(enumerate(found["variants"]))[1:]:
         for name in CORNERS:
             found["studies"][number, name] = study(variant, corners[name], folder / f"variant{number}" / name)
+            progress.step(f"linear model of variant {number} at {name}")
 
     found["rings"] = {}
-    for number, (label, variant) in list(enumerate(found["variants"]))[:2]:
+    for number, (label, variant) in ringing:
         place = folder / "ring" / f"variant{number}"
         place.mkdir(parents=True, exist_ok=True)
         (place / "amp3.spice").write_text(variant)
         for name in CORNERS:
             found["rings"][number, name] = ring(place / "amp3.spice", corners[name], place / name)
+            progress.step(f"ring bench of variant {number} at {name}")
 
     found["crossings"] = {}
     for process, passive in CROSSINGS:
         for temp in ("cold", "hot"):
             name = f"{process}_{passive}_{temp}"
             found["crossings"][name] = study(text, kit_corners.parse(name), folder / "crossings" / name)
+            progress.step(f"linear model at the crossing {name}")
 
     found["attempts"] = {"drawn": list(found["drawn"].values())}
-    for label, variant in gain_attempts(text):
+    for label, variant in attempts:
         place = folder / "attempts" / re.sub(r"\W+", "_", label)
-        found["attempts"][label] = [study(variant, corner, place / name) for name, corner in corners.items()]
+        found["attempts"][label] = []
+        for name, corner in corners.items():
+            found["attempts"][label].append(study(variant, corner, place / name))
+            progress.step(f"linear model of the attempt with {label} at {name}")
 
     found["settling"] = []
-    for number, (label, variant) in enumerate(settling_variants(text)):
+    for number, (label, variant) in enumerate(settling):
         reused = found["drawn"] if number == 0 else None
-        found["settling"].append((label, settling_run(variant, folder / "settling" / f"variant{number}", reused)))
-    found["samples"] = mismatch_levels(text, folder / "settling" / "mismatch")
+        place = folder / "settling" / f"variant{number}"
+        found["settling"].append((label, settling_run(variant, place, reused, progress, f"settling variant {number}")))
+    found["samples"] = mismatch_levels(text, folder / "settling" / "mismatch", progress=progress)
     return found
 
 
-def report(netlist, folder):
+def report(netlist, folder, run_line):
     text = Path(netlist).read_text()
     found = run(text, folder)
     corners, drawn, studies, rings, ring_max = (found[key] for key in ("corners", "drawn", "studies", "rings", "ring_max"))
@@ -607,7 +643,7 @@ def report(netlist, folder):
     passed, reasons = verdict(figures, ring_max)
 
     lines = ["<!-- Generated by python -m segnest.compensation from netlists/amp3.spice, do not edit -->", "",
-             "# amp3 inner-loop damping", ""]
+             "# amp3 inner-loop damping", "", run_line, ""]
     limit_text = " and ".join(f"{ring_max[figure]:g} mV on {name[5:].upper()}" for name, figure in RING_ROWS.items())
     lines += ["## 1. Result", "",
               f"The drawn circuit {'holds' if passed else 'does not hold'} a damping ratio of at least {DAMPING_MIN} "
@@ -709,8 +745,9 @@ def main(argv=None):
     parser.add_argument("--output", default="reports/amp3/compensation.md")
     args = parser.parse_args(argv)
     try:
-        text, passed, reasons = report(args.netlist, args.folder)
-    except (linear.LinearError, kit_corners.CornerError) as error:
+        run_line = provenance.line()
+        text, passed, reasons = report(args.netlist, args.folder, run_line)
+    except (linear.LinearError, kit_corners.CornerError, provenance.ProvenanceError) as error:
         print(f"compensation: {error}", file=sys.stderr)
         return 1
     Path(args.output).parent.mkdir(parents=True, exist_ok=True)

@@ -306,3 +306,76 @@ def test_missing_or_garbled_ring_figure_fails(printed, monkeypatch, tmp_path):
     monkeypatch.setattr(linear, "run_bench", lambda name, netlist, folder, corner=None: printed)
     with pytest.raises(linear.LinearError):
         compensation.ring(ROOT / "netlists" / "amp3.spice", linear.corners()["tt"], tmp_path)
+
+
+# ----------------------------------------------------------------------------
+# Report and progress, with every ngspice run stood in for
+# ----------------------------------------------------------------------------
+RUN_LINE = "Run at commit 0123456789ab with ngspice-45, Python 3.12.3, numpy 2.1.0."
+
+
+def canned_study(text, corner, folder):
+    devices = [linear.Device("xm1", ["v1", "inp", "tail", "0"], "sg13_lv_nmos"),
+               linear.Device("xcc", ["v1", "v3"], "cap_cmim")]
+    op = {"nodes": {"v3": 0.62}, "idd": 1.5e-4,
+          "devices": {"xm1": {"ids": 1e-5, "gm": 2e-4, "gds": 1e-6, "vgs": 0.5, "vds": 0.4, "vdss": 0.1},
+                      "xcc": {"c": 1e-12}}}
+    poles = [complex(-1e3, 0), *both(pair(2e8, 0.8))]
+    return {"v3": 0.62, "idd_ua": 150.0, "devices": devices, "op": op,
+            "passives": {"CC": 1e-12, "CD": 2e-12, "RD": 1e4},
+            "open_poles": poles, "open_eigen": poles, "open_agreement": 0.0,
+            "closed_poles": poles, "closed_eigen": poles, "closed_agreement": 0.0,
+            "figures": {"a0_db": 85.0, "ugf_mhz": 12.0, "pm_deg": 70.0, "gm_db": 15.0}}
+
+
+def canned_run_all(jobs, jobs_at_once=None, progress=None):
+    results = []
+    for done, job in enumerate(jobs, 1):
+        results.append(compensation.batch.Result(job, {"step": {"ts50_ns": 80.0, "ts500_ns": 250.0,
+                                                                 "ts50_fine_ns": 60.0}}, 1, {}))
+        progress(done, len(jobs), results[-1])
+    return results
+
+
+@pytest.fixture
+def stood_in(monkeypatch):
+    level = [{"out": 0.35, "v3": 0.60, "m9": 0.1, "m12": 0.1}, {"out": 0.85, "v3": 0.64, "m9": 0.1, "m12": 0.1}]
+    monkeypatch.setattr(compensation, "study", canned_study)
+    monkeypatch.setattr(compensation, "ring", lambda netlist, corner, folder: {
+        "ring_v1_mv": 2e-7, "ring_v2_mv": 6e-6, "v3_closed_v": 0.62})
+    monkeypatch.setattr(compensation, "doublet", lambda result: {
+        "pole_hz": 1e6, "zero_hz": 1e6, "r3": 1e6, "ro": 1e5, "total_pf": 3.0,
+        "follower": (1e6, 0.001), "inverting": (1e6, 0.002)})
+    monkeypatch.setattr(compensation.batch, "run_all", canned_run_all)
+    monkeypatch.setattr(compensation, "transient_v3", lambda path: (0.60, 0.64))
+    monkeypatch.setattr(compensation, "level", lambda netlist, corner, folder, seed=None: level)
+
+
+def test_report_names_its_run_once(stood_in, tmp_path):
+    text, passed, reasons = compensation.report(ROOT / "netlists" / "amp3.spice", tmp_path, RUN_LINE)
+    lines = text.splitlines()
+    assert lines[4] == RUN_LINE
+    assert [line for line in lines if line.startswith("Run at commit")] == [RUN_LINE]
+    assert compensation.provenance.without_run(text) == "\n".join(lines[:4] + lines[5:]) + "\n"
+
+
+def test_every_step_of_the_study_prints_one_line(stood_in, tmp_path, capsys):
+    compensation.run(NETLIST, tmp_path)
+    lines = capsys.readouterr().out.splitlines()
+    total = len(lines)
+    assert total == 7 + 4 * 3 + 2 * 3 + 8 + 3 * 7 + (3 * 4 - 1) * 7 + 30
+    assert [line.rsplit(", ", 1)[1] for line in lines] == [f"{done} of {total}" for done in range(1, total + 1)]
+    assert all(line.startswith("compensation: ") and " finished, " in line for line in lines)
+    assert "compensation: settling variant 2: step bench at ff_hot finished" in "\n".join(lines)
+    assert lines[-1].startswith("compensation: V3 level of mismatch sample 30 finished")
+
+
+def test_study_without_a_run_line_fails(stood_in, monkeypatch, tmp_path, capsys):
+    def unknown():
+        raise compensation.provenance.ProvenanceError("git cannot name the commit of this run")
+
+    monkeypatch.setattr(compensation.provenance, "line", unknown)
+    output = tmp_path / "compensation.md"
+    assert compensation.main(["--folder", str(tmp_path / "run"), "--output", str(output)]) == 1
+    assert not output.exists()
+    assert "compensation: git cannot name the commit" in capsys.readouterr().err
