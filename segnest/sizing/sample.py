@@ -2,8 +2,10 @@
 # sample.py   Routh–Hurwitz verdicts held to closed-loop .pz
 # ============================================================================
 import argparse
+import collections
 import csv
 import math
+import os
 import re
 import sys
 import time
@@ -13,6 +15,8 @@ from pathlib import Path
 
 import numpy
 
+from segnest import provenance
+from segnest.progress import Progress, step
 from segnest.sizing import routh
 from segnest.spice import batch, runner
 
@@ -39,9 +43,13 @@ SPREADS = {
 # undecided verdict, so that no verdict rests on the last digits of a search.
 MARGINAL = 1e-9
 
-HEADER   = ("topology", "candidate", "criterion", "predicted", "pz", "largest_real_hz")
+HEADER   = ("topology", "candidate", "criterion", "predicted", "pz", "largest_real_hz", "kind")
 CRITERIA = ("hurwitz", "reduced", "cl_bound_eq11", "cl_bound_model")
 STATES   = routh.STATES
+KINDS    = ("disagreement", "pz_undecided", "criterion_undecided")
+
+# Operating point, model verdicts and .pz
+TOPOLOGY_STEPS = 3
 
 POLE    = re.compile(r"^pole\((\d+)\) = (\S+?),(\S+)$")
 LONE    = re.compile(r"^all = (\S+?),(\S+)$")
@@ -341,6 +349,27 @@ def largest_real_hz(poles):
     return max(pole.real for pole in poles) / (2 * math.pi)
 
 
+def miss_kind(predicted, pz):
+    """An undecided .pz, an undecided criterion, or two verdicts that differ."""
+    if predicted not in STATES or pz not in STATES:
+        raise SampleError(f"{predicted} against {pz}: a state other than {', '.join(STATES)}")
+    if predicted == pz:
+        raise SampleError(f"{predicted} against {pz} is no miss")
+    if pz == "undecided":
+        return "pz_undecided"
+    if predicted == "undecided":
+        return "criterion_undecided"
+    return "disagreement"
+
+
+def tally(pairs):
+    """Agreements and misses by kind of (predicted, pz) pairs."""
+    found = dict.fromkeys(("agree", *KINDS), 0)
+    for predicted, pz in pairs:
+        found["agree" if predicted == pz else miss_kind(predicted, pz)] += 1
+    return found
+
+
 # ----------------------------------------------------------------------------
 # One topology
 # ----------------------------------------------------------------------------
@@ -362,19 +391,23 @@ class Outcome:
         return rows
 
 
-def run_topology(topology, count, folder, seed=SEED):
+def run_topology(topology, count, folder, seed=SEED, progress=None):
     module = equations()
     folder = Path(folder) / topology
     parameters = tuple(module.parameters(topology))
     values = checked_values(topology, parameters, module.tt_values(topology, folder / "tt"))
+    step(progress, f"{topology}: tt operating point")
+
     candidates = [Candidate(f"c{index:03d}", sample)
                   for index, sample in enumerate(draw(topology, parameters, values, count, seed))]
     for candidate in candidates:
         assess(topology, candidate)
+    step(progress, f"{topology}: Routh–Hurwitz verdicts of {count} candidates")
 
     netlist = module.Model(topology, values).netlist("closed")
     limit = node_count(netlist)
     poles, gave_up = run_pz(topology, netlist, parameters, candidates, folder / "pz")
+    step(progress, f"{topology}: .pz of {count} candidates")
     for candidate in candidates:
         candidate.poles, candidate.limit = poles[candidate.name], limit
         if len(candidate.poles) < candidate.order:
@@ -396,26 +429,36 @@ def order_key(row, topologies):
     return topologies.index(topology), candidate, CRITERIA.index(criterion)
 
 
-def write_misses(rows, path, topologies, note):
-    """Every disagreement with .pz, sorted by topology, candidate and criterion."""
+def write_misses(rows, path, topologies, note, run_line):
+    """Every miss against .pz with its kind, sorted by topology, candidate and criterion.
+
+    The note and the run line are comment lines above the header, which the
+    readers of the file skip."""
+    for text in (note, run_line):
+        if not isinstance(text, str) or not text.strip() or "\n" in text or "\r" in text:
+            raise SampleError(f"comment {text!r} of the misses file is not one line")
+    if not run_line.startswith(provenance.PREFIX):
+        raise SampleError(f"run line {run_line!r} does not open with {provenance.PREFIX!r}")
     for row in rows:
-        if len(row) != len(HEADER):
-            raise SampleError(f"miss {row!r} has {len(row)} fields, {len(HEADER)} expected")
+        if len(row) != len(HEADER) - 1:
+            raise SampleError(f"miss {row!r} has {len(row)} fields, {len(HEADER) - 1} expected")
         topology, candidate, criterion, predicted, pz, largest = row
         if topology not in topologies or criterion not in CRITERIA:
             raise SampleError(f"miss {row!r} names an unknown topology or criterion")
-        if predicted not in STATES or pz not in STATES:
-            raise SampleError(f"miss {row!r} has a state other than {', '.join(STATES)}")
+        try:
+            miss_kind(predicted, pz)
+        except SampleError as error:
+            raise SampleError(f"miss {row!r}: {error}") from None
         if isinstance(largest, bool) or not isinstance(largest, (int, float)) or not math.isfinite(largest):
             raise SampleError(f"miss {row!r} has no finite largest real part")
     path = Path(path)
     path.parent.mkdir(parents=True, exist_ok=True)
     with path.open("w", newline="") as handle:
-        handle.write(f"# {note}\n")
+        handle.write(f"# {note}\n# {run_line}\n")
         writer = csv.writer(handle, lineterminator="\n")
         writer.writerow(HEADER)
         for row in sorted(rows, key=lambda row: order_key(row, topologies)):
-            writer.writerow([*row[:5], f"{row[5]:.6e}"])
+            writer.writerow([*row[:5], f"{row[5]:.6e}", miss_kind(row[3], row[4])])
 
 
 def write_candidates(outcome, path):
@@ -441,27 +484,28 @@ def write_candidates(outcome, path):
 
 
 def summary(outcomes):
-    """Counts per topology and criterion, then .pz against numpy.roots."""
-    lines = [f"{'topology':<10} {'criterion':<15} {'checked':>7} {'stable':>6} {'unstable':>8} "
-             f"{'undecided':>9} {'agree':>5} {'misses':>6}"]
+    """Counts per topology and criterion with the misses by kind, then .pz against numpy.roots."""
+    widths = {"agree": 5, **{kind: len(kind) for kind in KINDS}}
+
+    def line(topology, criterion, pairs):
+        counts = [sum(1 for predicted, _ in pairs if predicted == state) for state in STATES]
+        found = tally(pairs)
+        return (f"{topology:<10} {criterion:<15} {len(pairs):>7} {counts[0]:>6} {counts[1]:>8} {counts[2]:>9} "
+                + " ".join(f"{found[name]:>{width}}" for name, width in widths.items()))
+
+    lines = [f"{'topology':<10} {'criterion':<15} {'checked':>7} {'stable':>6} {'unstable':>8} {'undecided':>9} "
+             + " ".join(f"{name:>{width}}" for name, width in widths.items())]
     for outcome in outcomes:
         pz = [candidate.pz() for candidate in outcome.candidates]
         for criterion in CRITERIA:
             pairs = [(candidate.predicted()[criterion], truth) for candidate, truth in zip(outcome.candidates, pz)
                      if criterion in candidate.predicted()]
-            if not pairs:
-                continue
-            agree = sum(1 for predicted, truth in pairs if predicted == truth)
-            counts = [sum(1 for predicted, _ in pairs if predicted == state) for state in STATES]
-            lines.append(f"{outcome.topology:<10} {criterion:<15} {len(pairs):>7} {counts[0]:>6} {counts[1]:>8} "
-                         f"{counts[2]:>9} {agree:>5} {len(pairs) - agree:>6}")
+            if pairs:
+                lines.append(line(outcome.topology, criterion, pairs))
         counts = [pz.count(state) for state in STATES]
         lines.append(f"{outcome.topology:<10} {'pz':<15} {len(pz):>7} {counts[0]:>6} {counts[1]:>8} {counts[2]:>9}")
         roots = [pole_state(list(candidate.roots), candidate.order) for candidate in outcome.candidates]
-        agree = sum(1 for first, second in zip(pz, roots) if first == second)
-        counts = [roots.count(state) for state in STATES]
-        lines.append(f"{outcome.topology:<10} {'numpy.roots':<15} {len(pz):>7} {counts[0]:>6} {counts[1]:>8} "
-                     f"{counts[2]:>9} {agree:>5} {len(pz) - agree:>6}")
+        lines.append(line(outcome.topology, "numpy.roots", list(zip(roots, pz))))
     lines.append("")
     for outcome in outcomes:
         short = sum(1 for candidate in outcome.candidates if len(candidate.poles) < candidate.order)
@@ -475,6 +519,11 @@ def summary(outcomes):
 # ----------------------------------------------------------------------------
 # Command line
 # ----------------------------------------------------------------------------
+def shown(text):
+    """A message with every path under the repository written from its root."""
+    return str(text).replace(f"{ROOT}{os.sep}", "")
+
+
 def main(argv=None):
     module = equations()
     parser = argparse.ArgumentParser(prog="python -m segnest.sizing.sample",
@@ -487,23 +536,32 @@ def main(argv=None):
     if arguments.count < 1:
         parser.error("--count must be at least 1")
     topologies = tuple(dict.fromkeys(arguments.topology or module.TOPOLOGIES))
+    try:
+        run_line = provenance.line()
+    except provenance.ProvenanceError as error:
+        print(f"sample: {error}", file=sys.stderr)
+        return 1
 
     start = time.perf_counter()
+    progress = Progress("sample", TOPOLOGY_STEPS * len(topologies))
     with ThreadPoolExecutor(max_workers=JOBS_AT_ONCE) as pool:
-        futures = [pool.submit(run_topology, topology, arguments.count, arguments.folder) for topology in topologies]
+        futures = [pool.submit(run_topology, topology, arguments.count, arguments.folder, progress=progress)
+                   for topology in topologies]
         try:
             outcomes = [future.result() for future in futures]
         except (SampleError, runner.SpiceError, routh.RouthError, module.EquationError) as error:
-            print(f"sample: {error}", file=sys.stderr)
+            print(f"sample: {shown(error)}", file=sys.stderr)
             return 1
     seconds = time.perf_counter() - start
 
     rows = [row for outcome in outcomes for row in outcome.rows()]
     note = (f"generated by python -m segnest.sizing.sample (segnest/sizing/sample.py), seed {SEED},"
             f" {arguments.count} candidates of {' '.join(topologies)}")
-    write_misses(rows, arguments.misses, module.TOPOLOGIES, note)
+    write_misses(rows, arguments.misses, module.TOPOLOGIES, note, run_line)
+    by_kind = collections.Counter(miss_kind(row[3], row[4]) for row in rows)
     print(summary(outcomes))
-    print(f"{len(rows)} misses written to {arguments.misses}, {seconds:.1f} s")
+    print(f"{len(rows)} misses written to {batch.shown_path(arguments.misses)} ("
+          + ", ".join(f"{by_kind[kind]} {kind}" for kind in KINDS) + f"), {seconds:.1f} s")
     return 0
 
 
