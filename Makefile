@@ -22,7 +22,8 @@ ifeq ($(PYTHON),$(VENV)/bin/python)
 PYTHON_READY = $(VENV)/.installed
 endif
 
-.PHONY: venv netlist netlist-check layout gmid unit routh-check study routh-sample equations evaluate signoff run pending test clean
+.PHONY: venv netlist netlist-check layout gmid unit routh-check study routh-sample equations evaluate signoff \
+        signoff-report run pending test clean
 
 # ----------------------------------------------------------------------------
 # Python environment
@@ -95,6 +96,12 @@ evaluate: $(PYTHON_READY)
 signoff:
 	$(SIGNOFF) run signoff/amp3.toml
 
+# Report of the run that the signoff target just made. The old copy goes first, so a
+# failed script cannot leave a report of an earlier run.
+signoff-report: $(PYTHON_READY)
+	rm -f build/reports/signoff.md
+	$(PYTHON) -m segnest.signoff_report --folder build/signoff/amp3 --output build/reports/signoff.md
+
 pending:
 	@test -f signoff/pending || { echo "signoff/pending is missing" >&2; exit 1; }
 	@echo "---- signoff/pending ----"
@@ -127,7 +134,7 @@ test:
 	stage study         || true; \
 	stage equations     || true; \
 	stage evaluate      || true; \
-	if [ $$build = 0 ]; then stage signoff || true; \
+	if [ $$build = 0 ]; then stage signoff || true; stage signoff-report || true; \
 	else echo "==== signoff        skipped, the build failed"; status=1; fi; \
 	$(MAKE) --no-print-directory pending || status=1; \
 	exit $$status
