@@ -48,7 +48,7 @@ def report(spec, netlist, figures, source, commit, run=None):
     if run is None:
         try:
             run = provenance.line()
-        except provenance.ProvenanceError as error:
+        except (provenance.ProvenanceError, OSError) as error:
             raise evaluate.EvaluateError(str(error)) from None
     if not run.startswith(provenance.PREFIX) or "\n" in run:
         raise evaluate.EvaluateError(f"the run line {run!r} is not one line starting with {provenance.PREFIX!r}")

@@ -162,7 +162,7 @@ def report(spec, spec_path, cell, figures, statistics=None, run=None):
     if run is None:
         try:
             run = provenance.line()
-        except provenance.ProvenanceError as error:
+        except (provenance.ProvenanceError, OSError) as error:
             raise EvaluateError(str(error)) from None
     if not run.startswith(provenance.PREFIX) or "\n" in run:
         raise EvaluateError(f"the run line {run!r} is not one line starting with {provenance.PREFIX!r}")

@@ -288,7 +288,7 @@ def last_line(path, shown, verdict):
 # ----------------------------------------------------------------------------
 def table(columns, rows):
     def shown(cell):
-        return str(cell).replace("|", "\\|")
+        return " ".join(str(cell).split("\n")).replace("|", "\\|")
     return ["| " + " | ".join(columns) + " |", "|" + "|".join("-" * (len(column) + 2) for column in columns) + "|"] \
         + ["| " + " | ".join(shown(cell) for cell in row) + " |" for row in rows]
 
@@ -392,16 +392,20 @@ def main(argv=None):
     parser.add_argument("--log", help="console output of the run, whose last SIGNOFF line is quoted")
     parser.add_argument("--output", default="reports/amp3/signoff.md")
     arguments = parser.parse_args(argv)
+
+    def failed(reason):
+        print(f"signoff_report: error: {' '.join(str(reason).splitlines())}", file=sys.stderr)
+        return 1
+
+    # git missing from PATH comes out of provenance as a bare OSError
     try:
         text = build(arguments.root, arguments.config, arguments.folder, arguments.log)
+    except (ReportError, provenance.ProvenanceError, OSError) as error:
+        return failed(error)
+    try:
         render.write(text, arguments.output)
-    except (ReportError, provenance.ProvenanceError) as error:
-        print(f"signoff_report: error: {error}", file=sys.stderr)
-        return 1
     except OSError as error:
-        print(f"signoff_report: error: {render.shown(arguments.output)}: cannot be written ({error.strerror})",
-              file=sys.stderr)
-        return 1
+        return failed(f"{render.shown(arguments.output)}: cannot be written ({error.strerror})")
     print(f"signoff_report: wrote {arguments.output}")
     return 0
 

@@ -62,11 +62,15 @@ def test_default_line_names_this_tree(make):
 
 
 @pytest.mark.parametrize("make", REPORTS)
-def test_tree_that_git_cannot_name_fails(make, monkeypatch):
+@pytest.mark.parametrize("error, message", [
+    (provenance.ProvenanceError("git cannot name the commit of this run"), "git cannot name the commit"),
+    (FileNotFoundError(2, "No such file or directory", "git"), "No such file or directory: 'git'"),
+])
+def test_tree_that_git_cannot_name_fails(make, monkeypatch, error, message):
     def refused(*arguments, **options):
-        raise provenance.ProvenanceError("git cannot name the commit of this run")
+        raise error
     monkeypatch.setattr(provenance, "line", refused)
-    with pytest.raises(evaluate.EvaluateError, match="git cannot name the commit"):
+    with pytest.raises(evaluate.EvaluateError, match=message):
         make()
 
 

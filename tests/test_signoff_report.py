@@ -240,6 +240,17 @@ def test_command_fails_with_one_line_and_writes_nothing(tmp_path, capsys, report
     assert not output.parent.exists()
 
 
+def test_command_without_git_fails_with_one_line(tmp_path, capsys, monkeypatch):
+    def missing(*arguments, **options):
+        raise FileNotFoundError(2, "No such file or directory", "git")
+    root = signed_tree(tmp_path)
+    monkeypatch.setattr(provenance, "commit", missing)
+    assert signoff.main(["--root", str(root), "--output", str(tmp_path / "signoff.md")]) == 1
+    error = capsys.readouterr().err
+    assert error == "signoff_report: error: [Errno 2] No such file or directory: 'git'\n"
+    assert not (tmp_path / "signoff.md").exists()
+
+
 def test_command_fails_on_an_input_changed_since_the_run(tmp_path, capsys):
     root = signed_tree(tmp_path)
     (root / "netlists" / "amp3.spice").write_text("* amp3, changed\n")
