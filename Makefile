@@ -102,14 +102,17 @@ evaluate: $(PYTHON_READY)
 	$(PYTHON) -m segnest evaluate $(SPEC) --folder build/evaluate/amp3 -o build/evaluate/amp3/proposed.md \
 	  $(if $(JOBS),--jobs $(JOBS))
 
+# The console output is kept beside the run folder, which every run empties, for the report.
 signoff:
-	$(SIGNOFF) run signoff/amp3.toml
+	mkdir -p build/reports
+	$(SIGNOFF) run signoff/amp3.toml | tee build/reports/signoff-run.txt
 
 # Report of the run that the signoff target just made. The old copy goes first, so a
 # failed script cannot leave a report of an earlier run.
 signoff-report: $(PYTHON_READY)
 	rm -f build/reports/signoff.md
-	$(PYTHON) -m segnest.signoff_report --folder build/signoff/amp3 --output build/reports/signoff.md
+	$(PYTHON) -m segnest.signoff_report --folder build/signoff/amp3 --log build/reports/signoff-run.txt \
+	  --output build/reports/signoff.md
 
 pending:
 	@test -f signoff/pending || { echo "signoff/pending is missing" >&2; exit 1; }

@@ -346,7 +346,7 @@ def settling_run(text, folder, studies=None, jobs_at_once=2, progress=None, labe
     try:
         for result in batch.run_all(jobs, jobs_at_once, progress=finished):
             found[result.job.corner.name]["step"] = result.figures["step"]
-            found[result.job.corner.name]["swing"] = transient_v3(Path(result.job.folder) / "step" / "step_tran.dat")
+            found[result.job.corner.name]["swing"] = transient_v3(Path(result.job.folder) / "step")
     except spice.SpiceError as error:
         raise linear.LinearError(str(error)) from None
     for name, corner in corners.items():
@@ -355,11 +355,14 @@ def settling_run(text, folder, studies=None, jobs_at_once=2, progress=None, labe
     return found
 
 
-def transient_v3(path):
-    """Least and greatest V3 of the inverting stage over the whole step run."""
-    lines = Path(path).read_text().split("\n")
-    column = lines[0].split().index("v(xinv.v3)")
-    values = [float(line.split()[column]) for line in lines[1:] if line.strip()]
+def transient_v3(folder):
+    """Least and greatest V3 of the inverting stage over the whole step run in folder."""
+    post = linear.bench_script("step_post")
+    try:
+        rows = post.read_table(Path(folder) / post.V3_RUN, post.V3_HEADER)
+    except post.MeasurementError as error:
+        raise linear.LinearError(f"{folder}: {error}") from None
+    values = [row[1] for row in rows]
     return min(values), max(values)
 
 

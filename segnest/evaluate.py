@@ -6,14 +6,14 @@ import subprocess
 import sys
 from pathlib import Path
 
-from segnest import block, montecarlo, provenance, render, spec as specification
+from segnest import montecarlo, provenance, render, spec as specification
 from segnest.spice import batch
 
 COMP = Path(__file__).resolve().parent.parent / "benches" / "comp.py"
 
-# Figures that are not simulated here, by bench name
+# Figures that are not simulated here, by the end of their name
 NOT_WRITTEN = {
-    "amp3":   "a layout figure, measured by signoff on the drawn cell",
+    ".area_um2": "a layout figure, measured by signoff on the drawn cell",
 }
 
 
@@ -65,10 +65,6 @@ def conditions(spec):
 
 def simulate(spec, folder, jobs_at_once=None, out=sys.stdout):
     """Figures of the current sizes as {corner: {"bench.figure": value}}."""
-    # Each corner sets the supply, so a specification at another nominal VDD would not be simulated as written.
-    if not math.isclose(spec.vdd, block.VDD_V, rel_tol=1e-9):
-        raise EvaluateError(f"{spec.name}: vdd is {spec.vdd:g}, but the corners set the supply, {block.VDD_V:g} V"
-                            f" unless the corner's name gives another")
     cell, topology, _ = render.read_sizes(spec.sizes)
     if topology != spec.topology:
         raise EvaluateError(f"{render.shown(spec.sizes)} holds topology {topology}, the specification asks for"
@@ -111,7 +107,7 @@ def compensation_capacitance(netlist, corner):
         raise EvaluateError(str(error)) from None
 
 
-def sampled(spec, netlist, cell, folder, jobs_at_once=None, out=sys.stdout):
+def sampled(spec, netlist, cell, folder, jobs_at_once=None, out=sys.stdout, keep=False):
     """The statistic of each sampled row over fresh mismatch parses at tt, as {row name: value}."""
     found = {}
     for target in spec.targets:
@@ -120,7 +116,7 @@ def sampled(spec, netlist, cell, folder, jobs_at_once=None, out=sys.stdout):
         if target.figure != "offset.vos_mv" or target.statistic != "sigma":
             raise EvaluateError(f"{target.name}: only the sigma of offset.vos_mv is sampled here")
         offsets = montecarlo.sample_offsets(netlist, cell, target.samples, Path(folder) / f"mc_{target.name}",
-                                            jobs_at_once, conditions(spec))
+                                            jobs_at_once, conditions(spec), montecarlo.typical(spec.vdd), keep)
         found[target.name] = montecarlo.statistics(offsets)[1]
         print(f"[mc] {target.name}: sigma {found[target.name]:.4g} mV over {target.samples} samples at tt",
               file=out, flush=True)
@@ -212,7 +208,9 @@ def report(spec, spec_path, cell, figures, statistics=None, run=None):
             skipped.append((target, inapplicable[target.figure]))
             continue
         if target.figure not in simulated:
-            skipped.append((target, NOT_WRITTEN.get(target.bench, f"the {target.bench} bench is not run here")))
+            reason = next((text for ending, text in NOT_WRITTEN.items() if target.figure.endswith(ending)),
+                          f"the {target.bench} bench is not run here")
+            skipped.append((target, reason))
             continue
         values = {corner: figures[corner].get(target.figure) for corner in corners
                   if figures[corner].get(target.figure) is not None}
@@ -253,8 +251,7 @@ def command(arguments):
         print(f"segnest evaluate: {spec.name}, {spec.topology}, {len(spec.corners)} corners, run folder {folder}",
               flush=True)
         cell, figures = simulate(spec, folder, arguments.jobs)
-        with montecarlo.keeping(arguments.keep):
-            statistics = sampled(spec, folder / f"{cell}.spice", cell, folder, arguments.jobs)
+        statistics = sampled(spec, folder / f"{cell}.spice", cell, folder, arguments.jobs, keep=arguments.keep)
         render.write(report(spec, arguments.spec, cell, figures, statistics), output)
     except (specification.SpecError, render.RenderError, batch.runner.SpiceError, EvaluateError, OSError) as error:
         for line in str(error).splitlines():

@@ -103,15 +103,19 @@ def run_bench(name, netlist, folder, corner=None):
     return run_ngspice(deck, folder, name if corner is None else f"{name}_{corner.name}")
 
 
-def loop_post():
-    """The loop bench's post script as a module, loaded afresh on every call."""
-    path = ROOT / "benches" / "loop_post.py"
+def bench_script(name):
+    """A post script of benches/ as a module, loaded afresh on every call."""
+    path = ROOT / "benches" / f"{name}.py"
     if not path.is_file():
         raise LinearError(f"no post script {path.name}")
-    spec = importlib.util.spec_from_file_location("loop_post", path)
+    spec = importlib.util.spec_from_file_location(name, path)
     module = importlib.util.module_from_spec(spec)
     spec.loader.exec_module(module)
     return module
+
+
+def loop_post():
+    return bench_script("loop_post")
 
 
 def operating_point(netlist_text, corner, folder, cell="amp3"):

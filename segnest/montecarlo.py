@@ -1,8 +1,6 @@
 # ============================================================================
 # montecarlo.py   Offset over mismatch samples, one ngspice start each
 # ============================================================================
-import contextlib
-import contextvars
 import math
 import re
 import shutil
@@ -27,10 +25,6 @@ NOMINAL  = ".lib cornerMOSlv.lib mos_tt"
 MISMATCH = ".lib cornerMOSlv.lib mos_tt_mismatch"
 
 PRINTED = re.compile(rf"(?m)^\s*{FIGURE}\s*=")
-
-# A sample that passes loses its folder, some 3 MB, unless the caller keeps every folder.
-KEEP = contextvars.ContextVar("keep", default=False)
-
 
 class MonteCarloError(runner.SpiceError):
     pass
@@ -74,13 +68,18 @@ def statistics(values):
 # ----------------------------------------------------------------------------
 # One sample
 # ----------------------------------------------------------------------------
-def sample_deck(netlist, cell, seed, conditions=batch.SIGNOFF):
+def typical(vdd):
+    """The tt corner at a supply; sample_deck puts in its mismatch section."""
+    return parse("tt", vdd)
+
+
+def sample_deck(netlist, cell, seed, conditions=batch.SIGNOFF, corner=TYPICAL):
     """The offset bench on the netlist, with the mismatch section of the tt library and a fixed seed."""
     where = batch.shown_path(BENCH)
     if not BENCH.is_file():
         raise MonteCarloError(f"{where}: no such bench")
     circuit, control = batch.split_bench(BENCH.read_text(), where)
-    lines = batch.circuit_lines(circuit, netlist, cell, TYPICAL, where, conditions)
+    lines = batch.circuit_lines(circuit, netlist, cell, corner, where, conditions)
     if lines.count(NOMINAL) != 1:
         raise MonteCarloError(f"the tt corner no longer reads {NOMINAL!r}, so its mismatch section cannot be put in")
     lines = [MISMATCH if line == NOMINAL else line for line in lines]
@@ -101,9 +100,9 @@ def read_sample(text, folder):
         raise MonteCarloError(str(error)) from None
 
 
-def run_sample(netlist, cell, index, folder, conditions=batch.SIGNOFF):
+def run_sample(netlist, cell, index, folder, conditions=batch.SIGNOFF, corner=TYPICAL):
     """Sample number index in its own folder: a fresh ngspice process that parses netlist and models."""
-    deck = sample_deck(netlist, cell, seed(index), conditions)
+    deck = sample_deck(netlist, cell, seed(index), conditions, corner)
     try:
         text = runner.run(deck, folder, "offset", extra=["set ngdebug"])
     except runner.SpiceError as error:
@@ -122,23 +121,15 @@ def check_netlist(netlist, cell):
     batch.cell_parameters(netlist.read_text(), cell)
 
 
-@contextlib.contextmanager
-def keeping(keep=True):
-    """Inside the block every sample keeps its folder, not only a failed one."""
-    token = KEEP.set(keep)
-    try:
-        yield
-    finally:
-        KEEP.reset(token)
+def run_samples(netlist, cell, count, folder, jobs=None, progress=None, conditions=batch.SIGNOFF, corner=TYPICAL,
+                keep=False):
+    """Every sample, up to jobs ngspice processes at once; samples in the order of their seeds.
 
-
-def run_samples(netlist, cell, count, folder, jobs=None, progress=None, conditions=batch.SIGNOFF):
-    """Every sample, up to jobs ngspice processes at once; samples in the order of their seeds."""
+    A sample that passes loses its folder, some 3 MB, unless keep is set."""
     check_count(count, folder)
     check_netlist(netlist, cell)
     folder = Path(folder)
     folders = [folder / f"sample_{index:03d}" for index in range(1, count + 1)]
-    keep = KEEP.get()
 
     # A worker sets stop itself before it takes the next sample, because the pool hands out
     # queued samples before the calling thread can cancel them.
@@ -148,7 +139,7 @@ def run_samples(netlist, cell, count, folder, jobs=None, progress=None, conditio
         if stop.is_set():
             return None
         try:
-            sample = run_sample(netlist, cell, index, sample_folder, conditions)
+            sample = run_sample(netlist, cell, index, sample_folder, conditions, corner)
             if not keep:
                 shutil.rmtree(sample_folder)
         except BaseException:
@@ -175,19 +166,22 @@ def run_samples(netlist, cell, count, folder, jobs=None, progress=None, conditio
     return [future.result() for future in futures]
 
 
-def sample_offsets(netlist_path, cell, count, folder, jobs=None, conditions=batch.SIGNOFF):
+def sample_offsets(netlist_path, cell, count, folder, jobs=None, conditions=batch.SIGNOFF, corner=TYPICAL,
+                   keep=False):
     """Offset of each mismatch sample in mV, in the order of the seeds."""
-    return [sample.vos_mv for sample in run_samples(netlist_path, cell, count, folder, jobs, conditions=conditions)]
+    samples = run_samples(netlist_path, cell, count, folder, jobs, conditions=conditions, corner=corner, keep=keep)
+    return [sample.vos_mv for sample in samples]
 
 
 # ----------------------------------------------------------------------------
 # Command
 # ----------------------------------------------------------------------------
 def netlist_of(path, cell, folder):
-    """Netlist and cell of a netlist path, or of a specification rendered into the run folder."""
+    """Netlist, cell, conditions and tt corner of a netlist path at sign-off's conditions, or of a specification
+    rendered into the run folder at its own."""
     path = Path(path)
     if path.suffix != ".toml":
-        return path, cell or path.stem
+        return path, cell or path.stem, batch.SIGNOFF, TYPICAL
 
     spec = specification.load(path)
     sized_cell, topology, _ = render.read_sizes(spec.sizes)
@@ -198,7 +192,7 @@ def netlist_of(path, cell, folder):
         raise MonteCarloError(f"{render.shown(spec.sizes)} sizes cell {sized_cell}, not {cell}")
     netlist = Path(folder) / f"{sized_cell}.spice"
     render.write(render.render(spec.sizes), netlist)
-    return netlist, sized_cell
+    return netlist, sized_cell, batch.Conditions(spec.cl, spec.vcm, spec.ibias), typical(spec.vdd)
 
 
 def describe(parser):
@@ -217,7 +211,7 @@ def command(arguments):
         if arguments.samples < 2:
             raise MonteCarloError(f"{folder}: {arguments.samples} samples, a sigma needs at least 2")
         runner.check_folder(folder)
-        netlist, cell = netlist_of(arguments.netlist, arguments.cell, folder)
+        netlist, cell, conditions, corner = netlist_of(arguments.netlist, arguments.cell, folder)
         check_netlist(netlist, cell)
         print(f"segnest mc: {cell} of {render.shown(netlist)}, {arguments.samples} samples at tt with mismatch,"
               f" seeds {seed(1)} to {seed(arguments.samples)}, run folder {render.shown(folder)}", flush=True)
@@ -225,13 +219,11 @@ def command(arguments):
         def progress(done, total, sample):
             print(f"[{done:>3}/{total}] seed {sample.seed}  {FIGURE} {sample.vos_mv:+.4f}", flush=True)
 
-        with keeping(arguments.keep):
-            samples = run_samples(netlist, cell, arguments.samples, folder, arguments.jobs, progress)
+        samples = run_samples(netlist, cell, arguments.samples, folder, arguments.jobs, progress, conditions, corner,
+                              arguments.keep)
         mean, sigma = statistics(sample.vos_mv for sample in samples)
 
-    # The conditions check raises EvaluateError, which is caught as the ValueError it derives from
-    # because evaluate is not imported at load.
-    except (specification.SpecError, render.RenderError, runner.SpiceError, ValueError, OSError) as error:
+    except (specification.SpecError, render.RenderError, runner.SpiceError, OSError) as error:
         for line in str(error).splitlines():
             print(f"segnest mc: error: {line}", file=sys.stderr)
         return 1

@@ -20,7 +20,10 @@ class ProvenanceError(RuntimeError):
 
 def commit(root=ROOT):
     """Short hash of HEAD, marked when the working tree differs from it."""
-    done = subprocess.run(["git", "rev-parse", "--short=12", "HEAD"], capture_output=True, text=True, cwd=root)
+    try:
+        done = subprocess.run(["git", "rev-parse", "--short=12", "HEAD"], capture_output=True, text=True, cwd=root)
+    except FileNotFoundError:
+        raise ProvenanceError("git is not on PATH, so the commit of this run cannot be named") from None
     name = done.stdout.strip()
     if done.returncode != 0 or not re.fullmatch(r"[0-9a-f]{7,40}", name):
         raise ProvenanceError("git cannot name the commit of this run")

@@ -9,6 +9,7 @@ from pathlib import Path
 import pytest
 
 from segnest import corners, evaluate, montecarlo, spec as specification
+from segnest.spice import batch
 
 ROOT    = Path(__file__).resolve().parent.parent
 AMP3    = ROOT / "specs" / "amp3.toml"
@@ -135,10 +136,18 @@ def test_corner_missing_fails():
 # ----------------------------------------------------------------------------
 # Simulation
 # ----------------------------------------------------------------------------
-@pytest.mark.parametrize("value", [1.1, 1.3])
-def test_supply_other_than_the_corners_fails(tmp_path, value):
-    with pytest.raises(evaluate.EvaluateError, match=f"vdd is {value:g}, but the corners set the supply"):
-        evaluate.simulate(amp3(vdd=value), tmp_path)
+@pytest.mark.parametrize("value", [1.14, 1.26])
+def test_supply_of_the_specification_reaches_the_decks(tmp_path, value):
+    text = AMP3.read_text().replace("vdd      = 1.2", f"vdd      = {value}")
+    text = text.replace('sizes    = "../sizes/amp3.toml"', f'sizes    = "{(ROOT / "sizes" / "amp3.toml").as_posix()}"')
+    path = tmp_path / "amp3.toml"
+    path.write_text(text)
+    loaded = specification.load(path)
+    assert {corner.vdd for corner in loaded.corners} == {value}
+    deck = batch.batch_deck(batch.LOOP, ROOT / "netlists" / "amp3.spice", "amp3", loaded.corners[0],
+                            (batch.Candidate("current"),), evaluate.conditions(loaded))
+    assert f".param vdd={value:g}" in deck.splitlines()
+    assert montecarlo.typical(loaded.vdd).vdd == value
 
 
 def test_topology_other_than_the_sizes_fails(tmp_path):
@@ -158,7 +167,7 @@ def test_one_corner_end_to_end(tmp_path):
                                   "step.overshoot_pct", "step.sr_v_per_us", "step.tail_min_v", "step.ts500_ns",
                                   "step.ts50_fine_ns", "step.ts50_ns", "step.v3_high_v", "step.v3_low_v"]
     assert 150 < made["tt"]["loop.idd_ua"] < 250
-    assert sorted(path.name for path in tmp_path.glob("tt_*")) == ["tt_loop", "tt_noise", "tt_psrr", "tt_step"]
+    assert sorted(path.name for path in tmp_path.glob("tt_*")) == ["tt_ac", "tt_loop", "tt_noise", "tt_psrr", "tt_ring", "tt_step"]
     assert not list(tmp_path.glob("**/debug-out*.txt"))
     text = evaluate.report(spec, AMP3, cell, made)
     assert row_of(text, "a0")[4] == "tt"
@@ -230,8 +239,8 @@ def stand_ins(monkeypatch):
         seen["simulate"].append((Path(folder), jobs_at_once))
         return "amp3", figures()
 
-    def sampled(spec, netlist, cell, folder, jobs_at_once=None, *more, **named):
-        seen["sampled"].append((jobs_at_once, montecarlo.KEEP.get()))
+    def sampled(spec, netlist, cell, folder, jobs_at_once=None, *more, keep=False, **named):
+        seen["sampled"].append((jobs_at_once, keep))
         return {"offset": 1.5}
 
     monkeypatch.setattr(evaluate, "simulate", simulate)
@@ -268,4 +277,10 @@ def test_keep_reaches_the_mismatch_samples(tmp_path, stand_ins, words, keep):
     assert stand_ins["simulate"] == [(tmp_path / "run", 1)]
     assert stand_ins["sampled"] == [(1, keep)]
     assert "| offset (stretch) |" in (tmp_path / "r.md").read_text()
-    assert montecarlo.KEEP.get() is False
+
+
+def test_area_of_another_cell_is_a_layout_figure():
+    area = specification.Target(name="area", figure="nmc.area_um2", max=20000, stretch=True)
+    text = evaluate.report(amp3(targets=[area]), AMP3, "nmc", figures(),
+                           run="Run at commit 0123456789ab with ngspice-45.")
+    assert "| area | `nmc.area_um2` | a layout figure, measured by signoff on the drawn cell |" in text

@@ -58,8 +58,7 @@ def test_two_seeds_differ(tmp_path):
 # Samples
 # ----------------------------------------------------------------------------
 def test_one_parse_per_sample(tmp_path):
-    with montecarlo.keeping():
-        samples = montecarlo.run_samples(NETLIST, "amp3", 3, tmp_path, JOBS)
+    samples = montecarlo.run_samples(NETLIST, "amp3", 3, tmp_path, JOBS, keep=True)
     assert [sample.seed for sample in samples] == [1001, 1002, 1003]
     assert len({sample.folder for sample in samples}) == 3
     logs = [(sample.folder / "offset.log").read_text() for sample in samples]
@@ -285,7 +284,6 @@ def test_keep_holds_every_sample_folder(tmp_path, monkeypatch):
     counted_runner(monkeypatch)
     assert main(["mc", str(NETLIST), "--samples", "3", "--jobs", "1", "--folder", str(tmp_path), "--keep"]) == 0
     assert sorted(path.name for path in tmp_path.glob("sample_*")) == ["sample_001", "sample_002", "sample_003"]
-    assert montecarlo.KEEP.get() is False
 
 
 def counted_samples(monkeypatch, failing, barrier=None):
@@ -325,8 +323,8 @@ def test_failed_samples_at_once_start_no_queued_sample(tmp_path, monkeypatch):
 
 def test_keeping_holds_the_folders_of_passed_samples(tmp_path, monkeypatch):
     counted_samples(monkeypatch, {3})
-    with montecarlo.keeping(), pytest.raises(montecarlo.MonteCarloError):
-        montecarlo.run_samples(NETLIST, "amp3", 4, tmp_path, 1)
+    with pytest.raises(montecarlo.MonteCarloError):
+        montecarlo.run_samples(NETLIST, "amp3", 4, tmp_path, 1, keep=True)
     assert sorted(path.name for path in tmp_path.glob("sample_*")) == ["sample_001", "sample_002", "sample_003"]
 
 
@@ -353,7 +351,24 @@ class Twice:
 
 
 @pytest.mark.parametrize("corner", [corners.parse("ss"), corners.parse("ff_hot"), Twice()])
-def test_corner_without_exactly_one_tt_library_fails(monkeypatch, corner):
-    monkeypatch.setattr(montecarlo, "TYPICAL", corner)
+def test_corner_without_exactly_one_tt_library_fails(corner):
     with pytest.raises(montecarlo.MonteCarloError, match="mismatch section cannot be put in"):
-        montecarlo.sample_deck(NETLIST, "amp3", 1001)
+        montecarlo.sample_deck(NETLIST, "amp3", 1001, batch.SIGNOFF, corner)
+
+
+# ----------------------------------------------------------------------------
+# Conditions of a specification
+# ----------------------------------------------------------------------------
+def test_specification_gives_its_conditions_to_the_samples(tmp_path):
+    netlist, cell, conditions, corner = montecarlo.netlist_of(ROOT / "tests" / "cases" / "spec_cl5p.toml", None,
+                                                             tmp_path)
+    assert (cell, conditions.cl, conditions.vcm, conditions.ibias) == ("amp3", 5e-12, 0.6, 10e-6)
+    assert (corner.process, corner.vdd) == ("tt", 1.2)
+    deck = montecarlo.sample_deck(netlist, cell, 1001, conditions, corner).splitlines()
+    assert ".param cl=5e-12" in deck
+
+
+def test_netlist_alone_runs_at_signoff_conditions(tmp_path):
+    assert montecarlo.netlist_of(NETLIST, None, tmp_path)[2:] == (batch.SIGNOFF, montecarlo.TYPICAL)
+
+

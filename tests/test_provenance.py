@@ -42,3 +42,9 @@ def test_run_line_is_left_out_of_a_comparison():
     second = f"# report\n{provenance.PREFIX} def5678 with ngspice-45.\nvalue 1\n"
     assert provenance.without_run(first) == provenance.without_run(second)
     assert provenance.without_run(first) != provenance.without_run(first.replace("value 1", "value 2"))
+
+
+def test_missing_git_fails(tmp_path, monkeypatch):
+    monkeypatch.setenv("PATH", str(tmp_path))
+    with pytest.raises(provenance.ProvenanceError, match="git is not on PATH"):
+        provenance.commit()

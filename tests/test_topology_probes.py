@@ -214,7 +214,8 @@ def test_simulate_passes_conditions_and_topology(tmp_path, monkeypatch):
 def test_sampled_passes_the_conditions(tmp_path, monkeypatch):
     seen = []
     monkeypatch.setattr(evaluate.montecarlo, "sample_offsets",
-                        lambda netlist, cell, count, folder, jobs, conditions: seen.append(conditions) or [1.0, 3.0])
+                        lambda netlist, cell, count, folder, jobs, conditions, *more: seen.append(conditions)
+                        or [1.0, 3.0])
     spec = specification.load(CASES / "spec_cl5p.toml")
     found = evaluate.sampled(spec, tmp_path / "amp3.spice", "amp3", tmp_path, 2, out=io.StringIO())
     assert seen == [batch.Conditions(5e-12, 0.6, 10e-6)] and found == {"offset": pytest.approx(2 ** 0.5)}
@@ -279,12 +280,15 @@ def test_figure_that_does_not_apply_but_was_simulated_fails():
 # ----------------------------------------------------------------------------
 # Readers of the step run outside the batch
 # ----------------------------------------------------------------------------
-@pytest.mark.xfail(strict=True, reason="segnest/compensation.py transient_v3 still looks for v(xinv.v3) in"
-                                       " step_tran.dat, but the step bench now writes V3 to step_v3.dat,"
-                                       " so make study stops with a ValueError")
 def test_compensation_reads_v3_of_a_step_run(tmp_path):
     from segnest import compensation
     job = batch.Job(batch.STEP, ROOT / "netlists" / "amp3.spice", "amp3", TT, (batch.Candidate("step"),), tmp_path)
     batch.run(job)
-    low, high = compensation.transient_v3(tmp_path / "step" / "step_tran.dat")
+    low, high = compensation.transient_v3(tmp_path / "step")
     assert 0.2 < low < high < 1.0
+
+
+def test_compensation_without_v3_file_fails(tmp_path):
+    from segnest import compensation, linear
+    with pytest.raises(linear.LinearError, match="step_v3.dat is missing"):
+        compensation.transient_v3(tmp_path)

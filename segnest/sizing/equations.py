@@ -863,7 +863,7 @@ def read_misses(path):
 def bench_figures(folder, jobs_at_once=2, progress=None):
     """The loop and psrr benches at tt on every topology's netlist, in one batch."""
     jobs = [batch.Job(bench, NETLISTS / f"{CELLS[topology]}.spice", CELLS[topology], parse_corner("tt"),
-                      (batch.Candidate("current"),), Path(folder) / topology / bench.name)
+                      (batch.Candidate("current"),), Path(folder) / topology / bench.name, topology=topology)
             for topology in TOPOLOGIES for bench in BENCHES]
 
     def finished(done, total, result):
