@@ -147,6 +147,7 @@ def test_offset_samples_pass_the_conditions_on(tmp_path, monkeypatch):
     text = (CASES / "mc_output_good.txt").read_text()
 
     def fake(deck, folder, name, extra=()):
+        Path(folder).mkdir(parents=True, exist_ok=True)
         decks.append(deck)
         return text
 
