@@ -13,6 +13,9 @@ PACKAGES = ("numpy", "scipy", "sympy", "pydantic", "jinja2")
 # Every report opens its run line with this, so a comparison of two runs can leave it out.
 PREFIX   = "Run at commit"
 
+# Folder of the committed reports, relative to the root
+GENERATED = "reports"
+
 
 class ProvenanceError(RuntimeError):
     pass
@@ -27,11 +30,13 @@ def commit(root=ROOT):
     name = done.stdout.strip()
     if done.returncode != 0 or not re.fullmatch(r"[0-9a-f]{7,40}", name):
         raise ProvenanceError("git cannot name the commit of this run")
-    changes = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], capture_output=True,
-                             text=True, cwd=root)
+
+    # The reports are outputs of these runs, so a report already rewritten in the tree is no change of the inputs.
+    changes = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no", "--", ".",
+                              f":(exclude){GENERATED}"], capture_output=True, text=True, cwd=root)
     if changes.returncode != 0:
         raise ProvenanceError("git cannot tell whether the working tree has changes")
-    return f"{name} with uncommitted changes" if changes.stdout.strip() else name
+    return f"{name} plus uncommitted changes" if changes.stdout.strip() else name
 
 
 def ngspice():
@@ -59,7 +64,7 @@ def versions(packages=PACKAGES, simulator=True):
 
 def line(packages=PACKAGES, simulator=True, root=ROOT):
     """One sentence naming the commit and the tools of this run."""
-    return f"{PREFIX} {commit(root)} with {', '.join(versions(packages, simulator))}."
+    return f"{PREFIX} {commit(root)}, with {', '.join(versions(packages, simulator))}."
 
 
 def without_run(text):

@@ -379,7 +379,7 @@ def build(root=".", config="signoff/amp3.toml", folder="build/signoff/amp3", log
     check_config(run, own_rows, own_goals, render.shown(config))
     inputs = check_inputs(run.inputs, root)
     last = last_line(log, render.shown(log), run.verdict) if log else None
-    run_line = f"{provenance.PREFIX} {provenance.commit(root)} with signoff {run.version} and {provenance.ngspice()}."
+    run_line = f"{provenance.PREFIX} {provenance.commit(root)}, with signoff {run.version} and {provenance.ngspice()}."
     return report(run, own_rows, run_line, inputs, sources, render.shown(config), last)
 
 

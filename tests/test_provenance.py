@@ -29,7 +29,21 @@ def test_changed_tree_is_marked(tmp_path):
         subprocess.run(command, cwd=tmp_path, check=True)
     assert "uncommitted" not in provenance.commit(tmp_path)
     (tmp_path / "a.txt").write_text("two\n")
-    assert provenance.commit(tmp_path).endswith("with uncommitted changes")
+    assert provenance.commit(tmp_path).endswith("plus uncommitted changes")
+
+
+def test_rewritten_report_is_no_change(tmp_path):
+    subprocess.run(["git", "init", "-q"], cwd=tmp_path, check=True)
+    (tmp_path / "reports").mkdir()
+    (tmp_path / "reports" / "r.md").write_text("one\n")
+    (tmp_path / "a.txt").write_text("one\n")
+    for command in (["git", "add", "a.txt", "reports/r.md"],
+                    ["git", "-c", "user.name=t", "-c", "user.email=t@t", "commit", "-qm", "one"]):
+        subprocess.run(command, cwd=tmp_path, check=True)
+    (tmp_path / "reports" / "r.md").write_text("two\n")
+    assert "uncommitted" not in provenance.commit(tmp_path)
+    (tmp_path / "a.txt").write_text("two\n")
+    assert provenance.commit(tmp_path).endswith("plus uncommitted changes")
 
 
 def test_missing_package_fails():

@@ -11,7 +11,7 @@ ROOT  = Path(__file__).resolve().parent.parent
 AMP3  = ROOT / "specs" / "amp3.toml"
 SPEC  = specification.load(AMP3)
 FIRST = f"{provenance.PREFIX} abc123456789 with ngspice-45, Python 3.12.3, numpy 2.2.6."
-OTHER = f"{provenance.PREFIX} def987654321 with uncommitted changes with ngspice-44, Python 3.11.9, numpy 2.2.6."
+OTHER = f"{provenance.PREFIX} def987654321 plus uncommitted changes, with ngspice-44, Python 3.11.9, numpy 2.2.6."
 
 
 def figures(corners):
@@ -58,7 +58,7 @@ def test_reports_of_two_runs_differ_only_in_the_line(make):
 def test_default_line_names_this_tree(make):
     head = provenance.commit()
     line = next(line for line in make().splitlines() if line.startswith(provenance.PREFIX))
-    assert line.startswith(f"{provenance.PREFIX} {head} with ngspice-")
+    assert line.startswith(f"{provenance.PREFIX} {head}, with ngspice-")
 
 
 @pytest.mark.parametrize("make", REPORTS)

@@ -217,7 +217,7 @@ def test_command_writes_the_report(tmp_path, capsys):
     assert signoff.main(["--root", str(root), "--log", str(CONSOLE), "--output", str(output)]) == 0
     head = provenance.commit(root)
     text = output.read_text()
-    assert f"{provenance.PREFIX} {head} with signoff 1.6c and ngspice-" in text
+    assert f"{provenance.PREFIX} {head}, with signoff 1.6c and ngspice-" in text
     assert "uncommitted" not in head
     assert "Each of the 1 inputs" in text
     assert "wrote" in capsys.readouterr().out
