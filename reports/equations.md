@@ -2,6 +2,8 @@
 
 # Equation models of the four topologies
 
+Run at commit 40d0ba1ca95b, with ngspice-45, Python 3.11.7, numpy 2.2.6, scipy 1.16.3, sympy 1.14.0, pydantic 2.14.4, jinja2 3.1.6.
+
 ## 1. Models
 
 Each topology is modelled by the nodal equations of its small-signal circuit, solved with sympy for the transfer from INP, INN and VDD to OUT. Every transistor has its own gm, every node a lumped conductance and capacitance to ground, and the supply drives the PMOS sources and their share of each node's conductance. The couplings kept as elements are the compensation network, the gate-source and gate-drain capacitances of the input pair, and the gate-drain capacitances named in the table. Any other capacitance between two nodes is split to ground at both ends. The transcapacitances of the transistors are dropped, and IBIAS is an AC ground because the testbench feeds it from an ideal source.
@@ -114,831 +116,839 @@ Every term agrees except k2 in the second-order term of the pair. The derived fa
 
 ## 5. Routh–Hurwitz misses
 
-The Routh–Hurwitz sample listed 815 disagreements with closed-loop `.pz`, read from `routh_misses.csv`. Their count by topology and criterion is given in the following table.
+The Routh–Hurwitz sample listed 815 misses against closed-loop `.pz`, read from `routh_misses.csv`. A miss is one criterion on one candidate. In 175 the criterion and `.pz` gave opposite verdicts (disagreement), in 640 `.pz` was undecided (pz_undecided), and in 0 the criterion was undecided (criterion_undecided). Their count by topology, kind and criterion is given in the following table.
 
-| topology | cl_bound_eq11 | cl_bound_model | hurwitz | reduced |
-|----------|---------------|----------------|---------|---------|
-| nmc | 0 | 0 | 28 | 64 |
-| nmcnr | 0 | 0 | 82 | 107 |
-| rnmc | 0 | 0 | 24 | 77 |
-| proposed | 118 | 111 | 93 | 111 |
+| topology | kind | cl_bound_eq11 | cl_bound_model | hurwitz | reduced |
+|----------|------|---------------|----------------|---------|---------|
+| nmc | disagreement | 0 | 0 | 0 | 36 |
+| nmc | pz_undecided | 0 | 0 | 28 | 28 |
+| nmc | criterion_undecided | 0 | 0 | 0 | 0 |
+| nmcnr | disagreement | 0 | 0 | 0 | 25 |
+| nmcnr | pz_undecided | 0 | 0 | 82 | 82 |
+| nmcnr | criterion_undecided | 0 | 0 | 0 | 0 |
+| rnmc | disagreement | 0 | 0 | 0 | 53 |
+| rnmc | pz_undecided | 0 | 0 | 24 | 24 |
+| rnmc | criterion_undecided | 0 | 0 | 0 | 0 |
+| proposed | disagreement | 25 | 18 | 0 | 18 |
+| proposed | pz_undecided | 93 | 93 | 93 | 93 |
+| proposed | criterion_undecided | 0 | 0 | 0 | 0 |
 
-Every disagreement is listed in the following table.
+Every miss is listed in the following table.
 
-| topology | candidate | criterion | predicted | .pz | largest real part (Hz) |
-|----------|-----------|-----------|-----------|-----|------------------------|
-| nmc | c000 | reduced | stable | unstable | 1.685e+06 |
-| nmc | c003 | reduced | stable | unstable | 2.359e+05 |
-| nmc | c005 | hurwitz | unstable | undecided | -2.299e+07 |
-| nmc | c005 | reduced | stable | undecided | -2.299e+07 |
-| nmc | c006 | reduced | stable | unstable | 7.962e+05 |
-| nmc | c011 | reduced | stable | unstable | 6.198e+05 |
-| nmc | c017 | reduced | stable | unstable | 1.187e+06 |
-| nmc | c018 | reduced | stable | unstable | 3.459e+06 |
-| nmc | c020 | reduced | stable | unstable | 2.286e+06 |
-| nmc | c022 | hurwitz | unstable | undecided | -4.353e+06 |
-| nmc | c022 | reduced | stable | undecided | -4.353e+06 |
-| nmc | c023 | hurwitz | stable | undecided | -4.576e+06 |
-| nmc | c023 | reduced | stable | undecided | -4.576e+06 |
-| nmc | c024 | hurwitz | stable | undecided | -1.829e+05 |
-| nmc | c024 | reduced | stable | undecided | -1.829e+05 |
-| nmc | c025 | reduced | stable | unstable | 6.635e+06 |
-| nmc | c028 | hurwitz | unstable | undecided | -1.267e+07 |
-| nmc | c028 | reduced | unstable | undecided | -1.267e+07 |
-| nmc | c029 | reduced | stable | unstable | 1.41e+06 |
-| nmc | c034 | hurwitz | unstable | undecided | -1.812e+07 |
-| nmc | c034 | reduced | unstable | undecided | -1.812e+07 |
-| nmc | c036 | hurwitz | unstable | undecided | -1.749e+07 |
-| nmc | c036 | reduced | stable | undecided | -1.749e+07 |
-| nmc | c040 | hurwitz | stable | undecided | -2.386e+06 |
-| nmc | c040 | reduced | stable | undecided | -2.386e+06 |
-| nmc | c043 | hurwitz | unstable | undecided | -5.419e+06 |
-| nmc | c043 | reduced | unstable | undecided | -5.419e+06 |
-| nmc | c045 | reduced | stable | unstable | 1.498e+05 |
-| nmc | c047 | reduced | stable | unstable | 1.728e+06 |
-| nmc | c048 | reduced | stable | unstable | 2.087e+04 |
-| nmc | c056 | hurwitz | stable | undecided | -1.904e+06 |
-| nmc | c056 | reduced | stable | undecided | -1.904e+06 |
-| nmc | c062 | reduced | stable | unstable | 4.818e+05 |
-| nmc | c068 | reduced | stable | unstable | 3.043e+06 |
-| nmc | c071 | reduced | stable | unstable | 2.266e+05 |
-| nmc | c075 | hurwitz | unstable | undecided | -6.228e+06 |
-| nmc | c075 | reduced | stable | undecided | -6.228e+06 |
-| nmc | c077 | hurwitz | stable | undecided | -7.125e+05 |
-| nmc | c077 | reduced | stable | undecided | -7.125e+05 |
-| nmc | c078 | reduced | stable | unstable | 6.063e+06 |
-| nmc | c080 | reduced | stable | unstable | 2.752e+06 |
-| nmc | c083 | reduced | stable | unstable | 1.248e+05 |
-| nmc | c092 | reduced | stable | unstable | 2.672e+05 |
-| nmc | c093 | reduced | stable | unstable | 1.814e+06 |
-| nmc | c095 | hurwitz | unstable | undecided | -3.624e+07 |
-| nmc | c095 | reduced | stable | undecided | -3.624e+07 |
-| nmc | c096 | reduced | stable | unstable | 2.701e+05 |
-| nmc | c097 | reduced | stable | unstable | 2.112e+06 |
-| nmc | c098 | reduced | stable | unstable | 7.871e+06 |
-| nmc | c100 | hurwitz | unstable | undecided | -1.225e+07 |
-| nmc | c100 | reduced | stable | undecided | -1.225e+07 |
-| nmc | c109 | reduced | stable | unstable | 1.132e+06 |
-| nmc | c110 | reduced | stable | unstable | 2.324e+06 |
-| nmc | c111 | hurwitz | stable | undecided | -1.262e+07 |
-| nmc | c111 | reduced | stable | undecided | -1.262e+07 |
-| nmc | c113 | hurwitz | unstable | undecided | -3.632e+06 |
-| nmc | c113 | reduced | unstable | undecided | -3.632e+06 |
-| nmc | c114 | hurwitz | unstable | undecided | -3.121e+07 |
-| nmc | c114 | reduced | unstable | undecided | -3.121e+07 |
-| nmc | c115 | reduced | stable | unstable | 4.197e+04 |
-| nmc | c118 | reduced | stable | unstable | 1.589e+06 |
-| nmc | c119 | hurwitz | unstable | undecided | -1.694e+06 |
-| nmc | c119 | reduced | unstable | undecided | -1.694e+06 |
-| nmc | c120 | reduced | stable | unstable | 1.93e+06 |
-| nmc | c124 | hurwitz | stable | undecided | -2.436e+07 |
-| nmc | c124 | reduced | stable | undecided | -2.436e+07 |
-| nmc | c128 | hurwitz | stable | undecided | -2.924e+06 |
-| nmc | c128 | reduced | stable | undecided | -2.924e+06 |
-| nmc | c129 | hurwitz | unstable | undecided | -4.984e+06 |
-| nmc | c129 | reduced | unstable | undecided | -4.984e+06 |
-| nmc | c131 | reduced | stable | unstable | 8.178e+05 |
-| nmc | c133 | reduced | stable | unstable | 6.108e+05 |
-| nmc | c135 | hurwitz | unstable | undecided | -5.447e+05 |
-| nmc | c135 | reduced | unstable | undecided | -5.447e+05 |
-| nmc | c143 | reduced | stable | unstable | 3.489e+06 |
-| nmc | c144 | hurwitz | unstable | undecided | -1.131e+07 |
-| nmc | c144 | reduced | unstable | undecided | -1.131e+07 |
-| nmc | c155 | hurwitz | stable | undecided | -2.522e+06 |
-| nmc | c155 | reduced | stable | undecided | -2.522e+06 |
-| nmc | c159 | hurwitz | unstable | undecided | -1.958e+07 |
-| nmc | c159 | reduced | stable | undecided | -1.958e+07 |
-| nmc | c161 | hurwitz | stable | undecided | -2.636e+06 |
-| nmc | c161 | reduced | stable | undecided | -2.636e+06 |
-| nmc | c163 | reduced | stable | unstable | 4.261e+06 |
-| nmc | c165 | hurwitz | unstable | undecided | -1.064e+06 |
-| nmc | c165 | reduced | unstable | undecided | -1.064e+06 |
-| nmc | c168 | reduced | stable | unstable | 3.273e+05 |
-| nmc | c169 | hurwitz | unstable | undecided | -2.536e+07 |
-| nmc | c169 | reduced | stable | undecided | -2.536e+07 |
-| nmc | c184 | reduced | stable | unstable | 1.102e+06 |
-| nmc | c190 | reduced | stable | unstable | 1.002e+06 |
-| nmc | c197 | reduced | stable | unstable | 2.88e+06 |
-| nmcnr | c004 | reduced | stable | unstable | 4.697e+05 |
-| nmcnr | c006 | hurwitz | stable | undecided | -1.726e+06 |
-| nmcnr | c006 | reduced | stable | undecided | -1.726e+06 |
-| nmcnr | c008 | hurwitz | stable | undecided | -1.171e+07 |
-| nmcnr | c008 | reduced | stable | undecided | -1.171e+07 |
-| nmcnr | c009 | hurwitz | stable | undecided | -3.361e+06 |
-| nmcnr | c009 | reduced | stable | undecided | -3.361e+06 |
-| nmcnr | c013 | hurwitz | stable | undecided | -3.309e+06 |
-| nmcnr | c013 | reduced | stable | undecided | -3.309e+06 |
-| nmcnr | c014 | reduced | stable | unstable | 4.595e+05 |
-| nmcnr | c015 | hurwitz | stable | undecided | -9.576e+06 |
-| nmcnr | c015 | reduced | stable | undecided | -9.576e+06 |
-| nmcnr | c016 | reduced | stable | unstable | 2.988e+06 |
-| nmcnr | c017 | reduced | stable | unstable | 2.206e+06 |
-| nmcnr | c018 | reduced | stable | unstable | 1.982e+05 |
-| nmcnr | c022 | hurwitz | stable | undecided | -2.063e+06 |
-| nmcnr | c022 | reduced | stable | undecided | -2.063e+06 |
-| nmcnr | c023 | hurwitz | stable | undecided | -6.388e+06 |
-| nmcnr | c023 | reduced | stable | undecided | -6.388e+06 |
-| nmcnr | c024 | hurwitz | stable | undecided | -1.954e+06 |
-| nmcnr | c024 | reduced | stable | undecided | -1.954e+06 |
-| nmcnr | c026 | hurwitz | stable | undecided | -1.589e+06 |
-| nmcnr | c026 | reduced | stable | undecided | -1.589e+06 |
-| nmcnr | c028 | hurwitz | stable | undecided | -1.573e+06 |
-| nmcnr | c028 | reduced | stable | undecided | -1.573e+06 |
-| nmcnr | c032 | reduced | stable | unstable | 1.184e+06 |
-| nmcnr | c033 | hurwitz | stable | undecided | -5.065e+06 |
-| nmcnr | c033 | reduced | stable | undecided | -5.065e+06 |
-| nmcnr | c034 | hurwitz | stable | undecided | -4.014e+06 |
-| nmcnr | c034 | reduced | stable | undecided | -4.014e+06 |
-| nmcnr | c035 | hurwitz | stable | undecided | -1.248e+06 |
-| nmcnr | c035 | reduced | stable | undecided | -1.248e+06 |
-| nmcnr | c036 | hurwitz | stable | undecided | -1.088e+06 |
-| nmcnr | c036 | reduced | stable | undecided | -1.088e+06 |
-| nmcnr | c037 | hurwitz | stable | undecided | -4.024e+06 |
-| nmcnr | c037 | reduced | stable | undecided | -4.024e+06 |
-| nmcnr | c043 | hurwitz | stable | undecided | -1.333e+06 |
-| nmcnr | c043 | reduced | stable | undecided | -1.333e+06 |
-| nmcnr | c044 | hurwitz | stable | undecided | -7.095e+05 |
-| nmcnr | c044 | reduced | stable | undecided | -7.095e+05 |
-| nmcnr | c046 | hurwitz | stable | undecided | -8.081e+05 |
-| nmcnr | c046 | reduced | stable | undecided | -8.081e+05 |
-| nmcnr | c047 | hurwitz | stable | undecided | -5.28e+06 |
-| nmcnr | c047 | reduced | stable | undecided | -5.28e+06 |
-| nmcnr | c052 | hurwitz | stable | undecided | -2.015e+06 |
-| nmcnr | c052 | reduced | stable | undecided | -2.015e+06 |
-| nmcnr | c053 | hurwitz | stable | undecided | -5.116e+05 |
-| nmcnr | c053 | reduced | stable | undecided | -5.116e+05 |
-| nmcnr | c055 | reduced | stable | unstable | 1.084e+07 |
-| nmcnr | c056 | hurwitz | stable | undecided | -3.105e+06 |
-| nmcnr | c056 | reduced | stable | undecided | -3.105e+06 |
-| nmcnr | c057 | hurwitz | stable | undecided | -1.16e+06 |
-| nmcnr | c057 | reduced | stable | undecided | -1.16e+06 |
-| nmcnr | c058 | reduced | stable | unstable | 1.823e+06 |
-| nmcnr | c059 | reduced | stable | unstable | 3.876e+05 |
-| nmcnr | c060 | hurwitz | stable | undecided | -5.952e+06 |
-| nmcnr | c060 | reduced | stable | undecided | -5.952e+06 |
-| nmcnr | c061 | reduced | stable | unstable | 6.174e+05 |
-| nmcnr | c063 | reduced | stable | unstable | 2.706e+06 |
-| nmcnr | c064 | hurwitz | unstable | undecided | -3.838e+07 |
-| nmcnr | c064 | reduced | stable | undecided | -3.838e+07 |
-| nmcnr | c065 | hurwitz | unstable | undecided | -1.821e+07 |
-| nmcnr | c065 | reduced | stable | undecided | -1.821e+07 |
-| nmcnr | c066 | hurwitz | stable | undecided | -3.633e+05 |
-| nmcnr | c066 | reduced | stable | undecided | -3.633e+05 |
-| nmcnr | c067 | hurwitz | unstable | undecided | -3.193e+07 |
-| nmcnr | c067 | reduced | stable | undecided | -3.193e+07 |
-| nmcnr | c068 | reduced | stable | unstable | 4.971e+06 |
-| nmcnr | c071 | hurwitz | stable | undecided | -8.224e+05 |
-| nmcnr | c071 | reduced | stable | undecided | -8.224e+05 |
-| nmcnr | c075 | hurwitz | stable | undecided | -3.107e+05 |
-| nmcnr | c075 | reduced | stable | undecided | -3.107e+05 |
-| nmcnr | c078 | hurwitz | stable | undecided | -1.136e+06 |
-| nmcnr | c078 | reduced | stable | undecided | -1.136e+06 |
-| nmcnr | c079 | hurwitz | unstable | undecided | -1.177e+07 |
-| nmcnr | c079 | reduced | unstable | undecided | -1.177e+07 |
-| nmcnr | c081 | hurwitz | stable | undecided | -2.078e+06 |
-| nmcnr | c081 | reduced | stable | undecided | -2.078e+06 |
-| nmcnr | c083 | hurwitz | unstable | undecided | -1.569e+07 |
-| nmcnr | c083 | reduced | stable | undecided | -1.569e+07 |
-| nmcnr | c085 | reduced | stable | unstable | 3.053e+06 |
-| nmcnr | c088 | reduced | stable | unstable | 2.251e+06 |
-| nmcnr | c089 | hurwitz | stable | undecided | -3.432e+06 |
-| nmcnr | c089 | reduced | stable | undecided | -3.432e+06 |
-| nmcnr | c091 | hurwitz | stable | undecided | -1.085e+07 |
-| nmcnr | c091 | reduced | stable | undecided | -1.085e+07 |
-| nmcnr | c094 | hurwitz | stable | undecided | -1.042e+06 |
-| nmcnr | c094 | reduced | stable | undecided | -1.042e+06 |
-| nmcnr | c096 | hurwitz | stable | undecided | -1.602e+06 |
-| nmcnr | c096 | reduced | stable | undecided | -1.602e+06 |
-| nmcnr | c097 | hurwitz | stable | undecided | -1.236e+06 |
-| nmcnr | c097 | reduced | stable | undecided | -1.236e+06 |
-| nmcnr | c098 | hurwitz | stable | undecided | -1.188e+05 |
-| nmcnr | c098 | reduced | stable | undecided | -1.188e+05 |
-| nmcnr | c101 | hurwitz | stable | undecided | -6.335e+05 |
-| nmcnr | c101 | reduced | stable | undecided | -6.335e+05 |
-| nmcnr | c105 | hurwitz | stable | undecided | -1.846e+07 |
-| nmcnr | c105 | reduced | stable | undecided | -1.846e+07 |
-| nmcnr | c107 | reduced | stable | unstable | 6.999e+05 |
-| nmcnr | c108 | reduced | stable | unstable | 1.549e+06 |
-| nmcnr | c109 | hurwitz | stable | undecided | -1.666e+06 |
-| nmcnr | c109 | reduced | stable | undecided | -1.666e+06 |
-| nmcnr | c110 | hurwitz | stable | undecided | -4.15e+05 |
-| nmcnr | c110 | reduced | stable | undecided | -4.15e+05 |
-| nmcnr | c111 | reduced | stable | unstable | 5.178e+05 |
-| nmcnr | c113 | hurwitz | stable | undecided | -1.669e+06 |
-| nmcnr | c113 | reduced | stable | undecided | -1.669e+06 |
-| nmcnr | c114 | hurwitz | stable | undecided | -9.957e+05 |
-| nmcnr | c114 | reduced | stable | undecided | -9.957e+05 |
-| nmcnr | c119 | hurwitz | stable | undecided | -1.529e+06 |
-| nmcnr | c119 | reduced | stable | undecided | -1.529e+06 |
-| nmcnr | c121 | hurwitz | stable | undecided | -7.088e+06 |
-| nmcnr | c121 | reduced | stable | undecided | -7.088e+06 |
-| nmcnr | c123 | hurwitz | stable | undecided | -1.33e+07 |
-| nmcnr | c123 | reduced | stable | undecided | -1.33e+07 |
-| nmcnr | c126 | hurwitz | stable | undecided | -1.868e+06 |
-| nmcnr | c126 | reduced | stable | undecided | -1.868e+06 |
-| nmcnr | c128 | hurwitz | stable | undecided | -6.208e+06 |
-| nmcnr | c128 | reduced | stable | undecided | -6.208e+06 |
-| nmcnr | c131 | hurwitz | unstable | undecided | -1.559e+06 |
-| nmcnr | c131 | reduced | unstable | undecided | -1.559e+06 |
-| nmcnr | c132 | hurwitz | stable | undecided | -2.954e+06 |
-| nmcnr | c132 | reduced | stable | undecided | -2.954e+06 |
-| nmcnr | c134 | hurwitz | unstable | undecided | -8.583e+05 |
-| nmcnr | c134 | reduced | unstable | undecided | -8.583e+05 |
-| nmcnr | c135 | hurwitz | unstable | undecided | 8.305e+05 |
-| nmcnr | c135 | reduced | stable | undecided | 8.305e+05 |
-| nmcnr | c136 | hurwitz | stable | undecided | -2.876e+06 |
-| nmcnr | c136 | reduced | stable | undecided | -2.876e+06 |
-| nmcnr | c139 | reduced | stable | unstable | 1.208e+06 |
-| nmcnr | c140 | reduced | stable | unstable | 3.017e+06 |
-| nmcnr | c141 | reduced | stable | unstable | 1.441e+06 |
-| nmcnr | c142 | hurwitz | unstable | undecided | -9.518e+06 |
-| nmcnr | c142 | reduced | stable | undecided | -9.518e+06 |
-| nmcnr | c146 | hurwitz | unstable | undecided | -6.322e+05 |
-| nmcnr | c146 | reduced | stable | undecided | -6.322e+05 |
-| nmcnr | c148 | hurwitz | unstable | undecided | -6.528e+05 |
-| nmcnr | c148 | reduced | stable | undecided | -6.528e+05 |
-| nmcnr | c153 | hurwitz | stable | undecided | -7.566e+06 |
-| nmcnr | c153 | reduced | stable | undecided | -7.566e+06 |
-| nmcnr | c156 | hurwitz | stable | undecided | -1.314e+07 |
-| nmcnr | c156 | reduced | stable | undecided | -1.314e+07 |
-| nmcnr | c157 | hurwitz | stable | undecided | -1.562e+06 |
-| nmcnr | c157 | reduced | stable | undecided | -1.562e+06 |
-| nmcnr | c158 | hurwitz | stable | undecided | -1.214e+06 |
-| nmcnr | c158 | reduced | stable | undecided | -1.214e+06 |
-| nmcnr | c159 | hurwitz | stable | undecided | -7.449e+05 |
-| nmcnr | c159 | reduced | stable | undecided | -7.449e+05 |
-| nmcnr | c160 | hurwitz | stable | undecided | -4.479e+06 |
-| nmcnr | c160 | reduced | stable | undecided | -4.479e+06 |
-| nmcnr | c161 | hurwitz | stable | undecided | -4.468e+06 |
-| nmcnr | c161 | reduced | stable | undecided | -4.468e+06 |
-| nmcnr | c162 | reduced | stable | unstable | 2.238e+06 |
-| nmcnr | c163 | hurwitz | stable | undecided | -1.08e+07 |
-| nmcnr | c163 | reduced | stable | undecided | -1.08e+07 |
-| nmcnr | c164 | hurwitz | stable | undecided | -1.44e+07 |
-| nmcnr | c164 | reduced | stable | undecided | -1.44e+07 |
-| nmcnr | c165 | hurwitz | unstable | undecided | -6.162e+06 |
-| nmcnr | c165 | reduced | stable | undecided | -6.162e+06 |
-| nmcnr | c169 | reduced | stable | unstable | 3.302e+05 |
-| nmcnr | c170 | hurwitz | stable | undecided | -5.618e+05 |
-| nmcnr | c170 | reduced | stable | undecided | -5.618e+05 |
-| nmcnr | c173 | hurwitz | stable | undecided | -6.047e+05 |
-| nmcnr | c173 | reduced | stable | undecided | -6.047e+05 |
-| nmcnr | c174 | hurwitz | stable | undecided | -1.295e+06 |
-| nmcnr | c174 | reduced | stable | undecided | -1.295e+06 |
-| nmcnr | c175 | hurwitz | stable | undecided | -6.068e+06 |
-| nmcnr | c175 | reduced | stable | undecided | -6.068e+06 |
-| nmcnr | c177 | hurwitz | stable | undecided | -1.759e+06 |
-| nmcnr | c177 | reduced | stable | undecided | -1.759e+06 |
-| nmcnr | c180 | hurwitz | stable | undecided | -9.575e+05 |
-| nmcnr | c180 | reduced | stable | undecided | -9.575e+05 |
-| nmcnr | c181 | hurwitz | stable | undecided | -1.054e+06 |
-| nmcnr | c181 | reduced | stable | undecided | -1.054e+06 |
-| nmcnr | c182 | reduced | stable | unstable | 3.644e+05 |
-| nmcnr | c183 | hurwitz | unstable | undecided | 2.978e+06 |
-| nmcnr | c183 | reduced | stable | undecided | 2.978e+06 |
-| nmcnr | c186 | hurwitz | stable | undecided | -6.76e+05 |
-| nmcnr | c186 | reduced | stable | undecided | -6.76e+05 |
-| nmcnr | c189 | reduced | stable | unstable | 1.086e+06 |
-| nmcnr | c190 | hurwitz | stable | undecided | -4.498e+06 |
-| nmcnr | c190 | reduced | stable | undecided | -4.498e+06 |
-| nmcnr | c191 | hurwitz | stable | undecided | -4.923e+05 |
-| nmcnr | c191 | reduced | stable | undecided | -4.923e+05 |
-| nmcnr | c195 | hurwitz | unstable | undecided | -5.733e+06 |
-| nmcnr | c195 | reduced | unstable | undecided | -5.733e+06 |
-| nmcnr | c197 | reduced | stable | unstable | 3.677e+06 |
-| nmcnr | c198 | hurwitz | stable | undecided | -8.051e+05 |
-| nmcnr | c198 | reduced | stable | undecided | -8.051e+05 |
-| rnmc | c003 | reduced | stable | unstable | 1.908e+07 |
-| rnmc | c007 | hurwitz | unstable | undecided | -3.034e+06 |
-| rnmc | c007 | reduced | unstable | undecided | -3.034e+06 |
-| rnmc | c009 | reduced | stable | unstable | 1.359e+07 |
-| rnmc | c011 | hurwitz | stable | undecided | -5.384e+07 |
-| rnmc | c011 | reduced | stable | undecided | -5.384e+07 |
-| rnmc | c013 | hurwitz | unstable | undecided | -1.563e+06 |
-| rnmc | c013 | reduced | unstable | undecided | -1.563e+06 |
-| rnmc | c014 | reduced | stable | unstable | 6.226e+06 |
-| rnmc | c016 | reduced | stable | unstable | 2.612e+06 |
-| rnmc | c018 | reduced | stable | unstable | 4.003e+05 |
-| rnmc | c020 | reduced | stable | unstable | 4.128e+05 |
-| rnmc | c023 | reduced | stable | unstable | 1.487e+06 |
-| rnmc | c024 | hurwitz | stable | undecided | -2.351e+06 |
-| rnmc | c024 | reduced | stable | undecided | -2.351e+06 |
-| rnmc | c026 | reduced | stable | unstable | 8.526e+06 |
-| rnmc | c029 | hurwitz | unstable | undecided | 6.707e+07 |
-| rnmc | c029 | reduced | stable | undecided | 6.707e+07 |
-| rnmc | c032 | reduced | stable | unstable | 2.136e+06 |
-| rnmc | c034 | reduced | stable | unstable | 2.5e+06 |
-| rnmc | c035 | reduced | stable | unstable | 4.699e+07 |
-| rnmc | c040 | reduced | stable | unstable | 1.024e+06 |
-| rnmc | c042 | reduced | stable | unstable | 9.752e+05 |
-| rnmc | c048 | reduced | stable | unstable | 5.875e+06 |
-| rnmc | c049 | reduced | stable | unstable | 2.542e+07 |
-| rnmc | c052 | reduced | stable | unstable | 3.498e+06 |
-| rnmc | c061 | hurwitz | unstable | undecided | -4.968e+06 |
-| rnmc | c061 | reduced | unstable | undecided | -4.968e+06 |
-| rnmc | c062 | reduced | stable | unstable | 4.953e+06 |
-| rnmc | c063 | reduced | stable | unstable | 1.911e+06 |
-| rnmc | c064 | reduced | stable | unstable | 2.873e+06 |
-| rnmc | c065 | hurwitz | unstable | undecided | -3.544e+06 |
-| rnmc | c065 | reduced | unstable | undecided | -3.544e+06 |
-| rnmc | c069 | hurwitz | unstable | undecided | -3.793e+06 |
-| rnmc | c069 | reduced | unstable | undecided | -3.793e+06 |
-| rnmc | c070 | reduced | stable | unstable | 4.351e+06 |
-| rnmc | c073 | hurwitz | unstable | undecided | -8.666e+06 |
-| rnmc | c073 | reduced | stable | undecided | -8.666e+06 |
-| rnmc | c074 | hurwitz | unstable | undecided | -5.521e+06 |
-| rnmc | c074 | reduced | stable | undecided | -5.521e+06 |
-| rnmc | c077 | reduced | stable | unstable | 2.376e+06 |
-| rnmc | c078 | reduced | stable | unstable | 9.641e+06 |
-| rnmc | c081 | hurwitz | unstable | undecided | -1.632e+06 |
-| rnmc | c081 | reduced | unstable | undecided | -1.632e+06 |
-| rnmc | c082 | hurwitz | stable | undecided | -3.584e+06 |
-| rnmc | c082 | reduced | stable | undecided | -3.584e+06 |
-| rnmc | c083 | hurwitz | unstable | undecided | -3.765e+06 |
-| rnmc | c083 | reduced | unstable | undecided | -3.765e+06 |
-| rnmc | c086 | reduced | stable | unstable | 2.195e+06 |
-| rnmc | c092 | reduced | stable | unstable | 1.056e+07 |
-| rnmc | c096 | reduced | stable | unstable | 1.339e+06 |
-| rnmc | c097 | reduced | stable | unstable | 1.619e+05 |
-| rnmc | c103 | hurwitz | unstable | undecided | -1.359e+07 |
-| rnmc | c103 | reduced | unstable | undecided | -1.359e+07 |
-| rnmc | c104 | reduced | stable | unstable | 2.731e+06 |
-| rnmc | c105 | hurwitz | stable | undecided | -5.67e+06 |
-| rnmc | c105 | reduced | stable | undecided | -5.67e+06 |
-| rnmc | c110 | reduced | stable | unstable | 2.403e+06 |
-| rnmc | c112 | hurwitz | unstable | undecided | -1.644e+07 |
-| rnmc | c112 | reduced | unstable | undecided | -1.644e+07 |
-| rnmc | c114 | reduced | stable | unstable | 2.485e+06 |
-| rnmc | c116 | reduced | stable | unstable | 7.755e+06 |
-| rnmc | c118 | reduced | stable | unstable | 1.114e+06 |
-| rnmc | c120 | hurwitz | unstable | undecided | -3.275e+06 |
-| rnmc | c120 | reduced | stable | undecided | -3.275e+06 |
-| rnmc | c126 | reduced | stable | unstable | 2.892e+07 |
-| rnmc | c128 | reduced | stable | unstable | 2.522e+06 |
-| rnmc | c130 | reduced | stable | unstable | 8.605e+06 |
-| rnmc | c131 | reduced | stable | unstable | 7.425e+05 |
-| rnmc | c136 | reduced | stable | unstable | 1.817e+07 |
-| rnmc | c139 | reduced | stable | unstable | 2.507e+06 |
-| rnmc | c140 | reduced | stable | unstable | 1.818e+06 |
-| rnmc | c141 | hurwitz | unstable | undecided | -3.136e+06 |
-| rnmc | c141 | reduced | unstable | undecided | -3.136e+06 |
-| rnmc | c142 | reduced | stable | unstable | 3.293e+06 |
-| rnmc | c143 | hurwitz | stable | undecided | -1.131e+07 |
-| rnmc | c143 | reduced | stable | undecided | -1.131e+07 |
-| rnmc | c148 | reduced | stable | unstable | 8.1e+05 |
-| rnmc | c151 | hurwitz | unstable | undecided | -3.409e+06 |
-| rnmc | c151 | reduced | unstable | undecided | -3.409e+06 |
-| rnmc | c157 | reduced | stable | unstable | 6.582e+06 |
-| rnmc | c159 | reduced | stable | unstable | 1.335e+06 |
-| rnmc | c161 | reduced | stable | unstable | 1.982e+07 |
-| rnmc | c167 | reduced | stable | unstable | 4.273e+06 |
-| rnmc | c173 | reduced | stable | unstable | 3.502e+05 |
-| rnmc | c174 | hurwitz | unstable | undecided | -1.532e+07 |
-| rnmc | c174 | reduced | unstable | undecided | -1.532e+07 |
-| rnmc | c175 | reduced | stable | unstable | 1.532e+07 |
-| rnmc | c176 | reduced | stable | unstable | 6.179e+06 |
-| rnmc | c177 | hurwitz | unstable | undecided | -7.682e+06 |
-| rnmc | c177 | reduced | unstable | undecided | -7.682e+06 |
-| rnmc | c178 | reduced | stable | unstable | 5.059e+06 |
-| rnmc | c183 | hurwitz | unstable | undecided | -3.599e+06 |
-| rnmc | c183 | reduced | unstable | undecided | -3.599e+06 |
-| rnmc | c186 | reduced | stable | unstable | 9.442e+06 |
-| rnmc | c188 | reduced | stable | unstable | 7.356e+06 |
-| rnmc | c189 | reduced | stable | unstable | 1.149e+07 |
-| rnmc | c191 | reduced | stable | unstable | 6.998e+05 |
-| rnmc | c195 | hurwitz | unstable | undecided | -5.292e+06 |
-| rnmc | c195 | reduced | unstable | undecided | -5.292e+06 |
-| rnmc | c199 | reduced | stable | unstable | 2.166e+06 |
-| proposed | c001 | reduced | stable | unstable | 3.263e+08 |
-| proposed | c001 | cl_bound_eq11 | stable | unstable | 3.263e+08 |
-| proposed | c001 | cl_bound_model | stable | unstable | 3.263e+08 |
-| proposed | c002 | hurwitz | stable | undecided | -7.085e+05 |
-| proposed | c002 | reduced | stable | undecided | -7.085e+05 |
-| proposed | c002 | cl_bound_eq11 | stable | undecided | -7.085e+05 |
-| proposed | c002 | cl_bound_model | stable | undecided | -7.085e+05 |
-| proposed | c003 | hurwitz | stable | undecided | -1.192e+06 |
-| proposed | c003 | reduced | stable | undecided | -1.192e+06 |
-| proposed | c003 | cl_bound_eq11 | stable | undecided | -1.192e+06 |
-| proposed | c003 | cl_bound_model | stable | undecided | -1.192e+06 |
-| proposed | c004 | reduced | stable | unstable | 2.704e+08 |
-| proposed | c004 | cl_bound_eq11 | stable | unstable | 2.704e+08 |
-| proposed | c004 | cl_bound_model | stable | unstable | 2.704e+08 |
-| proposed | c005 | hurwitz | unstable | undecided | -3.37e+05 |
-| proposed | c005 | reduced | stable | undecided | -3.37e+05 |
-| proposed | c005 | cl_bound_eq11 | stable | undecided | -3.37e+05 |
-| proposed | c005 | cl_bound_model | stable | undecided | -3.37e+05 |
-| proposed | c006 | hurwitz | unstable | undecided | -6.101e+05 |
-| proposed | c006 | reduced | stable | undecided | -6.101e+05 |
-| proposed | c006 | cl_bound_eq11 | stable | undecided | -6.101e+05 |
-| proposed | c006 | cl_bound_model | stable | undecided | -6.101e+05 |
-| proposed | c008 | hurwitz | stable | undecided | -5.373e+05 |
-| proposed | c008 | reduced | stable | undecided | -5.373e+05 |
-| proposed | c008 | cl_bound_eq11 | stable | undecided | -5.373e+05 |
-| proposed | c008 | cl_bound_model | stable | undecided | -5.373e+05 |
-| proposed | c009 | hurwitz | unstable | undecided | -1.3e+06 |
-| proposed | c009 | reduced | unstable | undecided | -1.3e+06 |
-| proposed | c009 | cl_bound_eq11 | stable | undecided | -1.3e+06 |
-| proposed | c009 | cl_bound_model | unstable | undecided | -1.3e+06 |
-| proposed | c010 | reduced | stable | unstable | 3.818e+07 |
-| proposed | c010 | cl_bound_eq11 | stable | unstable | 3.818e+07 |
-| proposed | c010 | cl_bound_model | stable | unstable | 3.818e+07 |
-| proposed | c011 | hurwitz | stable | undecided | -4.23e+05 |
-| proposed | c011 | reduced | stable | undecided | -4.23e+05 |
-| proposed | c011 | cl_bound_eq11 | stable | undecided | -4.23e+05 |
-| proposed | c011 | cl_bound_model | stable | undecided | -4.23e+05 |
-| proposed | c016 | hurwitz | unstable | undecided | -1.135e+06 |
-| proposed | c016 | reduced | stable | undecided | -1.135e+06 |
-| proposed | c016 | cl_bound_eq11 | stable | undecided | -1.135e+06 |
-| proposed | c016 | cl_bound_model | stable | undecided | -1.135e+06 |
-| proposed | c017 | hurwitz | stable | undecided | -1.584e+06 |
-| proposed | c017 | reduced | stable | undecided | -1.584e+06 |
-| proposed | c017 | cl_bound_eq11 | stable | undecided | -1.584e+06 |
-| proposed | c017 | cl_bound_model | stable | undecided | -1.584e+06 |
-| proposed | c019 | hurwitz | unstable | undecided | -4.385e+05 |
-| proposed | c019 | reduced | stable | undecided | -4.385e+05 |
-| proposed | c019 | cl_bound_eq11 | stable | undecided | -4.385e+05 |
-| proposed | c019 | cl_bound_model | stable | undecided | -4.385e+05 |
-| proposed | c020 | hurwitz | stable | undecided | -1.051e+06 |
-| proposed | c020 | reduced | stable | undecided | -1.051e+06 |
-| proposed | c020 | cl_bound_eq11 | stable | undecided | -1.051e+06 |
-| proposed | c020 | cl_bound_model | stable | undecided | -1.051e+06 |
-| proposed | c021 | hurwitz | unstable | undecided | -3.207e+05 |
-| proposed | c021 | reduced | stable | undecided | -3.207e+05 |
-| proposed | c021 | cl_bound_eq11 | stable | undecided | -3.207e+05 |
-| proposed | c021 | cl_bound_model | stable | undecided | -3.207e+05 |
-| proposed | c022 | hurwitz | stable | undecided | -1.054e+06 |
-| proposed | c022 | reduced | stable | undecided | -1.054e+06 |
-| proposed | c022 | cl_bound_eq11 | stable | undecided | -1.054e+06 |
-| proposed | c022 | cl_bound_model | stable | undecided | -1.054e+06 |
-| proposed | c023 | hurwitz | stable | undecided | -8.793e+05 |
-| proposed | c023 | reduced | stable | undecided | -8.793e+05 |
-| proposed | c023 | cl_bound_eq11 | stable | undecided | -8.793e+05 |
-| proposed | c023 | cl_bound_model | stable | undecided | -8.793e+05 |
-| proposed | c024 | hurwitz | unstable | undecided | -5.762e+05 |
-| proposed | c024 | reduced | stable | undecided | -5.762e+05 |
-| proposed | c024 | cl_bound_eq11 | stable | undecided | -5.762e+05 |
-| proposed | c024 | cl_bound_model | stable | undecided | -5.762e+05 |
-| proposed | c026 | hurwitz | stable | undecided | -1.972e+05 |
-| proposed | c026 | reduced | stable | undecided | -1.972e+05 |
-| proposed | c026 | cl_bound_eq11 | stable | undecided | -1.972e+05 |
-| proposed | c026 | cl_bound_model | stable | undecided | -1.972e+05 |
-| proposed | c028 | hurwitz | stable | undecided | -2.057e+05 |
-| proposed | c028 | reduced | stable | undecided | -2.057e+05 |
-| proposed | c028 | cl_bound_eq11 | stable | undecided | -2.057e+05 |
-| proposed | c028 | cl_bound_model | stable | undecided | -2.057e+05 |
-| proposed | c029 | reduced | stable | unstable | 3.828e+08 |
-| proposed | c029 | cl_bound_eq11 | stable | unstable | 3.828e+08 |
-| proposed | c029 | cl_bound_model | stable | unstable | 3.828e+08 |
-| proposed | c030 | hurwitz | stable | undecided | -1.26e+06 |
-| proposed | c030 | reduced | stable | undecided | -1.26e+06 |
-| proposed | c030 | cl_bound_eq11 | stable | undecided | -1.26e+06 |
-| proposed | c030 | cl_bound_model | stable | undecided | -1.26e+06 |
-| proposed | c031 | hurwitz | unstable | undecided | -6.519e+05 |
-| proposed | c031 | reduced | stable | undecided | -6.519e+05 |
-| proposed | c031 | cl_bound_eq11 | stable | undecided | -6.519e+05 |
-| proposed | c031 | cl_bound_model | stable | undecided | -6.519e+05 |
-| proposed | c038 | hurwitz | unstable | undecided | -2.651e+05 |
-| proposed | c038 | reduced | stable | undecided | -2.651e+05 |
-| proposed | c038 | cl_bound_eq11 | stable | undecided | -2.651e+05 |
-| proposed | c038 | cl_bound_model | stable | undecided | -2.651e+05 |
-| proposed | c042 | cl_bound_eq11 | stable | unstable | 1.828e+07 |
-| proposed | c043 | hurwitz | unstable | undecided | -2.16e+06 |
-| proposed | c043 | reduced | unstable | undecided | -2.16e+06 |
-| proposed | c043 | cl_bound_eq11 | stable | undecided | -2.16e+06 |
-| proposed | c043 | cl_bound_model | unstable | undecided | -2.16e+06 |
-| proposed | c050 | hurwitz | stable | undecided | -5.626e+05 |
-| proposed | c050 | reduced | stable | undecided | -5.626e+05 |
-| proposed | c050 | cl_bound_eq11 | stable | undecided | -5.626e+05 |
-| proposed | c050 | cl_bound_model | stable | undecided | -5.626e+05 |
-| proposed | c051 | hurwitz | stable | undecided | -8.222e+05 |
-| proposed | c051 | reduced | stable | undecided | -8.222e+05 |
-| proposed | c051 | cl_bound_eq11 | stable | undecided | -8.222e+05 |
-| proposed | c051 | cl_bound_model | stable | undecided | -8.222e+05 |
-| proposed | c058 | hurwitz | unstable | undecided | -1.728e+06 |
-| proposed | c058 | reduced | unstable | undecided | -1.728e+06 |
-| proposed | c058 | cl_bound_eq11 | stable | undecided | -1.728e+06 |
-| proposed | c058 | cl_bound_model | unstable | undecided | -1.728e+06 |
-| proposed | c060 | hurwitz | unstable | undecided | -1.07e+06 |
-| proposed | c060 | reduced | stable | undecided | -1.07e+06 |
-| proposed | c060 | cl_bound_eq11 | stable | undecided | -1.07e+06 |
-| proposed | c060 | cl_bound_model | stable | undecided | -1.07e+06 |
-| proposed | c061 | hurwitz | stable | undecided | -1.945e+06 |
-| proposed | c061 | reduced | stable | undecided | -1.945e+06 |
-| proposed | c061 | cl_bound_eq11 | stable | undecided | -1.945e+06 |
-| proposed | c061 | cl_bound_model | stable | undecided | -1.945e+06 |
-| proposed | c062 | cl_bound_eq11 | stable | unstable | 3.286e+06 |
-| proposed | c064 | reduced | stable | unstable | 1.809e+08 |
-| proposed | c064 | cl_bound_eq11 | stable | unstable | 1.809e+08 |
-| proposed | c064 | cl_bound_model | stable | unstable | 1.809e+08 |
-| proposed | c065 | reduced | stable | unstable | 3.954e+06 |
-| proposed | c065 | cl_bound_eq11 | stable | unstable | 3.954e+06 |
-| proposed | c065 | cl_bound_model | stable | unstable | 3.954e+06 |
-| proposed | c067 | hurwitz | stable | undecided | -2.115e+05 |
-| proposed | c067 | reduced | stable | undecided | -2.115e+05 |
-| proposed | c067 | cl_bound_eq11 | stable | undecided | -2.115e+05 |
-| proposed | c067 | cl_bound_model | stable | undecided | -2.115e+05 |
-| proposed | c068 | hurwitz | unstable | undecided | -3.85e+05 |
-| proposed | c068 | reduced | stable | undecided | -3.85e+05 |
-| proposed | c068 | cl_bound_eq11 | stable | undecided | -3.85e+05 |
-| proposed | c068 | cl_bound_model | stable | undecided | -3.85e+05 |
-| proposed | c069 | cl_bound_eq11 | stable | unstable | 4.321e+06 |
-| proposed | c070 | hurwitz | unstable | undecided | -4.156e+06 |
-| proposed | c070 | reduced | stable | undecided | -4.156e+06 |
-| proposed | c070 | cl_bound_eq11 | stable | undecided | -4.156e+06 |
-| proposed | c070 | cl_bound_model | stable | undecided | -4.156e+06 |
-| proposed | c071 | hurwitz | stable | undecided | -1.553e+06 |
-| proposed | c071 | reduced | stable | undecided | -1.553e+06 |
-| proposed | c071 | cl_bound_eq11 | stable | undecided | -1.553e+06 |
-| proposed | c071 | cl_bound_model | stable | undecided | -1.553e+06 |
-| proposed | c072 | reduced | stable | unstable | 2.056e+06 |
-| proposed | c072 | cl_bound_eq11 | stable | unstable | 2.056e+06 |
-| proposed | c072 | cl_bound_model | stable | unstable | 2.056e+06 |
-| proposed | c074 | reduced | stable | unstable | 7.647e+07 |
-| proposed | c074 | cl_bound_eq11 | stable | unstable | 7.647e+07 |
-| proposed | c074 | cl_bound_model | stable | unstable | 7.647e+07 |
-| proposed | c075 | hurwitz | unstable | undecided | -1.438e+05 |
-| proposed | c075 | reduced | stable | undecided | -1.438e+05 |
-| proposed | c075 | cl_bound_eq11 | stable | undecided | -1.438e+05 |
-| proposed | c075 | cl_bound_model | stable | undecided | -1.438e+05 |
-| proposed | c077 | hurwitz | stable | undecided | -3.122e+05 |
-| proposed | c077 | reduced | stable | undecided | -3.122e+05 |
-| proposed | c077 | cl_bound_eq11 | stable | undecided | -3.122e+05 |
-| proposed | c077 | cl_bound_model | stable | undecided | -3.122e+05 |
-| proposed | c078 | hurwitz | stable | undecided | -4.025e+05 |
-| proposed | c078 | reduced | stable | undecided | -4.025e+05 |
-| proposed | c078 | cl_bound_eq11 | stable | undecided | -4.025e+05 |
-| proposed | c078 | cl_bound_model | stable | undecided | -4.025e+05 |
-| proposed | c081 | hurwitz | stable | undecided | -1.529e+06 |
-| proposed | c081 | reduced | stable | undecided | -1.529e+06 |
-| proposed | c081 | cl_bound_eq11 | stable | undecided | -1.529e+06 |
-| proposed | c081 | cl_bound_model | stable | undecided | -1.529e+06 |
-| proposed | c082 | hurwitz | stable | undecided | -2.174e+06 |
-| proposed | c082 | reduced | stable | undecided | -2.174e+06 |
-| proposed | c082 | cl_bound_eq11 | stable | undecided | -2.174e+06 |
-| proposed | c082 | cl_bound_model | stable | undecided | -2.174e+06 |
-| proposed | c084 | hurwitz | unstable | undecided | -3.172e+05 |
-| proposed | c084 | reduced | stable | undecided | -3.172e+05 |
-| proposed | c084 | cl_bound_eq11 | stable | undecided | -3.172e+05 |
-| proposed | c084 | cl_bound_model | stable | undecided | -3.172e+05 |
-| proposed | c085 | hurwitz | unstable | undecided | -4.228e+05 |
-| proposed | c085 | reduced | stable | undecided | -4.228e+05 |
-| proposed | c085 | cl_bound_eq11 | stable | undecided | -4.228e+05 |
-| proposed | c085 | cl_bound_model | stable | undecided | -4.228e+05 |
-| proposed | c086 | hurwitz | stable | undecided | -6.803e+05 |
-| proposed | c086 | reduced | stable | undecided | -6.803e+05 |
-| proposed | c086 | cl_bound_eq11 | stable | undecided | -6.803e+05 |
-| proposed | c086 | cl_bound_model | stable | undecided | -6.803e+05 |
-| proposed | c088 | hurwitz | stable | undecided | -6.457e+05 |
-| proposed | c088 | reduced | stable | undecided | -6.457e+05 |
-| proposed | c088 | cl_bound_eq11 | stable | undecided | -6.457e+05 |
-| proposed | c088 | cl_bound_model | stable | undecided | -6.457e+05 |
-| proposed | c090 | hurwitz | stable | undecided | -8.059e+05 |
-| proposed | c090 | reduced | stable | undecided | -8.059e+05 |
-| proposed | c090 | cl_bound_eq11 | stable | undecided | -8.059e+05 |
-| proposed | c090 | cl_bound_model | stable | undecided | -8.059e+05 |
-| proposed | c091 | reduced | stable | unstable | 7.511e+07 |
-| proposed | c091 | cl_bound_eq11 | stable | unstable | 7.511e+07 |
-| proposed | c091 | cl_bound_model | stable | unstable | 7.511e+07 |
-| proposed | c092 | hurwitz | unstable | undecided | -1.698e+06 |
-| proposed | c092 | reduced | unstable | undecided | -1.698e+06 |
-| proposed | c092 | cl_bound_eq11 | stable | undecided | -1.698e+06 |
-| proposed | c092 | cl_bound_model | unstable | undecided | -1.698e+06 |
-| proposed | c093 | hurwitz | unstable | undecided | -7.459e+05 |
-| proposed | c093 | reduced | stable | undecided | -7.459e+05 |
-| proposed | c093 | cl_bound_eq11 | stable | undecided | -7.459e+05 |
-| proposed | c093 | cl_bound_model | stable | undecided | -7.459e+05 |
-| proposed | c094 | cl_bound_eq11 | stable | unstable | 2.865e+07 |
-| proposed | c095 | hurwitz | unstable | undecided | -6.953e+05 |
-| proposed | c095 | reduced | unstable | undecided | -6.953e+05 |
-| proposed | c095 | cl_bound_eq11 | stable | undecided | -6.953e+05 |
-| proposed | c095 | cl_bound_model | unstable | undecided | -6.953e+05 |
-| proposed | c096 | hurwitz | stable | undecided | -1.978e+05 |
-| proposed | c096 | reduced | stable | undecided | -1.978e+05 |
-| proposed | c096 | cl_bound_eq11 | stable | undecided | -1.978e+05 |
-| proposed | c096 | cl_bound_model | stable | undecided | -1.978e+05 |
-| proposed | c097 | hurwitz | stable | undecided | -3.479e+05 |
-| proposed | c097 | reduced | stable | undecided | -3.479e+05 |
-| proposed | c097 | cl_bound_eq11 | stable | undecided | -3.479e+05 |
-| proposed | c097 | cl_bound_model | stable | undecided | -3.479e+05 |
-| proposed | c100 | hurwitz | unstable | undecided | -1.941e+05 |
-| proposed | c100 | reduced | stable | undecided | -1.941e+05 |
-| proposed | c100 | cl_bound_eq11 | stable | undecided | -1.941e+05 |
-| proposed | c100 | cl_bound_model | stable | undecided | -1.941e+05 |
-| proposed | c101 | hurwitz | stable | undecided | -6.763e+05 |
-| proposed | c101 | reduced | stable | undecided | -6.763e+05 |
-| proposed | c101 | cl_bound_eq11 | stable | undecided | -6.763e+05 |
-| proposed | c101 | cl_bound_model | stable | undecided | -6.763e+05 |
-| proposed | c104 | hurwitz | stable | undecided | -2.604e+06 |
-| proposed | c104 | reduced | stable | undecided | -2.604e+06 |
-| proposed | c104 | cl_bound_eq11 | stable | undecided | -2.604e+06 |
-| proposed | c104 | cl_bound_model | stable | undecided | -2.604e+06 |
-| proposed | c105 | hurwitz | unstable | undecided | -3.076e+05 |
-| proposed | c105 | reduced | unstable | undecided | -3.076e+05 |
-| proposed | c105 | cl_bound_eq11 | stable | undecided | -3.076e+05 |
-| proposed | c105 | cl_bound_model | unstable | undecided | -3.076e+05 |
-| proposed | c108 | hurwitz | unstable | undecided | -4.267e+05 |
-| proposed | c108 | reduced | unstable | undecided | -4.267e+05 |
-| proposed | c108 | cl_bound_eq11 | stable | undecided | -4.267e+05 |
-| proposed | c108 | cl_bound_model | unstable | undecided | -4.267e+05 |
-| proposed | c110 | hurwitz | stable | undecided | -5.678e+05 |
-| proposed | c110 | reduced | stable | undecided | -5.678e+05 |
-| proposed | c110 | cl_bound_eq11 | stable | undecided | -5.678e+05 |
-| proposed | c110 | cl_bound_model | stable | undecided | -5.678e+05 |
-| proposed | c111 | cl_bound_eq11 | stable | unstable | 8.55e+06 |
-| proposed | c114 | hurwitz | unstable | undecided | -3.075e+05 |
-| proposed | c114 | reduced | stable | undecided | -3.075e+05 |
-| proposed | c114 | cl_bound_eq11 | stable | undecided | -3.075e+05 |
-| proposed | c114 | cl_bound_model | stable | undecided | -3.075e+05 |
-| proposed | c115 | reduced | stable | unstable | 5.354e+06 |
-| proposed | c115 | cl_bound_eq11 | stable | unstable | 5.354e+06 |
-| proposed | c115 | cl_bound_model | stable | unstable | 5.354e+06 |
-| proposed | c117 | reduced | stable | unstable | 3.44e+06 |
-| proposed | c117 | cl_bound_eq11 | stable | unstable | 3.44e+06 |
-| proposed | c117 | cl_bound_model | stable | unstable | 3.44e+06 |
-| proposed | c118 | hurwitz | unstable | undecided | -3.295e+05 |
-| proposed | c118 | reduced | unstable | undecided | -3.295e+05 |
-| proposed | c118 | cl_bound_eq11 | stable | undecided | -3.295e+05 |
-| proposed | c118 | cl_bound_model | unstable | undecided | -3.295e+05 |
-| proposed | c119 | hurwitz | stable | undecided | -1.8e+06 |
-| proposed | c119 | reduced | stable | undecided | -1.8e+06 |
-| proposed | c119 | cl_bound_eq11 | stable | undecided | -1.8e+06 |
-| proposed | c119 | cl_bound_model | stable | undecided | -1.8e+06 |
-| proposed | c120 | hurwitz | stable | undecided | -7.412e+05 |
-| proposed | c120 | reduced | stable | undecided | -7.412e+05 |
-| proposed | c120 | cl_bound_eq11 | stable | undecided | -7.412e+05 |
-| proposed | c120 | cl_bound_model | stable | undecided | -7.412e+05 |
-| proposed | c121 | hurwitz | stable | undecided | -7.794e+06 |
-| proposed | c121 | reduced | stable | undecided | -7.794e+06 |
-| proposed | c121 | cl_bound_eq11 | stable | undecided | -7.794e+06 |
-| proposed | c121 | cl_bound_model | stable | undecided | -7.794e+06 |
-| proposed | c123 | hurwitz | unstable | undecided | -5.411e+05 |
-| proposed | c123 | reduced | unstable | undecided | -5.411e+05 |
-| proposed | c123 | cl_bound_eq11 | stable | undecided | -5.411e+05 |
-| proposed | c123 | cl_bound_model | unstable | undecided | -5.411e+05 |
-| proposed | c131 | hurwitz | stable | undecided | -3e+05 |
-| proposed | c131 | reduced | stable | undecided | -3e+05 |
-| proposed | c131 | cl_bound_eq11 | stable | undecided | -3e+05 |
-| proposed | c131 | cl_bound_model | stable | undecided | -3e+05 |
-| proposed | c133 | hurwitz | stable | undecided | -8.855e+05 |
-| proposed | c133 | reduced | stable | undecided | -8.855e+05 |
-| proposed | c133 | cl_bound_eq11 | stable | undecided | -8.855e+05 |
-| proposed | c133 | cl_bound_model | stable | undecided | -8.855e+05 |
-| proposed | c134 | hurwitz | stable | undecided | -5.31e+05 |
-| proposed | c134 | reduced | stable | undecided | -5.31e+05 |
-| proposed | c134 | cl_bound_eq11 | stable | undecided | -5.31e+05 |
-| proposed | c134 | cl_bound_model | stable | undecided | -5.31e+05 |
-| proposed | c135 | hurwitz | stable | undecided | -5.967e+05 |
-| proposed | c135 | reduced | stable | undecided | -5.967e+05 |
-| proposed | c135 | cl_bound_eq11 | stable | undecided | -5.967e+05 |
-| proposed | c135 | cl_bound_model | stable | undecided | -5.967e+05 |
-| proposed | c136 | reduced | stable | unstable | 3.764e+08 |
-| proposed | c136 | cl_bound_eq11 | stable | unstable | 3.764e+08 |
-| proposed | c136 | cl_bound_model | stable | unstable | 3.764e+08 |
-| proposed | c137 | hurwitz | stable | undecided | -1.026e+06 |
-| proposed | c137 | reduced | stable | undecided | -1.026e+06 |
-| proposed | c137 | cl_bound_eq11 | stable | undecided | -1.026e+06 |
-| proposed | c137 | cl_bound_model | stable | undecided | -1.026e+06 |
-| proposed | c140 | reduced | stable | unstable | 2.891e+06 |
-| proposed | c140 | cl_bound_eq11 | stable | unstable | 2.891e+06 |
-| proposed | c140 | cl_bound_model | stable | unstable | 2.891e+06 |
-| proposed | c142 | hurwitz | stable | undecided | -8.88e+05 |
-| proposed | c142 | reduced | stable | undecided | -8.88e+05 |
-| proposed | c142 | cl_bound_eq11 | stable | undecided | -8.88e+05 |
-| proposed | c142 | cl_bound_model | stable | undecided | -8.88e+05 |
-| proposed | c143 | hurwitz | unstable | undecided | -3.741e+05 |
-| proposed | c143 | reduced | unstable | undecided | -3.741e+05 |
-| proposed | c143 | cl_bound_eq11 | stable | undecided | -3.741e+05 |
-| proposed | c143 | cl_bound_model | unstable | undecided | -3.741e+05 |
-| proposed | c144 | hurwitz | unstable | undecided | -7.289e+05 |
-| proposed | c144 | reduced | unstable | undecided | -7.289e+05 |
-| proposed | c144 | cl_bound_eq11 | stable | undecided | -7.289e+05 |
-| proposed | c144 | cl_bound_model | unstable | undecided | -7.289e+05 |
-| proposed | c146 | hurwitz | unstable | undecided | -7.506e+05 |
-| proposed | c146 | reduced | unstable | undecided | -7.506e+05 |
-| proposed | c146 | cl_bound_eq11 | stable | undecided | -7.506e+05 |
-| proposed | c146 | cl_bound_model | unstable | undecided | -7.506e+05 |
-| proposed | c147 | hurwitz | unstable | undecided | -2.216e+05 |
-| proposed | c147 | reduced | stable | undecided | -2.216e+05 |
-| proposed | c147 | cl_bound_eq11 | stable | undecided | -2.216e+05 |
-| proposed | c147 | cl_bound_model | stable | undecided | -2.216e+05 |
-| proposed | c150 | hurwitz | unstable | undecided | -3.765e+05 |
-| proposed | c150 | reduced | stable | undecided | -3.765e+05 |
-| proposed | c150 | cl_bound_eq11 | stable | undecided | -3.765e+05 |
-| proposed | c150 | cl_bound_model | stable | undecided | -3.765e+05 |
-| proposed | c154 | hurwitz | stable | undecided | -7.02e+05 |
-| proposed | c154 | reduced | stable | undecided | -7.02e+05 |
-| proposed | c154 | cl_bound_eq11 | stable | undecided | -7.02e+05 |
-| proposed | c154 | cl_bound_model | stable | undecided | -7.02e+05 |
-| proposed | c156 | reduced | stable | unstable | 2.358e+08 |
-| proposed | c156 | cl_bound_eq11 | stable | unstable | 2.358e+08 |
-| proposed | c156 | cl_bound_model | stable | unstable | 2.358e+08 |
-| proposed | c157 | hurwitz | stable | undecided | -2.965e+06 |
-| proposed | c157 | reduced | stable | undecided | -2.965e+06 |
-| proposed | c157 | cl_bound_eq11 | stable | undecided | -2.965e+06 |
-| proposed | c157 | cl_bound_model | stable | undecided | -2.965e+06 |
-| proposed | c158 | hurwitz | stable | undecided | -2.286e+06 |
-| proposed | c158 | reduced | stable | undecided | -2.286e+06 |
-| proposed | c158 | cl_bound_eq11 | stable | undecided | -2.286e+06 |
-| proposed | c158 | cl_bound_model | stable | undecided | -2.286e+06 |
-| proposed | c159 | cl_bound_eq11 | stable | unstable | 2.095e+07 |
-| proposed | c160 | hurwitz | stable | undecided | -1.186e+06 |
-| proposed | c160 | reduced | stable | undecided | -1.186e+06 |
-| proposed | c160 | cl_bound_eq11 | stable | undecided | -1.186e+06 |
-| proposed | c160 | cl_bound_model | stable | undecided | -1.186e+06 |
-| proposed | c162 | hurwitz | stable | undecided | -1.946e+05 |
-| proposed | c162 | reduced | stable | undecided | -1.946e+05 |
-| proposed | c162 | cl_bound_eq11 | stable | undecided | -1.946e+05 |
-| proposed | c162 | cl_bound_model | stable | undecided | -1.946e+05 |
-| proposed | c163 | reduced | stable | unstable | 2.055e+07 |
-| proposed | c163 | cl_bound_eq11 | stable | unstable | 2.055e+07 |
-| proposed | c163 | cl_bound_model | stable | unstable | 2.055e+07 |
-| proposed | c164 | hurwitz | stable | undecided | -2.596e+06 |
-| proposed | c164 | reduced | stable | undecided | -2.596e+06 |
-| proposed | c164 | cl_bound_eq11 | stable | undecided | -2.596e+06 |
-| proposed | c164 | cl_bound_model | stable | undecided | -2.596e+06 |
-| proposed | c165 | hurwitz | stable | undecided | -6.948e+05 |
-| proposed | c165 | reduced | stable | undecided | -6.948e+05 |
-| proposed | c165 | cl_bound_eq11 | stable | undecided | -6.948e+05 |
-| proposed | c165 | cl_bound_model | stable | undecided | -6.948e+05 |
-| proposed | c168 | hurwitz | stable | undecided | -8.587e+05 |
-| proposed | c168 | reduced | stable | undecided | -8.587e+05 |
-| proposed | c168 | cl_bound_eq11 | stable | undecided | -8.587e+05 |
-| proposed | c168 | cl_bound_model | stable | undecided | -8.587e+05 |
-| proposed | c169 | reduced | stable | unstable | 8.123e+06 |
-| proposed | c169 | cl_bound_eq11 | stable | unstable | 8.123e+06 |
-| proposed | c169 | cl_bound_model | stable | unstable | 8.123e+06 |
-| proposed | c173 | hurwitz | stable | undecided | -2.124e+06 |
-| proposed | c173 | reduced | stable | undecided | -2.124e+06 |
-| proposed | c173 | cl_bound_eq11 | stable | undecided | -2.124e+06 |
-| proposed | c173 | cl_bound_model | stable | undecided | -2.124e+06 |
-| proposed | c175 | reduced | stable | unstable | 1.212e+06 |
-| proposed | c175 | cl_bound_eq11 | stable | unstable | 1.212e+06 |
-| proposed | c175 | cl_bound_model | stable | unstable | 1.212e+06 |
-| proposed | c176 | reduced | stable | unstable | 9.693e+07 |
-| proposed | c176 | cl_bound_eq11 | stable | unstable | 9.693e+07 |
-| proposed | c176 | cl_bound_model | stable | unstable | 9.693e+07 |
-| proposed | c177 | hurwitz | unstable | undecided | -1.83e+06 |
-| proposed | c177 | reduced | stable | undecided | -1.83e+06 |
-| proposed | c177 | cl_bound_eq11 | stable | undecided | -1.83e+06 |
-| proposed | c177 | cl_bound_model | stable | undecided | -1.83e+06 |
-| proposed | c179 | hurwitz | stable | undecided | -1.208e+06 |
-| proposed | c179 | reduced | stable | undecided | -1.208e+06 |
-| proposed | c179 | cl_bound_eq11 | stable | undecided | -1.208e+06 |
-| proposed | c179 | cl_bound_model | stable | undecided | -1.208e+06 |
-| proposed | c181 | hurwitz | unstable | undecided | -4.227e+05 |
-| proposed | c181 | reduced | stable | undecided | -4.227e+05 |
-| proposed | c181 | cl_bound_eq11 | stable | undecided | -4.227e+05 |
-| proposed | c181 | cl_bound_model | stable | undecided | -4.227e+05 |
-| proposed | c182 | hurwitz | stable | undecided | -7.399e+05 |
-| proposed | c182 | reduced | stable | undecided | -7.399e+05 |
-| proposed | c182 | cl_bound_eq11 | stable | undecided | -7.399e+05 |
-| proposed | c182 | cl_bound_model | stable | undecided | -7.399e+05 |
-| proposed | c183 | cl_bound_eq11 | stable | unstable | 1.644e+07 |
-| proposed | c185 | hurwitz | unstable | undecided | -1.733e+05 |
-| proposed | c185 | reduced | stable | undecided | -1.733e+05 |
-| proposed | c185 | cl_bound_eq11 | stable | undecided | -1.733e+05 |
-| proposed | c185 | cl_bound_model | stable | undecided | -1.733e+05 |
-| proposed | c187 | hurwitz | stable | undecided | -2.957e+05 |
-| proposed | c187 | reduced | stable | undecided | -2.957e+05 |
-| proposed | c187 | cl_bound_eq11 | stable | undecided | -2.957e+05 |
-| proposed | c187 | cl_bound_model | stable | undecided | -2.957e+05 |
-| proposed | c188 | hurwitz | unstable | undecided | -3.246e+05 |
-| proposed | c188 | reduced | unstable | undecided | -3.246e+05 |
-| proposed | c188 | cl_bound_eq11 | stable | undecided | -3.246e+05 |
-| proposed | c188 | cl_bound_model | unstable | undecided | -3.246e+05 |
-| proposed | c189 | hurwitz | stable | undecided | -1.089e+06 |
-| proposed | c189 | reduced | stable | undecided | -1.089e+06 |
-| proposed | c189 | cl_bound_eq11 | stable | undecided | -1.089e+06 |
-| proposed | c189 | cl_bound_model | stable | undecided | -1.089e+06 |
-| proposed | c190 | hurwitz | stable | undecided | -1.424e+05 |
-| proposed | c190 | reduced | stable | undecided | -1.424e+05 |
-| proposed | c190 | cl_bound_eq11 | stable | undecided | -1.424e+05 |
-| proposed | c190 | cl_bound_model | stable | undecided | -1.424e+05 |
-| proposed | c192 | hurwitz | stable | undecided | -8.413e+05 |
-| proposed | c192 | reduced | stable | undecided | -8.413e+05 |
-| proposed | c192 | cl_bound_eq11 | stable | undecided | -8.413e+05 |
-| proposed | c192 | cl_bound_model | stable | undecided | -8.413e+05 |
-| proposed | c193 | hurwitz | unstable | undecided | -1.281e+06 |
-| proposed | c193 | reduced | unstable | undecided | -1.281e+06 |
-| proposed | c193 | cl_bound_eq11 | stable | undecided | -1.281e+06 |
-| proposed | c193 | cl_bound_model | unstable | undecided | -1.281e+06 |
-| proposed | c194 | hurwitz | stable | undecided | -9.777e+05 |
-| proposed | c194 | reduced | stable | undecided | -9.777e+05 |
-| proposed | c194 | cl_bound_eq11 | stable | undecided | -9.777e+05 |
-| proposed | c194 | cl_bound_model | stable | undecided | -9.777e+05 |
-| proposed | c195 | hurwitz | unstable | undecided | -1.821e+06 |
-| proposed | c195 | reduced | unstable | undecided | -1.821e+06 |
-| proposed | c195 | cl_bound_eq11 | stable | undecided | -1.821e+06 |
-| proposed | c195 | cl_bound_model | unstable | undecided | -1.821e+06 |
-| proposed | c196 | hurwitz | stable | undecided | -1.269e+05 |
-| proposed | c196 | reduced | stable | undecided | -1.269e+05 |
-| proposed | c196 | cl_bound_eq11 | stable | undecided | -1.269e+05 |
-| proposed | c196 | cl_bound_model | stable | undecided | -1.269e+05 |
-| proposed | c197 | hurwitz | unstable | undecided | -4.337e+06 |
-| proposed | c197 | reduced | stable | undecided | -4.337e+06 |
-| proposed | c197 | cl_bound_eq11 | stable | undecided | -4.337e+06 |
-| proposed | c197 | cl_bound_model | stable | undecided | -4.337e+06 |
-| proposed | c198 | hurwitz | stable | undecided | -1.106e+06 |
-| proposed | c198 | reduced | stable | undecided | -1.106e+06 |
-| proposed | c198 | cl_bound_eq11 | stable | undecided | -1.106e+06 |
-| proposed | c198 | cl_bound_model | stable | undecided | -1.106e+06 |
+| topology | candidate | criterion | kind | predicted | .pz | largest real part (Hz) |
+|----------|-----------|-----------|------|-----------|-----|------------------------|
+| nmc | c000 | reduced | disagreement | stable | unstable | 1.685e+06 |
+| nmc | c003 | reduced | disagreement | stable | unstable | 2.359e+05 |
+| nmc | c005 | hurwitz | pz_undecided | unstable | undecided | -2.299e+07 |
+| nmc | c005 | reduced | pz_undecided | stable | undecided | -2.299e+07 |
+| nmc | c006 | reduced | disagreement | stable | unstable | 7.962e+05 |
+| nmc | c011 | reduced | disagreement | stable | unstable | 6.198e+05 |
+| nmc | c017 | reduced | disagreement | stable | unstable | 1.187e+06 |
+| nmc | c018 | reduced | disagreement | stable | unstable | 3.459e+06 |
+| nmc | c020 | reduced | disagreement | stable | unstable | 2.286e+06 |
+| nmc | c022 | hurwitz | pz_undecided | unstable | undecided | -4.353e+06 |
+| nmc | c022 | reduced | pz_undecided | stable | undecided | -4.353e+06 |
+| nmc | c023 | hurwitz | pz_undecided | stable | undecided | -4.576e+06 |
+| nmc | c023 | reduced | pz_undecided | stable | undecided | -4.576e+06 |
+| nmc | c024 | hurwitz | pz_undecided | stable | undecided | -1.829e+05 |
+| nmc | c024 | reduced | pz_undecided | stable | undecided | -1.829e+05 |
+| nmc | c025 | reduced | disagreement | stable | unstable | 6.635e+06 |
+| nmc | c028 | hurwitz | pz_undecided | unstable | undecided | -1.267e+07 |
+| nmc | c028 | reduced | pz_undecided | unstable | undecided | -1.267e+07 |
+| nmc | c029 | reduced | disagreement | stable | unstable | 1.41e+06 |
+| nmc | c034 | hurwitz | pz_undecided | unstable | undecided | -1.812e+07 |
+| nmc | c034 | reduced | pz_undecided | unstable | undecided | -1.812e+07 |
+| nmc | c036 | hurwitz | pz_undecided | unstable | undecided | -1.749e+07 |
+| nmc | c036 | reduced | pz_undecided | stable | undecided | -1.749e+07 |
+| nmc | c040 | hurwitz | pz_undecided | stable | undecided | -2.386e+06 |
+| nmc | c040 | reduced | pz_undecided | stable | undecided | -2.386e+06 |
+| nmc | c043 | hurwitz | pz_undecided | unstable | undecided | -5.419e+06 |
+| nmc | c043 | reduced | pz_undecided | unstable | undecided | -5.419e+06 |
+| nmc | c045 | reduced | disagreement | stable | unstable | 1.498e+05 |
+| nmc | c047 | reduced | disagreement | stable | unstable | 1.728e+06 |
+| nmc | c048 | reduced | disagreement | stable | unstable | 2.087e+04 |
+| nmc | c056 | hurwitz | pz_undecided | stable | undecided | -1.904e+06 |
+| nmc | c056 | reduced | pz_undecided | stable | undecided | -1.904e+06 |
+| nmc | c062 | reduced | disagreement | stable | unstable | 4.818e+05 |
+| nmc | c068 | reduced | disagreement | stable | unstable | 3.043e+06 |
+| nmc | c071 | reduced | disagreement | stable | unstable | 2.266e+05 |
+| nmc | c075 | hurwitz | pz_undecided | unstable | undecided | -6.228e+06 |
+| nmc | c075 | reduced | pz_undecided | stable | undecided | -6.228e+06 |
+| nmc | c077 | hurwitz | pz_undecided | stable | undecided | -7.125e+05 |
+| nmc | c077 | reduced | pz_undecided | stable | undecided | -7.125e+05 |
+| nmc | c078 | reduced | disagreement | stable | unstable | 6.063e+06 |
+| nmc | c080 | reduced | disagreement | stable | unstable | 2.752e+06 |
+| nmc | c083 | reduced | disagreement | stable | unstable | 1.248e+05 |
+| nmc | c092 | reduced | disagreement | stable | unstable | 2.672e+05 |
+| nmc | c093 | reduced | disagreement | stable | unstable | 1.814e+06 |
+| nmc | c095 | hurwitz | pz_undecided | unstable | undecided | -3.624e+07 |
+| nmc | c095 | reduced | pz_undecided | stable | undecided | -3.624e+07 |
+| nmc | c096 | reduced | disagreement | stable | unstable | 2.701e+05 |
+| nmc | c097 | reduced | disagreement | stable | unstable | 2.112e+06 |
+| nmc | c098 | reduced | disagreement | stable | unstable | 7.871e+06 |
+| nmc | c100 | hurwitz | pz_undecided | unstable | undecided | -1.225e+07 |
+| nmc | c100 | reduced | pz_undecided | stable | undecided | -1.225e+07 |
+| nmc | c109 | reduced | disagreement | stable | unstable | 1.132e+06 |
+| nmc | c110 | reduced | disagreement | stable | unstable | 2.324e+06 |
+| nmc | c111 | hurwitz | pz_undecided | stable | undecided | -1.262e+07 |
+| nmc | c111 | reduced | pz_undecided | stable | undecided | -1.262e+07 |
+| nmc | c113 | hurwitz | pz_undecided | unstable | undecided | -3.632e+06 |
+| nmc | c113 | reduced | pz_undecided | unstable | undecided | -3.632e+06 |
+| nmc | c114 | hurwitz | pz_undecided | unstable | undecided | -3.121e+07 |
+| nmc | c114 | reduced | pz_undecided | unstable | undecided | -3.121e+07 |
+| nmc | c115 | reduced | disagreement | stable | unstable | 4.197e+04 |
+| nmc | c118 | reduced | disagreement | stable | unstable | 1.589e+06 |
+| nmc | c119 | hurwitz | pz_undecided | unstable | undecided | -1.694e+06 |
+| nmc | c119 | reduced | pz_undecided | unstable | undecided | -1.694e+06 |
+| nmc | c120 | reduced | disagreement | stable | unstable | 1.93e+06 |
+| nmc | c124 | hurwitz | pz_undecided | stable | undecided | -2.436e+07 |
+| nmc | c124 | reduced | pz_undecided | stable | undecided | -2.436e+07 |
+| nmc | c128 | hurwitz | pz_undecided | stable | undecided | -2.924e+06 |
+| nmc | c128 | reduced | pz_undecided | stable | undecided | -2.924e+06 |
+| nmc | c129 | hurwitz | pz_undecided | unstable | undecided | -4.984e+06 |
+| nmc | c129 | reduced | pz_undecided | unstable | undecided | -4.984e+06 |
+| nmc | c131 | reduced | disagreement | stable | unstable | 8.178e+05 |
+| nmc | c133 | reduced | disagreement | stable | unstable | 6.108e+05 |
+| nmc | c135 | hurwitz | pz_undecided | unstable | undecided | -5.447e+05 |
+| nmc | c135 | reduced | pz_undecided | unstable | undecided | -5.447e+05 |
+| nmc | c143 | reduced | disagreement | stable | unstable | 3.489e+06 |
+| nmc | c144 | hurwitz | pz_undecided | unstable | undecided | -1.131e+07 |
+| nmc | c144 | reduced | pz_undecided | unstable | undecided | -1.131e+07 |
+| nmc | c155 | hurwitz | pz_undecided | stable | undecided | -2.522e+06 |
+| nmc | c155 | reduced | pz_undecided | stable | undecided | -2.522e+06 |
+| nmc | c159 | hurwitz | pz_undecided | unstable | undecided | -1.958e+07 |
+| nmc | c159 | reduced | pz_undecided | stable | undecided | -1.958e+07 |
+| nmc | c161 | hurwitz | pz_undecided | stable | undecided | -2.636e+06 |
+| nmc | c161 | reduced | pz_undecided | stable | undecided | -2.636e+06 |
+| nmc | c163 | reduced | disagreement | stable | unstable | 4.261e+06 |
+| nmc | c165 | hurwitz | pz_undecided | unstable | undecided | -1.064e+06 |
+| nmc | c165 | reduced | pz_undecided | unstable | undecided | -1.064e+06 |
+| nmc | c168 | reduced | disagreement | stable | unstable | 3.273e+05 |
+| nmc | c169 | hurwitz | pz_undecided | unstable | undecided | -2.536e+07 |
+| nmc | c169 | reduced | pz_undecided | stable | undecided | -2.536e+07 |
+| nmc | c184 | reduced | disagreement | stable | unstable | 1.102e+06 |
+| nmc | c190 | reduced | disagreement | stable | unstable | 1.002e+06 |
+| nmc | c197 | reduced | disagreement | stable | unstable | 2.88e+06 |
+| nmcnr | c004 | reduced | disagreement | stable | unstable | 4.697e+05 |
+| nmcnr | c006 | hurwitz | pz_undecided | stable | undecided | -1.726e+06 |
+| nmcnr | c006 | reduced | pz_undecided | stable | undecided | -1.726e+06 |
+| nmcnr | c008 | hurwitz | pz_undecided | stable | undecided | -1.171e+07 |
+| nmcnr | c008 | reduced | pz_undecided | stable | undecided | -1.171e+07 |
+| nmcnr | c009 | hurwitz | pz_undecided | stable | undecided | -3.361e+06 |
+| nmcnr | c009 | reduced | pz_undecided | stable | undecided | -3.361e+06 |
+| nmcnr | c013 | hurwitz | pz_undecided | stable | undecided | -3.309e+06 |
+| nmcnr | c013 | reduced | pz_undecided | stable | undecided | -3.309e+06 |
+| nmcnr | c014 | reduced | disagreement | stable | unstable | 4.595e+05 |
+| nmcnr | c015 | hurwitz | pz_undecided | stable | undecided | -9.576e+06 |
+| nmcnr | c015 | reduced | pz_undecided | stable | undecided | -9.576e+06 |
+| nmcnr | c016 | reduced | disagreement | stable | unstable | 2.988e+06 |
+| nmcnr | c017 | reduced | disagreement | stable | unstable | 2.206e+06 |
+| nmcnr | c018 | reduced | disagreement | stable | unstable | 1.982e+05 |
+| nmcnr | c022 | hurwitz | pz_undecided | stable | undecided | -2.063e+06 |
+| nmcnr | c022 | reduced | pz_undecided | stable | undecided | -2.063e+06 |
+| nmcnr | c023 | hurwitz | pz_undecided | stable | undecided | -6.388e+06 |
+| nmcnr | c023 | reduced | pz_undecided | stable | undecided | -6.388e+06 |
+| nmcnr | c024 | hurwitz | pz_undecided | stable | undecided | -1.954e+06 |
+| nmcnr | c024 | reduced | pz_undecided | stable | undecided | -1.954e+06 |
+| nmcnr | c026 | hurwitz | pz_undecided | stable | undecided | -1.589e+06 |
+| nmcnr | c026 | reduced | pz_undecided | stable | undecided | -1.589e+06 |
+| nmcnr | c028 | hurwitz | pz_undecided | stable | undecided | -1.573e+06 |
+| nmcnr | c028 | reduced | pz_undecided | stable | undecided | -1.573e+06 |
+| nmcnr | c032 | reduced | disagreement | stable | unstable | 1.184e+06 |
+| nmcnr | c033 | hurwitz | pz_undecided | stable | undecided | -5.065e+06 |
+| nmcnr | c033 | reduced | pz_undecided | stable | undecided | -5.065e+06 |
+| nmcnr | c034 | hurwitz | pz_undecided | stable | undecided | -4.014e+06 |
+| nmcnr | c034 | reduced | pz_undecided | stable | undecided | -4.014e+06 |
+| nmcnr | c035 | hurwitz | pz_undecided | stable | undecided | -1.248e+06 |
+| nmcnr | c035 | reduced | pz_undecided | stable | undecided | -1.248e+06 |
+| nmcnr | c036 | hurwitz | pz_undecided | stable | undecided | -1.088e+06 |
+| nmcnr | c036 | reduced | pz_undecided | stable | undecided | -1.088e+06 |
+| nmcnr | c037 | hurwitz | pz_undecided | stable | undecided | -4.024e+06 |
+| nmcnr | c037 | reduced | pz_undecided | stable | undecided | -4.024e+06 |
+| nmcnr | c043 | hurwitz | pz_undecided | stable | undecided | -1.333e+06 |
+| nmcnr | c043 | reduced | pz_undecided | stable | undecided | -1.333e+06 |
+| nmcnr | c044 | hurwitz | pz_undecided | stable | undecided | -7.095e+05 |
+| nmcnr | c044 | reduced | pz_undecided | stable | undecided | -7.095e+05 |
+| nmcnr | c046 | hurwitz | pz_undecided | stable | undecided | -8.081e+05 |
+| nmcnr | c046 | reduced | pz_undecided | stable | undecided | -8.081e+05 |
+| nmcnr | c047 | hurwitz | pz_undecided | stable | undecided | -5.28e+06 |
+| nmcnr | c047 | reduced | pz_undecided | stable | undecided | -5.28e+06 |
+| nmcnr | c052 | hurwitz | pz_undecided | stable | undecided | -2.015e+06 |
+| nmcnr | c052 | reduced | pz_undecided | stable | undecided | -2.015e+06 |
+| nmcnr | c053 | hurwitz | pz_undecided | stable | undecided | -5.116e+05 |
+| nmcnr | c053 | reduced | pz_undecided | stable | undecided | -5.116e+05 |
+| nmcnr | c055 | reduced | disagreement | stable | unstable | 1.084e+07 |
+| nmcnr | c056 | hurwitz | pz_undecided | stable | undecided | -3.105e+06 |
+| nmcnr | c056 | reduced | pz_undecided | stable | undecided | -3.105e+06 |
+| nmcnr | c057 | hurwitz | pz_undecided | stable | undecided | -1.16e+06 |
+| nmcnr | c057 | reduced | pz_undecided | stable | undecided | -1.16e+06 |
+| nmcnr | c058 | reduced | disagreement | stable | unstable | 1.823e+06 |
+| nmcnr | c059 | reduced | disagreement | stable | unstable | 3.876e+05 |
+| nmcnr | c060 | hurwitz | pz_undecided | stable | undecided | -5.952e+06 |
+| nmcnr | c060 | reduced | pz_undecided | stable | undecided | -5.952e+06 |
+| nmcnr | c061 | reduced | disagreement | stable | unstable | 6.174e+05 |
+| nmcnr | c063 | reduced | disagreement | stable | unstable | 2.706e+06 |
+| nmcnr | c064 | hurwitz | pz_undecided | unstable | undecided | -3.838e+07 |
+| nmcnr | c064 | reduced | pz_undecided | stable | undecided | -3.838e+07 |
+| nmcnr | c065 | hurwitz | pz_undecided | unstable | undecided | -1.821e+07 |
+| nmcnr | c065 | reduced | pz_undecided | stable | undecided | -1.821e+07 |
+| nmcnr | c066 | hurwitz | pz_undecided | stable | undecided | -3.633e+05 |
+| nmcnr | c066 | reduced | pz_undecided | stable | undecided | -3.633e+05 |
+| nmcnr | c067 | hurwitz | pz_undecided | unstable | undecided | -3.193e+07 |
+| nmcnr | c067 | reduced | pz_undecided | stable | undecided | -3.193e+07 |
+| nmcnr | c068 | reduced | disagreement | stable | unstable | 4.971e+06 |
+| nmcnr | c071 | hurwitz | pz_undecided | stable | undecided | -8.224e+05 |
+| nmcnr | c071 | reduced | pz_undecided | stable | undecided | -8.224e+05 |
+| nmcnr | c075 | hurwitz | pz_undecided | stable | undecided | -3.107e+05 |
+| nmcnr | c075 | reduced | pz_undecided | stable | undecided | -3.107e+05 |
+| nmcnr | c078 | hurwitz | pz_undecided | stable | undecided | -1.136e+06 |
+| nmcnr | c078 | reduced | pz_undecided | stable | undecided | -1.136e+06 |
+| nmcnr | c079 | hurwitz | pz_undecided | unstable | undecided | -1.177e+07 |
+| nmcnr | c079 | reduced | pz_undecided | unstable | undecided | -1.177e+07 |
+| nmcnr | c081 | hurwitz | pz_undecided | stable | undecided | -2.078e+06 |
+| nmcnr | c081 | reduced | pz_undecided | stable | undecided | -2.078e+06 |
+| nmcnr | c083 | hurwitz | pz_undecided | unstable | undecided | -1.569e+07 |
+| nmcnr | c083 | reduced | pz_undecided | stable | undecided | -1.569e+07 |
+| nmcnr | c085 | reduced | disagreement | stable | unstable | 3.053e+06 |
+| nmcnr | c088 | reduced | disagreement | stable | unstable | 2.251e+06 |
+| nmcnr | c089 | hurwitz | pz_undecided | stable | undecided | -3.432e+06 |
+| nmcnr | c089 | reduced | pz_undecided | stable | undecided | -3.432e+06 |
+| nmcnr | c091 | hurwitz | pz_undecided | stable | undecided | -1.085e+07 |
+| nmcnr | c091 | reduced | pz_undecided | stable | undecided | -1.085e+07 |
+| nmcnr | c094 | hurwitz | pz_undecided | stable | undecided | -1.042e+06 |
+| nmcnr | c094 | reduced | pz_undecided | stable | undecided | -1.042e+06 |
+| nmcnr | c096 | hurwitz | pz_undecided | stable | undecided | -1.602e+06 |
+| nmcnr | c096 | reduced | pz_undecided | stable | undecided | -1.602e+06 |
+| nmcnr | c097 | hurwitz | pz_undecided | stable | undecided | -1.236e+06 |
+| nmcnr | c097 | reduced | pz_undecided | stable | undecided | -1.236e+06 |
+| nmcnr | c098 | hurwitz | pz_undecided | stable | undecided | -1.188e+05 |
+| nmcnr | c098 | reduced | pz_undecided | stable | undecided | -1.188e+05 |
+| nmcnr | c101 | hurwitz | pz_undecided | stable | undecided | -6.335e+05 |
+| nmcnr | c101 | reduced | pz_undecided | stable | undecided | -6.335e+05 |
+| nmcnr | c105 | hurwitz | pz_undecided | stable | undecided | -1.846e+07 |
+| nmcnr | c105 | reduced | pz_undecided | stable | undecided | -1.846e+07 |
+| nmcnr | c107 | reduced | disagreement | stable | unstable | 6.999e+05 |
+| nmcnr | c108 | reduced | disagreement | stable | unstable | 1.549e+06 |
+| nmcnr | c109 | hurwitz | pz_undecided | stable | undecided | -1.666e+06 |
+| nmcnr | c109 | reduced | pz_undecided | stable | undecided | -1.666e+06 |
+| nmcnr | c110 | hurwitz | pz_undecided | stable | undecided | -4.15e+05 |
+| nmcnr | c110 | reduced | pz_undecided | stable | undecided | -4.15e+05 |
+| nmcnr | c111 | reduced | disagreement | stable | unstable | 5.178e+05 |
+| nmcnr | c113 | hurwitz | pz_undecided | stable | undecided | -1.669e+06 |
+| nmcnr | c113 | reduced | pz_undecided | stable | undecided | -1.669e+06 |
+| nmcnr | c114 | hurwitz | pz_undecided | stable | undecided | -9.957e+05 |
+| nmcnr | c114 | reduced | pz_undecided | stable | undecided | -9.957e+05 |
+| nmcnr | c119 | hurwitz | pz_undecided | stable | undecided | -1.529e+06 |
+| nmcnr | c119 | reduced | pz_undecided | stable | undecided | -1.529e+06 |
+| nmcnr | c121 | hurwitz | pz_undecided | stable | undecided | -7.088e+06 |
+| nmcnr | c121 | reduced | pz_undecided | stable | undecided | -7.088e+06 |
+| nmcnr | c123 | hurwitz | pz_undecided | stable | undecided | -1.33e+07 |
+| nmcnr | c123 | reduced | pz_undecided | stable | undecided | -1.33e+07 |
+| nmcnr | c126 | hurwitz | pz_undecided | stable | undecided | -1.868e+06 |
+| nmcnr | c126 | reduced | pz_undecided | stable | undecided | -1.868e+06 |
+| nmcnr | c128 | hurwitz | pz_undecided | stable | undecided | -6.208e+06 |
+| nmcnr | c128 | reduced | pz_undecided | stable | undecided | -6.208e+06 |
+| nmcnr | c131 | hurwitz | pz_undecided | unstable | undecided | -1.559e+06 |
+| nmcnr | c131 | reduced | pz_undecided | unstable | undecided | -1.559e+06 |
+| nmcnr | c132 | hurwitz | pz_undecided | stable | undecided | -2.954e+06 |
+| nmcnr | c132 | reduced | pz_undecided | stable | undecided | -2.954e+06 |
+| nmcnr | c134 | hurwitz | pz_undecided | unstable | undecided | -8.583e+05 |
+| nmcnr | c134 | reduced | pz_undecided | unstable | undecided | -8.583e+05 |
+| nmcnr | c135 | hurwitz | pz_undecided | unstable | undecided | 8.305e+05 |
+| nmcnr | c135 | reduced | pz_undecided | stable | undecided | 8.305e+05 |
+| nmcnr | c136 | hurwitz | pz_undecided | stable | undecided | -2.876e+06 |
+| nmcnr | c136 | reduced | pz_undecided | stable | undecided | -2.876e+06 |
+| nmcnr | c139 | reduced | disagreement | stable | unstable | 1.208e+06 |
+| nmcnr | c140 | reduced | disagreement | stable | unstable | 3.017e+06 |
+| nmcnr | c141 | reduced | disagreement | stable | unstable | 1.441e+06 |
+| nmcnr | c142 | hurwitz | pz_undecided | unstable | undecided | -9.518e+06 |
+| nmcnr | c142 | reduced | pz_undecided | stable | undecided | -9.518e+06 |
+| nmcnr | c146 | hurwitz | pz_undecided | unstable | undecided | -6.322e+05 |
+| nmcnr | c146 | reduced | pz_undecided | stable | undecided | -6.322e+05 |
+| nmcnr | c148 | hurwitz | pz_undecided | unstable | undecided | -6.528e+05 |
+| nmcnr | c148 | reduced | pz_undecided | stable | undecided | -6.528e+05 |
+| nmcnr | c153 | hurwitz | pz_undecided | stable | undecided | -7.566e+06 |
+| nmcnr | c153 | reduced | pz_undecided | stable | undecided | -7.566e+06 |
+| nmcnr | c156 | hurwitz | pz_undecided | stable | undecided | -1.314e+07 |
+| nmcnr | c156 | reduced | pz_undecided | stable | undecided | -1.314e+07 |
+| nmcnr | c157 | hurwitz | pz_undecided | stable | undecided | -1.562e+06 |
+| nmcnr | c157 | reduced | pz_undecided | stable | undecided | -1.562e+06 |
+| nmcnr | c158 | hurwitz | pz_undecided | stable | undecided | -1.214e+06 |
+| nmcnr | c158 | reduced | pz_undecided | stable | undecided | -1.214e+06 |
+| nmcnr | c159 | hurwitz | pz_undecided | stable | undecided | -7.449e+05 |
+| nmcnr | c159 | reduced | pz_undecided | stable | undecided | -7.449e+05 |
+| nmcnr | c160 | hurwitz | pz_undecided | stable | undecided | -4.479e+06 |
+| nmcnr | c160 | reduced | pz_undecided | stable | undecided | -4.479e+06 |
+| nmcnr | c161 | hurwitz | pz_undecided | stable | undecided | -4.468e+06 |
+| nmcnr | c161 | reduced | pz_undecided | stable | undecided | -4.468e+06 |
+| nmcnr | c162 | reduced | disagreement | stable | unstable | 2.238e+06 |
+| nmcnr | c163 | hurwitz | pz_undecided | stable | undecided | -1.08e+07 |
+| nmcnr | c163 | reduced | pz_undecided | stable | undecided | -1.08e+07 |
+| nmcnr | c164 | hurwitz | pz_undecided | stable | undecided | -1.44e+07 |
+| nmcnr | c164 | reduced | pz_undecided | stable | undecided | -1.44e+07 |
+| nmcnr | c165 | hurwitz | pz_undecided | unstable | undecided | -6.162e+06 |
+| nmcnr | c165 | reduced | pz_undecided | stable | undecided | -6.162e+06 |
+| nmcnr | c169 | reduced | disagreement | stable | unstable | 3.302e+05 |
+| nmcnr | c170 | hurwitz | pz_undecided | stable | undecided | -5.618e+05 |
+| nmcnr | c170 | reduced | pz_undecided | stable | undecided | -5.618e+05 |
+| nmcnr | c173 | hurwitz | pz_undecided | stable | undecided | -6.047e+05 |
+| nmcnr | c173 | reduced | pz_undecided | stable | undecided | -6.047e+05 |
+| nmcnr | c174 | hurwitz | pz_undecided | stable | undecided | -1.295e+06 |
+| nmcnr | c174 | reduced | pz_undecided | stable | undecided | -1.295e+06 |
+| nmcnr | c175 | hurwitz | pz_undecided | stable | undecided | -6.068e+06 |
+| nmcnr | c175 | reduced | pz_undecided | stable | undecided | -6.068e+06 |
+| nmcnr | c177 | hurwitz | pz_undecided | stable | undecided | -1.759e+06 |
+| nmcnr | c177 | reduced | pz_undecided | stable | undecided | -1.759e+06 |
+| nmcnr | c180 | hurwitz | pz_undecided | stable | undecided | -9.575e+05 |
+| nmcnr | c180 | reduced | pz_undecided | stable | undecided | -9.575e+05 |
+| nmcnr | c181 | hurwitz | pz_undecided | stable | undecided | -1.054e+06 |
+| nmcnr | c181 | reduced | pz_undecided | stable | undecided | -1.054e+06 |
+| nmcnr | c182 | reduced | disagreement | stable | unstable | 3.644e+05 |
+| nmcnr | c183 | hurwitz | pz_undecided | unstable | undecided | 2.978e+06 |
+| nmcnr | c183 | reduced | pz_undecided | stable | undecided | 2.978e+06 |
+| nmcnr | c186 | hurwitz | pz_undecided | stable | undecided | -6.76e+05 |
+| nmcnr | c186 | reduced | pz_undecided | stable | undecided | -6.76e+05 |
+| nmcnr | c189 | reduced | disagreement | stable | unstable | 1.086e+06 |
+| nmcnr | c190 | hurwitz | pz_undecided | stable | undecided | -4.498e+06 |
+| nmcnr | c190 | reduced | pz_undecided | stable | undecided | -4.498e+06 |
+| nmcnr | c191 | hurwitz | pz_undecided | stable | undecided | -4.923e+05 |
+| nmcnr | c191 | reduced | pz_undecided | stable | undecided | -4.923e+05 |
+| nmcnr | c195 | hurwitz | pz_undecided | unstable | undecided | -5.733e+06 |
+| nmcnr | c195 | reduced | pz_undecided | unstable | undecided | -5.733e+06 |
+| nmcnr | c197 | reduced | disagreement | stable | unstable | 3.677e+06 |
+| nmcnr | c198 | hurwitz | pz_undecided | stable | undecided | -8.051e+05 |
+| nmcnr | c198 | reduced | pz_undecided | stable | undecided | -8.051e+05 |
+| rnmc | c003 | reduced | disagreement | stable | unstable | 1.908e+07 |
+| rnmc | c007 | hurwitz | pz_undecided | unstable | undecided | -3.034e+06 |
+| rnmc | c007 | reduced | pz_undecided | unstable | undecided | -3.034e+06 |
+| rnmc | c009 | reduced | disagreement | stable | unstable | 1.359e+07 |
+| rnmc | c011 | hurwitz | pz_undecided | stable | undecided | -5.384e+07 |
+| rnmc | c011 | reduced | pz_undecided | stable | undecided | -5.384e+07 |
+| rnmc | c013 | hurwitz | pz_undecided | unstable | undecided | -1.563e+06 |
+| rnmc | c013 | reduced | pz_undecided | unstable | undecided | -1.563e+06 |
+| rnmc | c014 | reduced | disagreement | stable | unstable | 6.226e+06 |
+| rnmc | c016 | reduced | disagreement | stable | unstable | 2.612e+06 |
+| rnmc | c018 | reduced | disagreement | stable | unstable | 4.003e+05 |
+| rnmc | c020 | reduced | disagreement | stable | unstable | 4.128e+05 |
+| rnmc | c023 | reduced | disagreement | stable | unstable | 1.487e+06 |
+| rnmc | c024 | hurwitz | pz_undecided | stable | undecided | -2.351e+06 |
+| rnmc | c024 | reduced | pz_undecided | stable | undecided | -2.351e+06 |
+| rnmc | c026 | reduced | disagreement | stable | unstable | 8.526e+06 |
+| rnmc | c029 | hurwitz | pz_undecided | unstable | undecided | 6.707e+07 |
+| rnmc | c029 | reduced | pz_undecided | stable | undecided | 6.707e+07 |
+| rnmc | c032 | reduced | disagreement | stable | unstable | 2.136e+06 |
+| rnmc | c034 | reduced | disagreement | stable | unstable | 2.5e+06 |
+| rnmc | c035 | reduced | disagreement | stable | unstable | 4.699e+07 |
+| rnmc | c040 | reduced | disagreement | stable | unstable | 1.024e+06 |
+| rnmc | c042 | reduced | disagreement | stable | unstable | 9.752e+05 |
+| rnmc | c048 | reduced | disagreement | stable | unstable | 5.875e+06 |
+| rnmc | c049 | reduced | disagreement | stable | unstable | 2.542e+07 |
+| rnmc | c052 | reduced | disagreement | stable | unstable | 3.498e+06 |
+| rnmc | c061 | hurwitz | pz_undecided | unstable | undecided | -4.968e+06 |
+| rnmc | c061 | reduced | pz_undecided | unstable | undecided | -4.968e+06 |
+| rnmc | c062 | reduced | disagreement | stable | unstable | 4.953e+06 |
+| rnmc | c063 | reduced | disagreement | stable | unstable | 1.911e+06 |
+| rnmc | c064 | reduced | disagreement | stable | unstable | 2.873e+06 |
+| rnmc | c065 | hurwitz | pz_undecided | unstable | undecided | -3.544e+06 |
+| rnmc | c065 | reduced | pz_undecided | unstable | undecided | -3.544e+06 |
+| rnmc | c069 | hurwitz | pz_undecided | unstable | undecided | -3.793e+06 |
+| rnmc | c069 | reduced | pz_undecided | unstable | undecided | -3.793e+06 |
+| rnmc | c070 | reduced | disagreement | stable | unstable | 4.351e+06 |
+| rnmc | c073 | hurwitz | pz_undecided | unstable | undecided | -8.666e+06 |
+| rnmc | c073 | reduced | pz_undecided | stable | undecided | -8.666e+06 |
+| rnmc | c074 | hurwitz | pz_undecided | unstable | undecided | -5.521e+06 |
+| rnmc | c074 | reduced | pz_undecided | stable | undecided | -5.521e+06 |
+| rnmc | c077 | reduced | disagreement | stable | unstable | 2.376e+06 |
+| rnmc | c078 | reduced | disagreement | stable | unstable | 9.641e+06 |
+| rnmc | c081 | hurwitz | pz_undecided | unstable | undecided | -1.632e+06 |
+| rnmc | c081 | reduced | pz_undecided | unstable | undecided | -1.632e+06 |
+| rnmc | c082 | hurwitz | pz_undecided | stable | undecided | -3.584e+06 |
+| rnmc | c082 | reduced | pz_undecided | stable | undecided | -3.584e+06 |
+| rnmc | c083 | hurwitz | pz_undecided | unstable | undecided | -3.765e+06 |
+| rnmc | c083 | reduced | pz_undecided | unstable | undecided | -3.765e+06 |
+| rnmc | c086 | reduced | disagreement | stable | unstable | 2.195e+06 |
+| rnmc | c092 | reduced | disagreement | stable | unstable | 1.056e+07 |
+| rnmc | c096 | reduced | disagreement | stable | unstable | 1.339e+06 |
+| rnmc | c097 | reduced | disagreement | stable | unstable | 1.619e+05 |
+| rnmc | c103 | hurwitz | pz_undecided | unstable | undecided | -1.359e+07 |
+| rnmc | c103 | reduced | pz_undecided | unstable | undecided | -1.359e+07 |
+| rnmc | c104 | reduced | disagreement | stable | unstable | 2.731e+06 |
+| rnmc | c105 | hurwitz | pz_undecided | stable | undecided | -5.67e+06 |
+| rnmc | c105 | reduced | pz_undecided | stable | undecided | -5.67e+06 |
+| rnmc | c110 | reduced | disagreement | stable | unstable | 2.403e+06 |
+| rnmc | c112 | hurwitz | pz_undecided | unstable | undecided | -1.644e+07 |
+| rnmc | c112 | reduced | pz_undecided | unstable | undecided | -1.644e+07 |
+| rnmc | c114 | reduced | disagreement | stable | unstable | 2.485e+06 |
+| rnmc | c116 | reduced | disagreement | stable | unstable | 7.755e+06 |
+| rnmc | c118 | reduced | disagreement | stable | unstable | 1.114e+06 |
+| rnmc | c120 | hurwitz | pz_undecided | unstable | undecided | -3.275e+06 |
+| rnmc | c120 | reduced | pz_undecided | stable | undecided | -3.275e+06 |
+| rnmc | c126 | reduced | disagreement | stable | unstable | 2.892e+07 |
+| rnmc | c128 | reduced | disagreement | stable | unstable | 2.522e+06 |
+| rnmc | c130 | reduced | disagreement | stable | unstable | 8.605e+06 |
+| rnmc | c131 | reduced | disagreement | stable | unstable | 7.425e+05 |
+| rnmc | c136 | reduced | disagreement | stable | unstable | 1.817e+07 |
+| rnmc | c139 | reduced | disagreement | stable | unstable | 2.507e+06 |
+| rnmc | c140 | reduced | disagreement | stable | unstable | 1.818e+06 |
+| rnmc | c141 | hurwitz | pz_undecided | unstable | undecided | -3.136e+06 |
+| rnmc | c141 | reduced | pz_undecided | unstable | undecided | -3.136e+06 |
+| rnmc | c142 | reduced | disagreement | stable | unstable | 3.293e+06 |
+| rnmc | c143 | hurwitz | pz_undecided | stable | undecided | -1.131e+07 |
+| rnmc | c143 | reduced | pz_undecided | stable | undecided | -1.131e+07 |
+| rnmc | c148 | reduced | disagreement | stable | unstable | 8.1e+05 |
+| rnmc | c151 | hurwitz | pz_undecided | unstable | undecided | -3.409e+06 |
+| rnmc | c151 | reduced | pz_undecided | unstable | undecided | -3.409e+06 |
+| rnmc | c157 | reduced | disagreement | stable | unstable | 6.582e+06 |
+| rnmc | c159 | reduced | disagreement | stable | unstable | 1.335e+06 |
+| rnmc | c161 | reduced | disagreement | stable | unstable | 1.982e+07 |
+| rnmc | c167 | reduced | disagreement | stable | unstable | 4.273e+06 |
+| rnmc | c173 | reduced | disagreement | stable | unstable | 3.502e+05 |
+| rnmc | c174 | hurwitz | pz_undecided | unstable | undecided | -1.532e+07 |
+| rnmc | c174 | reduced | pz_undecided | unstable | undecided | -1.532e+07 |
+| rnmc | c175 | reduced | disagreement | stable | unstable | 1.532e+07 |
+| rnmc | c176 | reduced | disagreement | stable | unstable | 6.179e+06 |
+| rnmc | c177 | hurwitz | pz_undecided | unstable | undecided | -7.682e+06 |
+| rnmc | c177 | reduced | pz_undecided | unstable | undecided | -7.682e+06 |
+| rnmc | c178 | reduced | disagreement | stable | unstable | 5.059e+06 |
+| rnmc | c183 | hurwitz | pz_undecided | unstable | undecided | -3.599e+06 |
+| rnmc | c183 | reduced | pz_undecided | unstable | undecided | -3.599e+06 |
+| rnmc | c186 | reduced | disagreement | stable | unstable | 9.442e+06 |
+| rnmc | c188 | reduced | disagreement | stable | unstable | 7.356e+06 |
+| rnmc | c189 | reduced | disagreement | stable | unstable | 1.149e+07 |
+| rnmc | c191 | reduced | disagreement | stable | unstable | 6.998e+05 |
+| rnmc | c195 | hurwitz | pz_undecided | unstable | undecided | -5.292e+06 |
+| rnmc | c195 | reduced | pz_undecided | unstable | undecided | -5.292e+06 |
+| rnmc | c199 | reduced | disagreement | stable | unstable | 2.166e+06 |
+| proposed | c001 | reduced | disagreement | stable | unstable | 3.263e+08 |
+| proposed | c001 | cl_bound_eq11 | disagreement | stable | unstable | 3.263e+08 |
+| proposed | c001 | cl_bound_model | disagreement | stable | unstable | 3.263e+08 |
+| proposed | c002 | hurwitz | pz_undecided | stable | undecided | -7.085e+05 |
+| proposed | c002 | reduced | pz_undecided | stable | undecided | -7.085e+05 |
+| proposed | c002 | cl_bound_eq11 | pz_undecided | stable | undecided | -7.085e+05 |
+| proposed | c002 | cl_bound_model | pz_undecided | stable | undecided | -7.085e+05 |
+| proposed | c003 | hurwitz | pz_undecided | stable | undecided | -1.192e+06 |
+| proposed | c003 | reduced | pz_undecided | stable | undecided | -1.192e+06 |
+| proposed | c003 | cl_bound_eq11 | pz_undecided | stable | undecided | -1.192e+06 |
+| proposed | c003 | cl_bound_model | pz_undecided | stable | undecided | -1.192e+06 |
+| proposed | c004 | reduced | disagreement | stable | unstable | 2.704e+08 |
+| proposed | c004 | cl_bound_eq11 | disagreement | stable | unstable | 2.704e+08 |
+| proposed | c004 | cl_bound_model | disagreement | stable | unstable | 2.704e+08 |
+| proposed | c005 | hurwitz | pz_undecided | unstable | undecided | -3.37e+05 |
+| proposed | c005 | reduced | pz_undecided | stable | undecided | -3.37e+05 |
+| proposed | c005 | cl_bound_eq11 | pz_undecided | stable | undecided | -3.37e+05 |
+| proposed | c005 | cl_bound_model | pz_undecided | stable | undecided | -3.37e+05 |
+| proposed | c006 | hurwitz | pz_undecided | unstable | undecided | -6.101e+05 |
+| proposed | c006 | reduced | pz_undecided | stable | undecided | -6.101e+05 |
+| proposed | c006 | cl_bound_eq11 | pz_undecided | stable | undecided | -6.101e+05 |
+| proposed | c006 | cl_bound_model | pz_undecided | stable | undecided | -6.101e+05 |
+| proposed | c008 | hurwitz | pz_undecided | stable | undecided | -5.373e+05 |
+| proposed | c008 | reduced | pz_undecided | stable | undecided | -5.373e+05 |
+| proposed | c008 | cl_bound_eq11 | pz_undecided | stable | undecided | -5.373e+05 |
+| proposed | c008 | cl_bound_model | pz_undecided | stable | undecided | -5.373e+05 |
+| proposed | c009 | hurwitz | pz_undecided | unstable | undecided | -1.3e+06 |
+| proposed | c009 | reduced | pz_undecided | unstable | undecided | -1.3e+06 |
+| proposed | c009 | cl_bound_eq11 | pz_undecided | stable | undecided | -1.3e+06 |
+| proposed | c009 | cl_bound_model | pz_undecided | unstable | undecided | -1.3e+06 |
+| proposed | c010 | reduced | disagreement | stable | unstable | 3.818e+07 |
+| proposed | c010 | cl_bound_eq11 | disagreement | stable | unstable | 3.818e+07 |
+| proposed | c010 | cl_bound_model | disagreement | stable | unstable | 3.818e+07 |
+| proposed | c011 | hurwitz | pz_undecided | stable | undecided | -4.23e+05 |
+| proposed | c011 | reduced | pz_undecided | stable | undecided | -4.23e+05 |
+| proposed | c011 | cl_bound_eq11 | pz_undecided | stable | undecided | -4.23e+05 |
+| proposed | c011 | cl_bound_model | pz_undecided | stable | undecided | -4.23e+05 |
+| proposed | c016 | hurwitz | pz_undecided | unstable | undecided | -1.135e+06 |
+| proposed | c016 | reduced | pz_undecided | stable | undecided | -1.135e+06 |
+| proposed | c016 | cl_bound_eq11 | pz_undecided | stable | undecided | -1.135e+06 |
+| proposed | c016 | cl_bound_model | pz_undecided | stable | undecided | -1.135e+06 |
+| proposed | c017 | hurwitz | pz_undecided | stable | undecided | -1.584e+06 |
+| proposed | c017 | reduced | pz_undecided | stable | undecided | -1.584e+06 |
+| proposed | c017 | cl_bound_eq11 | pz_undecided | stable | undecided | -1.584e+06 |
+| proposed | c017 | cl_bound_model | pz_undecided | stable | undecided | -1.584e+06 |
+| proposed | c019 | hurwitz | pz_undecided | unstable | undecided | -4.385e+05 |
+| proposed | c019 | reduced | pz_undecided | stable | undecided | -4.385e+05 |
+| proposed | c019 | cl_bound_eq11 | pz_undecided | stable | undecided | -4.385e+05 |
+| proposed | c019 | cl_bound_model | pz_undecided | stable | undecided | -4.385e+05 |
+| proposed | c020 | hurwitz | pz_undecided | stable | undecided | -1.051e+06 |
+| proposed | c020 | reduced | pz_undecided | stable | undecided | -1.051e+06 |
+| proposed | c020 | cl_bound_eq11 | pz_undecided | stable | undecided | -1.051e+06 |
+| proposed | c020 | cl_bound_model | pz_undecided | stable | undecided | -1.051e+06 |
+| proposed | c021 | hurwitz | pz_undecided | unstable | undecided | -3.207e+05 |
+| proposed | c021 | reduced | pz_undecided | stable | undecided | -3.207e+05 |
+| proposed | c021 | cl_bound_eq11 | pz_undecided | stable | undecided | -3.207e+05 |
+| proposed | c021 | cl_bound_model | pz_undecided | stable | undecided | -3.207e+05 |
+| proposed | c022 | hurwitz | pz_undecided | stable | undecided | -1.054e+06 |
+| proposed | c022 | reduced | pz_undecided | stable | undecided | -1.054e+06 |
+| proposed | c022 | cl_bound_eq11 | pz_undecided | stable | undecided | -1.054e+06 |
+| proposed | c022 | cl_bound_model | pz_undecided | stable | undecided | -1.054e+06 |
+| proposed | c023 | hurwitz | pz_undecided | stable | undecided | -8.793e+05 |
+| proposed | c023 | reduced | pz_undecided | stable | undecided | -8.793e+05 |
+| proposed | c023 | cl_bound_eq11 | pz_undecided | stable | undecided | -8.793e+05 |
+| proposed | c023 | cl_bound_model | pz_undecided | stable | undecided | -8.793e+05 |
+| proposed | c024 | hurwitz | pz_undecided | unstable | undecided | -5.762e+05 |
+| proposed | c024 | reduced | pz_undecided | stable | undecided | -5.762e+05 |
+| proposed | c024 | cl_bound_eq11 | pz_undecided | stable | undecided | -5.762e+05 |
+| proposed | c024 | cl_bound_model | pz_undecided | stable | undecided | -5.762e+05 |
+| proposed | c026 | hurwitz | pz_undecided | stable | undecided | -1.972e+05 |
+| proposed | c026 | reduced | pz_undecided | stable | undecided | -1.972e+05 |
+| proposed | c026 | cl_bound_eq11 | pz_undecided | stable | undecided | -1.972e+05 |
+| proposed | c026 | cl_bound_model | pz_undecided | stable | undecided | -1.972e+05 |
+| proposed | c028 | hurwitz | pz_undecided | stable | undecided | -2.057e+05 |
+| proposed | c028 | reduced | pz_undecided | stable | undecided | -2.057e+05 |
+| proposed | c028 | cl_bound_eq11 | pz_undecided | stable | undecided | -2.057e+05 |
+| proposed | c028 | cl_bound_model | pz_undecided | stable | undecided | -2.057e+05 |
+| proposed | c029 | reduced | disagreement | stable | unstable | 3.828e+08 |
+| proposed | c029 | cl_bound_eq11 | disagreement | stable | unstable | 3.828e+08 |
+| proposed | c029 | cl_bound_model | disagreement | stable | unstable | 3.828e+08 |
+| proposed | c030 | hurwitz | pz_undecided | stable | undecided | -1.26e+06 |
+| proposed | c030 | reduced | pz_undecided | stable | undecided | -1.26e+06 |
+| proposed | c030 | cl_bound_eq11 | pz_undecided | stable | undecided | -1.26e+06 |
+| proposed | c030 | cl_bound_model | pz_undecided | stable | undecided | -1.26e+06 |
+| proposed | c031 | hurwitz | pz_undecided | unstable | undecided | -6.519e+05 |
+| proposed | c031 | reduced | pz_undecided | stable | undecided | -6.519e+05 |
+| proposed | c031 | cl_bound_eq11 | pz_undecided | stable | undecided | -6.519e+05 |
+| proposed | c031 | cl_bound_model | pz_undecided | stable | undecided | -6.519e+05 |
+| proposed | c038 | hurwitz | pz_undecided | unstable | undecided | -2.651e+05 |
+| proposed | c038 | reduced | pz_undecided | stable | undecided | -2.651e+05 |
+| proposed | c038 | cl_bound_eq11 | pz_undecided | stable | undecided | -2.651e+05 |
+| proposed | c038 | cl_bound_model | pz_undecided | stable | undecided | -2.651e+05 |
+| proposed | c042 | cl_bound_eq11 | disagreement | stable | unstable | 1.828e+07 |
+| proposed | c043 | hurwitz | pz_undecided | unstable | undecided | -2.16e+06 |
+| proposed | c043 | reduced | pz_undecided | unstable | undecided | -2.16e+06 |
+| proposed | c043 | cl_bound_eq11 | pz_undecided | stable | undecided | -2.16e+06 |
+| proposed | c043 | cl_bound_model | pz_undecided | unstable | undecided | -2.16e+06 |
+| proposed | c050 | hurwitz | pz_undecided | stable | undecided | -5.626e+05 |
+| proposed | c050 | reduced | pz_undecided | stable | undecided | -5.626e+05 |
+| proposed | c050 | cl_bound_eq11 | pz_undecided | stable | undecided | -5.626e+05 |
+| proposed | c050 | cl_bound_model | pz_undecided | stable | undecided | -5.626e+05 |
+| proposed | c051 | hurwitz | pz_undecided | stable | undecided | -8.222e+05 |
+| proposed | c051 | reduced | pz_undecided | stable | undecided | -8.222e+05 |
+| proposed | c051 | cl_bound_eq11 | pz_undecided | stable | undecided | -8.222e+05 |
+| proposed | c051 | cl_bound_model | pz_undecided | stable | undecided | -8.222e+05 |
+| proposed | c058 | hurwitz | pz_undecided | unstable | undecided | -1.728e+06 |
+| proposed | c058 | reduced | pz_undecided | unstable | undecided | -1.728e+06 |
+| proposed | c058 | cl_bound_eq11 | pz_undecided | stable | undecided | -1.728e+06 |
+| proposed | c058 | cl_bound_model | pz_undecided | unstable | undecided | -1.728e+06 |
+| proposed | c060 | hurwitz | pz_undecided | unstable | undecided | -1.07e+06 |
+| proposed | c060 | reduced | pz_undecided | stable | undecided | -1.07e+06 |
+| proposed | c060 | cl_bound_eq11 | pz_undecided | stable | undecided | -1.07e+06 |
+| proposed | c060 | cl_bound_model | pz_undecided | stable | undecided | -1.07e+06 |
+| proposed | c061 | hurwitz | pz_undecided | stable | undecided | -1.945e+06 |
+| proposed | c061 | reduced | pz_undecided | stable | undecided | -1.945e+06 |
+| proposed | c061 | cl_bound_eq11 | pz_undecided | stable | undecided | -1.945e+06 |
+| proposed | c061 | cl_bound_model | pz_undecided | stable | undecided | -1.945e+06 |
+| proposed | c062 | cl_bound_eq11 | disagreement | stable | unstable | 3.286e+06 |
+| proposed | c064 | reduced | disagreement | stable | unstable | 1.809e+08 |
+| proposed | c064 | cl_bound_eq11 | disagreement | stable | unstable | 1.809e+08 |
+| proposed | c064 | cl_bound_model | disagreement | stable | unstable | 1.809e+08 |
+| proposed | c065 | reduced | disagreement | stable | unstable | 3.954e+06 |
+| proposed | c065 | cl_bound_eq11 | disagreement | stable | unstable | 3.954e+06 |
+| proposed | c065 | cl_bound_model | disagreement | stable | unstable | 3.954e+06 |
+| proposed | c067 | hurwitz | pz_undecided | stable | undecided | -2.115e+05 |
+| proposed | c067 | reduced | pz_undecided | stable | undecided | -2.115e+05 |
+| proposed | c067 | cl_bound_eq11 | pz_undecided | stable | undecided | -2.115e+05 |
+| proposed | c067 | cl_bound_model | pz_undecided | stable | undecided | -2.115e+05 |
+| proposed | c068 | hurwitz | pz_undecided | unstable | undecided | -3.85e+05 |
+| proposed | c068 | reduced | pz_undecided | stable | undecided | -3.85e+05 |
+| proposed | c068 | cl_bound_eq11 | pz_undecided | stable | undecided | -3.85e+05 |
+| proposed | c068 | cl_bound_model | pz_undecided | stable | undecided | -3.85e+05 |
+| proposed | c069 | cl_bound_eq11 | disagreement | stable | unstable | 4.321e+06 |
+| proposed | c070 | hurwitz | pz_undecided | unstable | undecided | -4.156e+06 |
+| proposed | c070 | reduced | pz_undecided | stable | undecided | -4.156e+06 |
+| proposed | c070 | cl_bound_eq11 | pz_undecided | stable | undecided | -4.156e+06 |
+| proposed | c070 | cl_bound_model | pz_undecided | stable | undecided | -4.156e+06 |
+| proposed | c071 | hurwitz | pz_undecided | stable | undecided | -1.553e+06 |
+| proposed | c071 | reduced | pz_undecided | stable | undecided | -1.553e+06 |
+| proposed | c071 | cl_bound_eq11 | pz_undecided | stable | undecided | -1.553e+06 |
+| proposed | c071 | cl_bound_model | pz_undecided | stable | undecided | -1.553e+06 |
+| proposed | c072 | reduced | disagreement | stable | unstable | 2.056e+06 |
+| proposed | c072 | cl_bound_eq11 | disagreement | stable | unstable | 2.056e+06 |
+| proposed | c072 | cl_bound_model | disagreement | stable | unstable | 2.056e+06 |
+| proposed | c074 | reduced | disagreement | stable | unstable | 7.647e+07 |
+| proposed | c074 | cl_bound_eq11 | disagreement | stable | unstable | 7.647e+07 |
+| proposed | c074 | cl_bound_model | disagreement | stable | unstable | 7.647e+07 |
+| proposed | c075 | hurwitz | pz_undecided | unstable | undecided | -1.438e+05 |
+| proposed | c075 | reduced | pz_undecided | stable | undecided | -1.438e+05 |
+| proposed | c075 | cl_bound_eq11 | pz_undecided | stable | undecided | -1.438e+05 |
+| proposed | c075 | cl_bound_model | pz_undecided | stable | undecided | -1.438e+05 |
+| proposed | c077 | hurwitz | pz_undecided | stable | undecided | -3.122e+05 |
+| proposed | c077 | reduced | pz_undecided | stable | undecided | -3.122e+05 |
+| proposed | c077 | cl_bound_eq11 | pz_undecided | stable | undecided | -3.122e+05 |
+| proposed | c077 | cl_bound_model | pz_undecided | stable | undecided | -3.122e+05 |
+| proposed | c078 | hurwitz | pz_undecided | stable | undecided | -4.025e+05 |
+| proposed | c078 | reduced | pz_undecided | stable | undecided | -4.025e+05 |
+| proposed | c078 | cl_bound_eq11 | pz_undecided | stable | undecided | -4.025e+05 |
+| proposed | c078 | cl_bound_model | pz_undecided | stable | undecided | -4.025e+05 |
+| proposed | c081 | hurwitz | pz_undecided | stable | undecided | -1.529e+06 |
+| proposed | c081 | reduced | pz_undecided | stable | undecided | -1.529e+06 |
+| proposed | c081 | cl_bound_eq11 | pz_undecided | stable | undecided | -1.529e+06 |
+| proposed | c081 | cl_bound_model | pz_undecided | stable | undecided | -1.529e+06 |
+| proposed | c082 | hurwitz | pz_undecided | stable | undecided | -2.174e+06 |
+| proposed | c082 | reduced | pz_undecided | stable | undecided | -2.174e+06 |
+| proposed | c082 | cl_bound_eq11 | pz_undecided | stable | undecided | -2.174e+06 |
+| proposed | c082 | cl_bound_model | pz_undecided | stable | undecided | -2.174e+06 |
+| proposed | c084 | hurwitz | pz_undecided | unstable | undecided | -3.172e+05 |
+| proposed | c084 | reduced | pz_undecided | stable | undecided | -3.172e+05 |
+| proposed | c084 | cl_bound_eq11 | pz_undecided | stable | undecided | -3.172e+05 |
+| proposed | c084 | cl_bound_model | pz_undecided | stable | undecided | -3.172e+05 |
+| proposed | c085 | hurwitz | pz_undecided | unstable | undecided | -4.228e+05 |
+| proposed | c085 | reduced | pz_undecided | stable | undecided | -4.228e+05 |
+| proposed | c085 | cl_bound_eq11 | pz_undecided | stable | undecided | -4.228e+05 |
+| proposed | c085 | cl_bound_model | pz_undecided | stable | undecided | -4.228e+05 |
+| proposed | c086 | hurwitz | pz_undecided | stable | undecided | -6.803e+05 |
+| proposed | c086 | reduced | pz_undecided | stable | undecided | -6.803e+05 |
+| proposed | c086 | cl_bound_eq11 | pz_undecided | stable | undecided | -6.803e+05 |
+| proposed | c086 | cl_bound_model | pz_undecided | stable | undecided | -6.803e+05 |
+| proposed | c088 | hurwitz | pz_undecided | stable | undecided | -6.457e+05 |
+| proposed | c088 | reduced | pz_undecided | stable | undecided | -6.457e+05 |
+| proposed | c088 | cl_bound_eq11 | pz_undecided | stable | undecided | -6.457e+05 |
+| proposed | c088 | cl_bound_model | pz_undecided | stable | undecided | -6.457e+05 |
+| proposed | c090 | hurwitz | pz_undecided | stable | undecided | -8.059e+05 |
+| proposed | c090 | reduced | pz_undecided | stable | undecided | -8.059e+05 |
+| proposed | c090 | cl_bound_eq11 | pz_undecided | stable | undecided | -8.059e+05 |
+| proposed | c090 | cl_bound_model | pz_undecided | stable | undecided | -8.059e+05 |
+| proposed | c091 | reduced | disagreement | stable | unstable | 7.511e+07 |
+| proposed | c091 | cl_bound_eq11 | disagreement | stable | unstable | 7.511e+07 |
+| proposed | c091 | cl_bound_model | disagreement | stable | unstable | 7.511e+07 |
+| proposed | c092 | hurwitz | pz_undecided | unstable | undecided | -1.698e+06 |
+| proposed | c092 | reduced | pz_undecided | unstable | undecided | -1.698e+06 |
+| proposed | c092 | cl_bound_eq11 | pz_undecided | stable | undecided | -1.698e+06 |
+| proposed | c092 | cl_bound_model | pz_undecided | unstable | undecided | -1.698e+06 |
+| proposed | c093 | hurwitz | pz_undecided | unstable | undecided | -7.459e+05 |
+| proposed | c093 | reduced | pz_undecided | stable | undecided | -7.459e+05 |
+| proposed | c093 | cl_bound_eq11 | pz_undecided | stable | undecided | -7.459e+05 |
+| proposed | c093 | cl_bound_model | pz_undecided | stable | undecided | -7.459e+05 |
+| proposed | c094 | cl_bound_eq11 | disagreement | stable | unstable | 2.865e+07 |
+| proposed | c095 | hurwitz | pz_undecided | unstable | undecided | -6.953e+05 |
+| proposed | c095 | reduced | pz_undecided | unstable | undecided | -6.953e+05 |
+| proposed | c095 | cl_bound_eq11 | pz_undecided | stable | undecided | -6.953e+05 |
+| proposed | c095 | cl_bound_model | pz_undecided | unstable | undecided | -6.953e+05 |
+| proposed | c096 | hurwitz | pz_undecided | stable | undecided | -1.978e+05 |
+| proposed | c096 | reduced | pz_undecided | stable | undecided | -1.978e+05 |
+| proposed | c096 | cl_bound_eq11 | pz_undecided | stable | undecided | -1.978e+05 |
+| proposed | c096 | cl_bound_model | pz_undecided | stable | undecided | -1.978e+05 |
+| proposed | c097 | hurwitz | pz_undecided | stable | undecided | -3.479e+05 |
+| proposed | c097 | reduced | pz_undecided | stable | undecided | -3.479e+05 |
+| proposed | c097 | cl_bound_eq11 | pz_undecided | stable | undecided | -3.479e+05 |
+| proposed | c097 | cl_bound_model | pz_undecided | stable | undecided | -3.479e+05 |
+| proposed | c100 | hurwitz | pz_undecided | unstable | undecided | -1.941e+05 |
+| proposed | c100 | reduced | pz_undecided | stable | undecided | -1.941e+05 |
+| proposed | c100 | cl_bound_eq11 | pz_undecided | stable | undecided | -1.941e+05 |
+| proposed | c100 | cl_bound_model | pz_undecided | stable | undecided | -1.941e+05 |
+| proposed | c101 | hurwitz | pz_undecided | stable | undecided | -6.763e+05 |
+| proposed | c101 | reduced | pz_undecided | stable | undecided | -6.763e+05 |
+| proposed | c101 | cl_bound_eq11 | pz_undecided | stable | undecided | -6.763e+05 |
+| proposed | c101 | cl_bound_model | pz_undecided | stable | undecided | -6.763e+05 |
+| proposed | c104 | hurwitz | pz_undecided | stable | undecided | -2.604e+06 |
+| proposed | c104 | reduced | pz_undecided | stable | undecided | -2.604e+06 |
+| proposed | c104 | cl_bound_eq11 | pz_undecided | stable | undecided | -2.604e+06 |
+| proposed | c104 | cl_bound_model | pz_undecided | stable | undecided | -2.604e+06 |
+| proposed | c105 | hurwitz | pz_undecided | unstable | undecided | -3.076e+05 |
+| proposed | c105 | reduced | pz_undecided | unstable | undecided | -3.076e+05 |
+| proposed | c105 | cl_bound_eq11 | pz_undecided | stable | undecided | -3.076e+05 |
+| proposed | c105 | cl_bound_model | pz_undecided | unstable | undecided | -3.076e+05 |
+| proposed | c108 | hurwitz | pz_undecided | unstable | undecided | -4.267e+05 |
+| proposed | c108 | reduced | pz_undecided | unstable | undecided | -4.267e+05 |
+| proposed | c108 | cl_bound_eq11 | pz_undecided | stable | undecided | -4.267e+05 |
+| proposed | c108 | cl_bound_model | pz_undecided | unstable | undecided | -4.267e+05 |
+| proposed | c110 | hurwitz | pz_undecided | stable | undecided | -5.678e+05 |
+| proposed | c110 | reduced | pz_undecided | stable | undecided | -5.678e+05 |
+| proposed | c110 | cl_bound_eq11 | pz_undecided | stable | undecided | -5.678e+05 |
+| proposed | c110 | cl_bound_model | pz_undecided | stable | undecided | -5.678e+05 |
+| proposed | c111 | cl_bound_eq11 | disagreement | stable | unstable | 8.55e+06 |
+| proposed | c114 | hurwitz | pz_undecided | unstable | undecided | -3.075e+05 |
+| proposed | c114 | reduced | pz_undecided | stable | undecided | -3.075e+05 |
+| proposed | c114 | cl_bound_eq11 | pz_undecided | stable | undecided | -3.075e+05 |
+| proposed | c114 | cl_bound_model | pz_undecided | stable | undecided | -3.075e+05 |
+| proposed | c115 | reduced | disagreement | stable | unstable | 5.354e+06 |
+| proposed | c115 | cl_bound_eq11 | disagreement | stable | unstable | 5.354e+06 |
+| proposed | c115 | cl_bound_model | disagreement | stable | unstable | 5.354e+06 |
+| proposed | c117 | reduced | disagreement | stable | unstable | 3.44e+06 |
+| proposed | c117 | cl_bound_eq11 | disagreement | stable | unstable | 3.44e+06 |
+| proposed | c117 | cl_bound_model | disagreement | stable | unstable | 3.44e+06 |
+| proposed | c118 | hurwitz | pz_undecided | unstable | undecided | -3.295e+05 |
+| proposed | c118 | reduced | pz_undecided | unstable | undecided | -3.295e+05 |
+| proposed | c118 | cl_bound_eq11 | pz_undecided | stable | undecided | -3.295e+05 |
+| proposed | c118 | cl_bound_model | pz_undecided | unstable | undecided | -3.295e+05 |
+| proposed | c119 | hurwitz | pz_undecided | stable | undecided | -1.8e+06 |
+| proposed | c119 | reduced | pz_undecided | stable | undecided | -1.8e+06 |
+| proposed | c119 | cl_bound_eq11 | pz_undecided | stable | undecided | -1.8e+06 |
+| proposed | c119 | cl_bound_model | pz_undecided | stable | undecided | -1.8e+06 |
+| proposed | c120 | hurwitz | pz_undecided | stable | undecided | -7.412e+05 |
+| proposed | c120 | reduced | pz_undecided | stable | undecided | -7.412e+05 |
+| proposed | c120 | cl_bound_eq11 | pz_undecided | stable | undecided | -7.412e+05 |
+| proposed | c120 | cl_bound_model | pz_undecided | stable | undecided | -7.412e+05 |
+| proposed | c121 | hurwitz | pz_undecided | stable | undecided | -7.794e+06 |
+| proposed | c121 | reduced | pz_undecided | stable | undecided | -7.794e+06 |
+| proposed | c121 | cl_bound_eq11 | pz_undecided | stable | undecided | -7.794e+06 |
+| proposed | c121 | cl_bound_model | pz_undecided | stable | undecided | -7.794e+06 |
+| proposed | c123 | hurwitz | pz_undecided | unstable | undecided | -5.411e+05 |
+| proposed | c123 | reduced | pz_undecided | unstable | undecided | -5.411e+05 |
+| proposed | c123 | cl_bound_eq11 | pz_undecided | stable | undecided | -5.411e+05 |
+| proposed | c123 | cl_bound_model | pz_undecided | unstable | undecided | -5.411e+05 |
+| proposed | c131 | hurwitz | pz_undecided | stable | undecided | -3e+05 |
+| proposed | c131 | reduced | pz_undecided | stable | undecided | -3e+05 |
+| proposed | c131 | cl_bound_eq11 | pz_undecided | stable | undecided | -3e+05 |
+| proposed | c131 | cl_bound_model | pz_undecided | stable | undecided | -3e+05 |
+| proposed | c133 | hurwitz | pz_undecided | stable | undecided | -8.855e+05 |
+| proposed | c133 | reduced | pz_undecided | stable | undecided | -8.855e+05 |
+| proposed | c133 | cl_bound_eq11 | pz_undecided | stable | undecided | -8.855e+05 |
+| proposed | c133 | cl_bound_model | pz_undecided | stable | undecided | -8.855e+05 |
+| proposed | c134 | hurwitz | pz_undecided | stable | undecided | -5.31e+05 |
+| proposed | c134 | reduced | pz_undecided | stable | undecided | -5.31e+05 |
+| proposed | c134 | cl_bound_eq11 | pz_undecided | stable | undecided | -5.31e+05 |
+| proposed | c134 | cl_bound_model | pz_undecided | stable | undecided | -5.31e+05 |
+| proposed | c135 | hurwitz | pz_undecided | stable | undecided | -5.967e+05 |
+| proposed | c135 | reduced | pz_undecided | stable | undecided | -5.967e+05 |
+| proposed | c135 | cl_bound_eq11 | pz_undecided | stable | undecided | -5.967e+05 |
+| proposed | c135 | cl_bound_model | pz_undecided | stable | undecided | -5.967e+05 |
+| proposed | c136 | reduced | disagreement | stable | unstable | 3.764e+08 |
+| proposed | c136 | cl_bound_eq11 | disagreement | stable | unstable | 3.764e+08 |
+| proposed | c136 | cl_bound_model | disagreement | stable | unstable | 3.764e+08 |
+| proposed | c137 | hurwitz | pz_undecided | stable | undecided | -1.026e+06 |
+| proposed | c137 | reduced | pz_undecided | stable | undecided | -1.026e+06 |
+| proposed | c137 | cl_bound_eq11 | pz_undecided | stable | undecided | -1.026e+06 |
+| proposed | c137 | cl_bound_model | pz_undecided | stable | undecided | -1.026e+06 |
+| proposed | c140 | reduced | disagreement | stable | unstable | 2.891e+06 |
+| proposed | c140 | cl_bound_eq11 | disagreement | stable | unstable | 2.891e+06 |
+| proposed | c140 | cl_bound_model | disagreement | stable | unstable | 2.891e+06 |
+| proposed | c142 | hurwitz | pz_undecided | stable | undecided | -8.88e+05 |
+| proposed | c142 | reduced | pz_undecided | stable | undecided | -8.88e+05 |
+| proposed | c142 | cl_bound_eq11 | pz_undecided | stable | undecided | -8.88e+05 |
+| proposed | c142 | cl_bound_model | pz_undecided | stable | undecided | -8.88e+05 |
+| proposed | c143 | hurwitz | pz_undecided | unstable | undecided | -3.741e+05 |
+| proposed | c143 | reduced | pz_undecided | unstable | undecided | -3.741e+05 |
+| proposed | c143 | cl_bound_eq11 | pz_undecided | stable | undecided | -3.741e+05 |
+| proposed | c143 | cl_bound_model | pz_undecided | unstable | undecided | -3.741e+05 |
+| proposed | c144 | hurwitz | pz_undecided | unstable | undecided | -7.289e+05 |
+| proposed | c144 | reduced | pz_undecided | unstable | undecided | -7.289e+05 |
+| proposed | c144 | cl_bound_eq11 | pz_undecided | stable | undecided | -7.289e+05 |
+| proposed | c144 | cl_bound_model | pz_undecided | unstable | undecided | -7.289e+05 |
+| proposed | c146 | hurwitz | pz_undecided | unstable | undecided | -7.506e+05 |
+| proposed | c146 | reduced | pz_undecided | unstable | undecided | -7.506e+05 |
+| proposed | c146 | cl_bound_eq11 | pz_undecided | stable | undecided | -7.506e+05 |
+| proposed | c146 | cl_bound_model | pz_undecided | unstable | undecided | -7.506e+05 |
+| proposed | c147 | hurwitz | pz_undecided | unstable | undecided | -2.216e+05 |
+| proposed | c147 | reduced | pz_undecided | stable | undecided | -2.216e+05 |
+| proposed | c147 | cl_bound_eq11 | pz_undecided | stable | undecided | -2.216e+05 |
+| proposed | c147 | cl_bound_model | pz_undecided | stable | undecided | -2.216e+05 |
+| proposed | c150 | hurwitz | pz_undecided | unstable | undecided | -3.765e+05 |
+| proposed | c150 | reduced | pz_undecided | stable | undecided | -3.765e+05 |
+| proposed | c150 | cl_bound_eq11 | pz_undecided | stable | undecided | -3.765e+05 |
+| proposed | c150 | cl_bound_model | pz_undecided | stable | undecided | -3.765e+05 |
+| proposed | c154 | hurwitz | pz_undecided | stable | undecided | -7.02e+05 |
+| proposed | c154 | reduced | pz_undecided | stable | undecided | -7.02e+05 |
+| proposed | c154 | cl_bound_eq11 | pz_undecided | stable | undecided | -7.02e+05 |
+| proposed | c154 | cl_bound_model | pz_undecided | stable | undecided | -7.02e+05 |
+| proposed | c156 | reduced | disagreement | stable | unstable | 2.358e+08 |
+| proposed | c156 | cl_bound_eq11 | disagreement | stable | unstable | 2.358e+08 |
+| proposed | c156 | cl_bound_model | disagreement | stable | unstable | 2.358e+08 |
+| proposed | c157 | hurwitz | pz_undecided | stable | undecided | -2.965e+06 |
+| proposed | c157 | reduced | pz_undecided | stable | undecided | -2.965e+06 |
+| proposed | c157 | cl_bound_eq11 | pz_undecided | stable | undecided | -2.965e+06 |
+| proposed | c157 | cl_bound_model | pz_undecided | stable | undecided | -2.965e+06 |
+| proposed | c158 | hurwitz | pz_undecided | stable | undecided | -2.286e+06 |
+| proposed | c158 | reduced | pz_undecided | stable | undecided | -2.286e+06 |
+| proposed | c158 | cl_bound_eq11 | pz_undecided | stable | undecided | -2.286e+06 |
+| proposed | c158 | cl_bound_model | pz_undecided | stable | undecided | -2.286e+06 |
+| proposed | c159 | cl_bound_eq11 | disagreement | stable | unstable | 2.095e+07 |
+| proposed | c160 | hurwitz | pz_undecided | stable | undecided | -1.186e+06 |
+| proposed | c160 | reduced | pz_undecided | stable | undecided | -1.186e+06 |
+| proposed | c160 | cl_bound_eq11 | pz_undecided | stable | undecided | -1.186e+06 |
+| proposed | c160 | cl_bound_model | pz_undecided | stable | undecided | -1.186e+06 |
+| proposed | c162 | hurwitz | pz_undecided | stable | undecided | -1.946e+05 |
+| proposed | c162 | reduced | pz_undecided | stable | undecided | -1.946e+05 |
+| proposed | c162 | cl_bound_eq11 | pz_undecided | stable | undecided | -1.946e+05 |
+| proposed | c162 | cl_bound_model | pz_undecided | stable | undecided | -1.946e+05 |
+| proposed | c163 | reduced | disagreement | stable | unstable | 2.055e+07 |
+| proposed | c163 | cl_bound_eq11 | disagreement | stable | unstable | 2.055e+07 |
+| proposed | c163 | cl_bound_model | disagreement | stable | unstable | 2.055e+07 |
+| proposed | c164 | hurwitz | pz_undecided | stable | undecided | -2.596e+06 |
+| proposed | c164 | reduced | pz_undecided | stable | undecided | -2.596e+06 |
+| proposed | c164 | cl_bound_eq11 | pz_undecided | stable | undecided | -2.596e+06 |
+| proposed | c164 | cl_bound_model | pz_undecided | stable | undecided | -2.596e+06 |
+| proposed | c165 | hurwitz | pz_undecided | stable | undecided | -6.948e+05 |
+| proposed | c165 | reduced | pz_undecided | stable | undecided | -6.948e+05 |
+| proposed | c165 | cl_bound_eq11 | pz_undecided | stable | undecided | -6.948e+05 |
+| proposed | c165 | cl_bound_model | pz_undecided | stable | undecided | -6.948e+05 |
+| proposed | c168 | hurwitz | pz_undecided | stable | undecided | -8.587e+05 |
+| proposed | c168 | reduced | pz_undecided | stable | undecided | -8.587e+05 |
+| proposed | c168 | cl_bound_eq11 | pz_undecided | stable | undecided | -8.587e+05 |
+| proposed | c168 | cl_bound_model | pz_undecided | stable | undecided | -8.587e+05 |
+| proposed | c169 | reduced | disagreement | stable | unstable | 8.123e+06 |
+| proposed | c169 | cl_bound_eq11 | disagreement | stable | unstable | 8.123e+06 |
+| proposed | c169 | cl_bound_model | disagreement | stable | unstable | 8.123e+06 |
+| proposed | c173 | hurwitz | pz_undecided | stable | undecided | -2.124e+06 |
+| proposed | c173 | reduced | pz_undecided | stable | undecided | -2.124e+06 |
+| proposed | c173 | cl_bound_eq11 | pz_undecided | stable | undecided | -2.124e+06 |
+| proposed | c173 | cl_bound_model | pz_undecided | stable | undecided | -2.124e+06 |
+| proposed | c175 | reduced | disagreement | stable | unstable | 1.212e+06 |
+| proposed | c175 | cl_bound_eq11 | disagreement | stable | unstable | 1.212e+06 |
+| proposed | c175 | cl_bound_model | disagreement | stable | unstable | 1.212e+06 |
+| proposed | c176 | reduced | disagreement | stable | unstable | 9.693e+07 |
+| proposed | c176 | cl_bound_eq11 | disagreement | stable | unstable | 9.693e+07 |
+| proposed | c176 | cl_bound_model | disagreement | stable | unstable | 9.693e+07 |
+| proposed | c177 | hurwitz | pz_undecided | unstable | undecided | -1.83e+06 |
+| proposed | c177 | reduced | pz_undecided | stable | undecided | -1.83e+06 |
+| proposed | c177 | cl_bound_eq11 | pz_undecided | stable | undecided | -1.83e+06 |
+| proposed | c177 | cl_bound_model | pz_undecided | stable | undecided | -1.83e+06 |
+| proposed | c179 | hurwitz | pz_undecided | stable | undecided | -1.208e+06 |
+| proposed | c179 | reduced | pz_undecided | stable | undecided | -1.208e+06 |
+| proposed | c179 | cl_bound_eq11 | pz_undecided | stable | undecided | -1.208e+06 |
+| proposed | c179 | cl_bound_model | pz_undecided | stable | undecided | -1.208e+06 |
+| proposed | c181 | hurwitz | pz_undecided | unstable | undecided | -4.227e+05 |
+| proposed | c181 | reduced | pz_undecided | stable | undecided | -4.227e+05 |
+| proposed | c181 | cl_bound_eq11 | pz_undecided | stable | undecided | -4.227e+05 |
+| proposed | c181 | cl_bound_model | pz_undecided | stable | undecided | -4.227e+05 |
+| proposed | c182 | hurwitz | pz_undecided | stable | undecided | -7.399e+05 |
+| proposed | c182 | reduced | pz_undecided | stable | undecided | -7.399e+05 |
+| proposed | c182 | cl_bound_eq11 | pz_undecided | stable | undecided | -7.399e+05 |
+| proposed | c182 | cl_bound_model | pz_undecided | stable | undecided | -7.399e+05 |
+| proposed | c183 | cl_bound_eq11 | disagreement | stable | unstable | 1.644e+07 |
+| proposed | c185 | hurwitz | pz_undecided | unstable | undecided | -1.733e+05 |
+| proposed | c185 | reduced | pz_undecided | stable | undecided | -1.733e+05 |
+| proposed | c185 | cl_bound_eq11 | pz_undecided | stable | undecided | -1.733e+05 |
+| proposed | c185 | cl_bound_model | pz_undecided | stable | undecided | -1.733e+05 |
+| proposed | c187 | hurwitz | pz_undecided | stable | undecided | -2.957e+05 |
+| proposed | c187 | reduced | pz_undecided | stable | undecided | -2.957e+05 |
+| proposed | c187 | cl_bound_eq11 | pz_undecided | stable | undecided | -2.957e+05 |
+| proposed | c187 | cl_bound_model | pz_undecided | stable | undecided | -2.957e+05 |
+| proposed | c188 | hurwitz | pz_undecided | unstable | undecided | -3.246e+05 |
+| proposed | c188 | reduced | pz_undecided | unstable | undecided | -3.246e+05 |
+| proposed | c188 | cl_bound_eq11 | pz_undecided | stable | undecided | -3.246e+05 |
+| proposed | c188 | cl_bound_model | pz_undecided | unstable | undecided | -3.246e+05 |
+| proposed | c189 | hurwitz | pz_undecided | stable | undecided | -1.089e+06 |
+| proposed | c189 | reduced | pz_undecided | stable | undecided | -1.089e+06 |
+| proposed | c189 | cl_bound_eq11 | pz_undecided | stable | undecided | -1.089e+06 |
+| proposed | c189 | cl_bound_model | pz_undecided | stable | undecided | -1.089e+06 |
+| proposed | c190 | hurwitz | pz_undecided | stable | undecided | -1.424e+05 |
+| proposed | c190 | reduced | pz_undecided | stable | undecided | -1.424e+05 |
+| proposed | c190 | cl_bound_eq11 | pz_undecided | stable | undecided | -1.424e+05 |
+| proposed | c190 | cl_bound_model | pz_undecided | stable | undecided | -1.424e+05 |
+| proposed | c192 | hurwitz | pz_undecided | stable | undecided | -8.413e+05 |
+| proposed | c192 | reduced | pz_undecided | stable | undecided | -8.413e+05 |
+| proposed | c192 | cl_bound_eq11 | pz_undecided | stable | undecided | -8.413e+05 |
+| proposed | c192 | cl_bound_model | pz_undecided | stable | undecided | -8.413e+05 |
+| proposed | c193 | hurwitz | pz_undecided | unstable | undecided | -1.281e+06 |
+| proposed | c193 | reduced | pz_undecided | unstable | undecided | -1.281e+06 |
+| proposed | c193 | cl_bound_eq11 | pz_undecided | stable | undecided | -1.281e+06 |
+| proposed | c193 | cl_bound_model | pz_undecided | unstable | undecided | -1.281e+06 |
+| proposed | c194 | hurwitz | pz_undecided | stable | undecided | -9.777e+05 |
+| proposed | c194 | reduced | pz_undecided | stable | undecided | -9.777e+05 |
+| proposed | c194 | cl_bound_eq11 | pz_undecided | stable | undecided | -9.777e+05 |
+| proposed | c194 | cl_bound_model | pz_undecided | stable | undecided | -9.777e+05 |
+| proposed | c195 | hurwitz | pz_undecided | unstable | undecided | -1.821e+06 |
+| proposed | c195 | reduced | pz_undecided | unstable | undecided | -1.821e+06 |
+| proposed | c195 | cl_bound_eq11 | pz_undecided | stable | undecided | -1.821e+06 |
+| proposed | c195 | cl_bound_model | pz_undecided | unstable | undecided | -1.821e+06 |
+| proposed | c196 | hurwitz | pz_undecided | stable | undecided | -1.269e+05 |
+| proposed | c196 | reduced | pz_undecided | stable | undecided | -1.269e+05 |
+| proposed | c196 | cl_bound_eq11 | pz_undecided | stable | undecided | -1.269e+05 |
+| proposed | c196 | cl_bound_model | pz_undecided | stable | undecided | -1.269e+05 |
+| proposed | c197 | hurwitz | pz_undecided | unstable | undecided | -4.337e+06 |
+| proposed | c197 | reduced | pz_undecided | stable | undecided | -4.337e+06 |
+| proposed | c197 | cl_bound_eq11 | pz_undecided | stable | undecided | -4.337e+06 |
+| proposed | c197 | cl_bound_model | pz_undecided | stable | undecided | -4.337e+06 |
+| proposed | c198 | hurwitz | pz_undecided | stable | undecided | -1.106e+06 |
+| proposed | c198 | reduced | pz_undecided | stable | undecided | -1.106e+06 |
+| proposed | c198 | cl_bound_eq11 | pz_undecided | stable | undecided | -1.106e+06 |
+| proposed | c198 | cl_bound_model | pz_undecided | stable | undecided | -1.106e+06 |

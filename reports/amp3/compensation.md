@@ -2,6 +2,8 @@
 
 # amp3 inner-loop damping
 
+Run at commit 40d0ba1ca95b, with ngspice-45, Python 3.11.7, numpy 2.2.6, scipy 1.16.3, sympy 1.14.0, pydantic 2.14.4, jinja2 3.1.6.
+
 ## 1. Result
 
 The drawn circuit holds a damping ratio of at least 0.5 for every complex pole pair under 1 GHz of the open-loop linear model, with a stable closed loop, .pz in agreement with the nodal eigenvalues to 0.001, and no ringing above 1 mV on V1 and 1 mV on V2 in the ring bench (the ring_v1 and ring_v2 rows of the sign-off configuration), at tt, ss_cold, ff_hot.
@@ -47,11 +49,11 @@ The ring bench was run on the transistor netlists of the drawn circuit and of va
 
 | circuit | corner | ring_v1_mv | ring_v2_mv | V3, closed (V) |
 |---------|--------|------------|------------|----------------|
-| 0 | tt | 2.942e-07 | 1.024e-05 | 0.621 |
-| 0 | ss_cold | 2.816e-07 | 9.421e-06 | 0.642 |
-| 0 | ff_hot | 2.695e-07 | 1.014e-05 | 0.610 |
-| 1 | tt | 714.9 | 506.9 | 0.621 |
-| 1 | ss_cold | 766.7 | 586.1 | 0.642 |
+| 0 | tt | 2.957e-07 | 1.021e-05 | 0.621 |
+| 0 | ss_cold | 2.817e-07 | 9.468e-06 | 0.642 |
+| 0 | ff_hot | 2.623e-07 | 1.016e-05 | 0.610 |
+| 1 | tt | 714.8 | 506.9 | 0.621 |
+| 1 | ss_cold | 766.7 | 586.6 | 0.642 |
 | 1 | ff_hot | 613.1 | 419.8 | 0.610 |
 
 ## 5. Operating point

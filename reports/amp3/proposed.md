@@ -2,7 +2,9 @@
 
 # amp3 proposed: figures per corner
 
-The cell amp3 of sizes/amp3.toml was simulated on its schematic netlist at every corner of the specification with the loop, psrr, step and noise benches and the comp bench, CL 10 pF, VCM 0.6 V and 10 uA into IBIAS. A sampled row is taken over fresh mismatch parses at tt, one ngspice process per sample. Extraction is not part of this report.
+The cell amp3 of sizes/amp3.toml was simulated on its schematic netlist at every corner of the specification with the loop, psrr, step, noise, ring and ac benches and the comp bench, CL 10 pF, VCM 0.6 V and 10 uA into IBIAS. A sampled row is taken over fresh mismatch parses at tt, one ngspice process per sample. Extraction is not part of this report.
+
+Run at commit 40d0ba1ca95b, with ngspice-45, Python 3.11.7, numpy 2.2.6, scipy 1.16.3, sympy 1.14.0, pydantic 2.14.4, jinja2 3.1.6.
 
 ## 1. Figures per corner
 
@@ -10,6 +12,8 @@ Each figure at each corner is listed in the following table.
 
 | figure | unit | tt | tt_cold | tt_hot | ss_cold | ss_hot | ff_cold | ff_hot |
 |--------|------|----|---------|--------|---------|--------|---------|--------|
+| `ac.a0_ol_db` | dB | 86.08 | 87.32 | 84.47 | 87.17 | 84.24 | 87.5 | 84.57 |
+| `ac.ugf_ol_mhz` | MHz | 14.81 | 17.94 | 11.53 | 17.27 | 11.24 | 18.62 | 11.81 |
 | `comp.cc_total_pf` | pF | 2.716 | 2.716 | 2.716 | 2.987 | 2.987 | 2.446 | 2.446 |
 | `loop.a0_db` | dB | 86.09 | 87.32 | 84.48 | 87.17 | 84.25 | 87.51 | 84.58 |
 | `loop.gm_db` | dB | 20.41 | 21.06 | 19.3 | 22.33 | 20.9 | 19.42 | 17.59 |
@@ -20,7 +24,11 @@ Each figure at each corner is listed in the following table.
 | `noise.vn_int_uv` | uV | 149.1 | 116.5 | 200.9 | 121 | 206.6 | 112.1 | 195.3 |
 | `psrr.psrr_10k_db` | dB | 63.56 | 67.89 | 59.31 | 70.73 | 60.2 | 66.06 | 58.7 |
 | `psrr.psrr_1meg_db` | dB | 29.97 | 32.25 | 27.22 | 30.89 | 26.09 | 33.74 | 28.46 |
-| `step.overshoot_pct` | % | 0.005259 | 2.582e-07 | 0.1689 | 4.524e-06 | 2.51e-05 | 0.4662 | 0.9922 |
+| `ring.ring_v1_mv` | mV | 2.957e-07 | 3.603e-07 | 2.309e-07 | 2.817e-07 | 2.002e-07 | 4.563e-07 | 2.623e-07 |
+| `ring.ring_v2_mv` | mV | 1.021e-05 | 1.222e-05 | 7.832e-06 | 9.468e-06 | 6.229e-06 | 1.591e-05 | 1.016e-05 |
+| `ring.v3_closed_v` | V | 0.6207 | 0.6244 | 0.6271 | 0.6422 | 0.6489 | 0.6102 | 0.61 |
+| `ring.v3_open_v` | V | 0.6207 | 0.6244 | 0.6271 | 0.6422 | 0.6489 | 0.6102 | 0.61 |
+| `step.overshoot_pct` | % | 0.005259 | 2.589e-07 | 0.1689 | 4.525e-06 | 2.51e-05 | 0.4662 | 0.9922 |
 | `step.sr_v_per_us` | V/us | 6.736 | 7.07 | 6.113 | 6.91 | 5.987 | 7.23 | 6.248 |
 | `step.tail_min_v` | V | 0.3006 | 0.2696 | 0.3531 | 0.2338 | 0.317 | 0.3041 | 0.3875 |
 | `step.ts500_ns` | ns | 108.6 | 99.72 | 127.1 | 176.3 | 179 | 82.36 | 109.2 |

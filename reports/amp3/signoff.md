@@ -4,19 +4,19 @@
 
 The amp3 block was judged by `signoff run signoff/amp3.toml`. Every verdict, row and goal below is transcribed from `build/signoff/amp3/report.json` and `build/signoff/amp3/spec/table.md` of that run and is not judged again. Each of the 10 inputs that report.json lists has the SHA-256 recorded there in the tree named below. report.json does not record the versions of KLayout, Magic and Netgen, which sign-off also ran.
 
-Run at commit 9be809cd12d7 with signoff 1.6c and ngspice-45.
+Run at commit 40d0ba1ca95b, with signoff 1.6c and ngspice-45.
 
 ## 1. Verdict
 
 The verdict of the run is SIGNOFF PASS. Its last line reads as follows.
 
-    SIGNOFF PASS amp3: 6 passed; not applicable: lock, lef, rebuilt
+    SIGNOFF PASS amp3: 7 passed; not applicable: lef, rebuilt
 
 The checks of the run are listed in the following table. A check with nothing to judge is given as n/a without its reason.
 
 | check | status | items passed |
 |-------|--------|--------------|
-| lock | n/a | 0 of 0 |
+| lock | pass | 3 of 3 |
 | drc | pass | 1 of 1 |
 | lvs | pass | 2 of 2 |
 | pex | pass | 1 of 1 |
@@ -60,8 +60,8 @@ The rows that signoff/amp3.toml adds of its own are listed in the following tabl
 
 | row | kind | limit | worst | unit | corner | result |
 |-----|------|-------|-------|------|--------|--------|
-| ring_v1 | stretch | at most 1 | 4.106e-07 | mV | ff_cold | met |
-| ring_v2 | stretch | at most 1 | 1.6179e-05 | mV | ff_cold | met |
+| ring_v1 | stretch | at most 1 | 4.1398e-07 | mV | ff_cold | met |
+| ring_v2 | stretch | at most 1 | 1.6185e-05 | mV | ff_cold | met |
 | ts50 | stretch | at most 93 | 66.056 | ns | ss_hot | met |
 | ts500 | stretch | at most 297 | 177.37 | ns | ss_hot | met |
 | ts50_fine | stretch | at most 1000 | 503.84 | ns | ff_hot | met |
@@ -78,8 +78,8 @@ The goals of the run are listed in the following table.
 
 | goal | measured | result |
 |------|----------|--------|
-| spec.ring_v1 | 4.106e-07 (at most 1) | pass |
-| spec.ring_v2 | 1.6179e-05 (at most 1) | pass |
+| spec.ring_v1 | 4.1398e-07 (at most 1) | pass |
+| spec.ring_v2 | 1.6185e-05 (at most 1) | pass |
 | spec.ts50 | 66.056 (at most 93) | pass |
 | spec.ts500 | 177.37 (at most 297) | pass |
 
