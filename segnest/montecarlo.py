@@ -5,8 +5,6 @@ import math
 import re
 import shutil
 import sys
-import threading
-from concurrent.futures import ThreadPoolExecutor, as_completed
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -131,39 +129,14 @@ def run_samples(netlist, cell, count, folder, jobs=None, progress=None, conditio
     folder = Path(folder)
     folders = [folder / f"sample_{index:03d}" for index in range(1, count + 1)]
 
-    # A worker sets stop itself before it takes the next sample, because the pool hands out
-    # queued samples before the calling thread can cancel them.
-    stop = threading.Event()
-
-    def guarded(index, sample_folder):
-        if stop.is_set():
-            return None
-        try:
-            sample = run_sample(netlist, cell, index, sample_folder, conditions, corner)
-            if not keep:
-                shutil.rmtree(sample_folder)
-        except BaseException:
-            stop.set()
-            raise
+    def passed(item):
+        index, sample_folder = item
+        sample = run_sample(netlist, cell, index, sample_folder, conditions, corner)
+        if not keep:
+            shutil.rmtree(sample_folder)
         return sample
 
-    with ThreadPoolExecutor(max_workers=batch.workers(jobs)) as pool:
-        futures = [pool.submit(guarded, index, sample_folder) for index, sample_folder in enumerate(folders, 1)]
-        done = 0
-        try:
-            for future in as_completed(futures):
-                sample = future.result()
-                if sample is None:
-                    continue
-                done += 1
-                if progress:
-                    progress(done, count, sample)
-        except BaseException:
-            stop.set()
-            for future in futures:
-                future.cancel()
-            raise
-    return [future.result() for future in futures]
+    return batch.in_pool(passed, list(enumerate(folders, 1)), jobs, progress)
 
 
 def sample_offsets(netlist_path, cell, count, folder, jobs=None, conditions=batch.SIGNOFF, corner=TYPICAL,

@@ -60,3 +60,14 @@ def test_count_below_one_is_refused_by_argparse(name, value, capsys):
     assert caught.value.code == 2
     errors = [line for line in capsys.readouterr().err.splitlines() if "error:" in line]
     assert errors == [f"{name}: error: argument --jobs: {value!r} is not a whole number of at least 1"]
+
+
+def test_pool_keeps_the_order_of_its_items():
+    import time
+    from segnest.spice import batch
+
+    seen = []
+    results = batch.in_pool(lambda item: time.sleep(0.01 * (3 - item)) or item * 10, [0, 1, 2], 3,
+                            lambda done, total, result: seen.append((done, total)))
+    assert results == [0, 10, 20]
+    assert seen == [(1, 3), (2, 3), (3, 3)]

@@ -368,35 +368,27 @@ def add_jobs_argument(parser):
                         help=f"ngspice processes at once (default: the core count, {workers()} here)")
 
 
-def run_all(jobs, jobs_at_once=None, progress=None):
-    """Every job, up to jobs_at_once ngspice processes in parallel; results in the order of jobs."""
-    folders = [Path(job.folder).resolve() for job in jobs]
-    if len(set(folders)) != len(folders):
-        raise BatchError("two jobs share a run folder")
-    results = [None] * len(jobs)
-    count = workers(jobs_at_once)
+def in_pool(work, items, jobs_at_once=None, progress=None):
+    """work(item) for every item, up to jobs_at_once at a time; results in the order of items.
 
-    # A worker sets stop itself before it takes the next job, because the pool hands out
-    # queued jobs before the calling thread can cancel them.
+    After one item fails no queued item starts, and the failure is raised."""
+    results = [None] * len(items)
+
+    # A worker sets stop itself before it takes the next item, because the pool hands out
+    # queued items before the calling thread can cancel them.
     stop = threading.Event()
 
-    def guarded(job):
+    def guarded(item):
         if stop.is_set():
             return None
         try:
-            result = run(job)
-
-            # With ngdebug set, ngspice dumps the parsed deck into the job folder, 3 to 6 MB a job.
-            # Only a failed job needs it, so it is removed once the job has passed.
-            for dump in Path(job.folder).glob("debug-out*.txt"):
-                dump.unlink()
+            return work(item)
         except BaseException:
             stop.set()
             raise
-        return result
 
-    with ThreadPoolExecutor(max_workers=count) as pool:
-        pending = {pool.submit(guarded, job): index for index, job in enumerate(jobs)}
+    with ThreadPoolExecutor(max_workers=workers(jobs_at_once)) as pool:
+        pending = {pool.submit(guarded, item): index for index, item in enumerate(items)}
         done = 0
         try:
             for future in as_completed(pending):
@@ -406,10 +398,28 @@ def run_all(jobs, jobs_at_once=None, progress=None):
                 done += 1
                 results[pending[future]] = result
                 if progress:
-                    progress(done, len(jobs), result)
+                    progress(done, len(items), result)
         except BaseException:
             stop.set()
             for future in pending:
                 future.cancel()
             raise
     return results
+
+
+def run_all(jobs, jobs_at_once=None, progress=None):
+    """Every job, up to jobs_at_once ngspice processes in parallel; results in the order of jobs."""
+    folders = [Path(job.folder).resolve() for job in jobs]
+    if len(set(folders)) != len(folders):
+        raise BatchError("two jobs share a run folder")
+
+    def passed(job):
+        result = run(job)
+
+        # With ngdebug set, ngspice dumps the parsed deck into the job folder, 3 to 6 MB a job.
+        # Only a failed job needs it, so it is removed once the job has passed.
+        for dump in Path(job.folder).glob("debug-out*.txt"):
+            dump.unlink()
+        return result
+
+    return in_pool(passed, jobs, jobs_at_once, progress)
