@@ -67,6 +67,13 @@ def line(packages=PACKAGES, simulator=True, root=ROOT):
     return f"{PREFIX} {commit(root)}, with {', '.join(versions(packages, simulator))}."
 
 
+def checked(run):
+    """The run line, unless it is not one line opening with the prefix."""
+    if not isinstance(run, str) or not run.startswith(PREFIX) or "\n" in run or "\r" in run:
+        raise ProvenanceError(f"the run line {run!r} is not one line starting with {PREFIX!r}")
+    return run
+
+
 def without_run(text):
     """A report with its run line taken out, for comparing two runs of the same sources."""
     return "\n".join(row for row in text.splitlines() if not row.startswith(PREFIX)) + "\n"

@@ -62,3 +62,14 @@ def test_missing_git_fails(tmp_path, monkeypatch):
     monkeypatch.setenv("PATH", str(tmp_path))
     with pytest.raises(provenance.ProvenanceError, match="git is not on PATH"):
         provenance.commit()
+
+
+@pytest.mark.parametrize("run", [None, "", "Commit abc1234.", f"{provenance.PREFIX} abc1234.\nmore",
+                                 f"{provenance.PREFIX} abc1234.\r"])
+def test_garbled_run_line_fails(run):
+    with pytest.raises(provenance.ProvenanceError, match="is not one line starting with"):
+        provenance.checked(run)
+
+
+def test_run_line_passes_as_given():
+    assert provenance.checked(f"{provenance.PREFIX} abc1234.") == f"{provenance.PREFIX} abc1234."

@@ -62,15 +62,18 @@ def test_default_line_names_this_tree(make):
 
 
 @pytest.mark.parametrize("make", REPORTS)
-@pytest.mark.parametrize("error, message", [
-    (provenance.ProvenanceError("git cannot name the commit of this run"), "git cannot name the commit"),
-    (FileNotFoundError(2, "No such file or directory", "git"), "No such file or directory: 'git'"),
-])
-def test_tree_that_git_cannot_name_fails(make, monkeypatch, error, message):
+def test_tree_that_git_cannot_name_fails(make, monkeypatch):
     def refused(*arguments, **options):
-        raise error
+        raise provenance.ProvenanceError("git cannot name the commit of this run")
     monkeypatch.setattr(provenance, "line", refused)
-    with pytest.raises(evaluate.EvaluateError, match=message):
+    with pytest.raises(evaluate.EvaluateError, match="git cannot name the commit"):
+        make()
+
+
+@pytest.mark.parametrize("make", REPORTS)
+def test_machine_without_git_fails(make, monkeypatch, tmp_path):
+    monkeypatch.setenv("PATH", str(tmp_path))
+    with pytest.raises(evaluate.EvaluateError, match="git is not on PATH"):
         make()
 
 

@@ -433,11 +433,12 @@ def write_misses(rows, path, topologies, note, run_line):
 
     The note and the run line are comment lines above the header, which the
     readers of the file skip."""
-    for text in (note, run_line):
-        if not isinstance(text, str) or not text.strip() or "\n" in text or "\r" in text:
-            raise SampleError(f"comment {text!r} of the misses file is not one line")
-    if not run_line.startswith(provenance.PREFIX):
-        raise SampleError(f"run line {run_line!r} does not open with {provenance.PREFIX!r}")
+    if not isinstance(note, str) or not note.strip() or "\n" in note or "\r" in note:
+        raise SampleError(f"comment {note!r} of the misses file is not one line")
+    try:
+        provenance.checked(run_line)
+    except provenance.ProvenanceError as error:
+        raise SampleError(str(error)) from None
     for row in rows:
         if len(row) != len(HEADER) - 1:
             raise SampleError(f"miss {row!r} has {len(row)} fields, {len(HEADER) - 1} expected")

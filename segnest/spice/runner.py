@@ -12,7 +12,6 @@ from pathlib import Path
 KIT = "ihp-sg13g2"
 
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
-FAILED = re.compile(r"(?m)^\s*(Error|ERROR)\b.*$")
 # ngspice goes on after these and exits 0, so each is taken as a failed run.
 ERROR  = re.compile(r"(?m)^\s*(Error|ERROR)\b|^\S+: no such command available in ngspice"
                     r"|^Warning from checkvalid: vector \S+ is not available"
@@ -76,13 +75,13 @@ def run(deck, folder, name, extra=()):
                           env=environment)
     text = done.stdout + done.stderr
     (folder / f"{name}.log").write_text(text)
-    if done.returncode != 0:
-        failed = FAILED.search(text)
-        reason = f": {failed[0].strip()}" if failed else ""
-        raise SpiceError(f"{folder}: ngspice exited with {done.returncode} on {name}.sp{reason}, see {name}.log")
     error = ERROR.search(text)
+    # The pattern may match from a blank line above, so the first line with words is quoted.
+    line = next((row.strip() for row in text[error.start():].splitlines() if row.strip()), None) if error else None
+    if done.returncode != 0:
+        reason = f": {line}" if line else ""
+        raise SpiceError(f"{folder}: ngspice exited with {done.returncode} on {name}.sp{reason}, see {name}.log")
     if error:
-        line = text[error.start():].splitlines()[0].strip()
         raise SpiceError(f"{folder}: ngspice reported an error on {name}.sp: {line}")
     return done.stdout
 
