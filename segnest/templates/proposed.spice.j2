@@ -48,4 +48,8 @@
 {{ cmim("cc",   "v1",    "v3") }}
 {{ rppd("rd",   "v3",    "vx",    "VSS") }}
 {{ cmim("cd",   "vx",    "VSS") }}
+* DC path of V3
+{% for segment in range(1, 7) %}
+{{ rppd("rb" ~ segment, "v3" if segment == 1 else "nb" ~ (segment - 1), "pb" if segment == 6 else "nb" ~ segment, "VSS") }}
+{% endfor %}
 .ends {{ cell }}
