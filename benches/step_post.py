@@ -1,12 +1,13 @@
 #!/usr/bin/env python3
 # ============================================================================
-# step_post.py   Slew, settling and V3 levels from the step bench
+# step_post.py   Slew, settling and overshoot from the step bench
 # ============================================================================
 import argparse
 import math
 import os
 import sys
 from pathlib import Path
+from typing import NamedTuple
 
 # The post scripts run from any folder under signoff's python3, so the shared reader
 # is found beside this file.
@@ -17,17 +18,29 @@ from wavedata import MeasurementError, read_table  # noqa: E402
 # Bench contract
 # ----------------------------------------------------------------------------
 STEP_RUN  = "step_tran.dat"
-HEADER    = ["time", "v(in50)", "v(out50)", "v(in500)", "v(out500)"]
+HEADER    = ["time", "v(in50)", "v(out50)", "v(in500)", "v(out500)",
+             "v(inr500)", "v(outr500)", "v(inr50)", "v(outr50)"]
 V3_RUN    = "step_v3.dat"
 V3_HEADER = ["time", "v(xinv.v3)"]
+V3        = "v(xinv.v3)"
 
 # inner nodes that a run may declare absent
 OPTIONAL  = ("v3",)
 
-# input column, output column, nominal input step in V, closed-loop gain
-SMALL = ("v(in50)", "v(out50)", 0.05, 1.0)
-LARGE = ("v(in500)", "v(out500)", 0.5, -1.0)
-V3    = "v(xinv.v3)"
+
+class Instance(NamedTuple):
+    name: str
+    source: str
+    output: str
+    nominal: float
+    gain: float
+
+
+# name, input column, output column, nominal input step in V, closed-loop gain
+FOLLOWER     = Instance("follower",    "v(in50)",   "v(out50)",   0.05,  1.0)
+CAPACITIVE   = Instance("capacitive",  "v(in500)",  "v(out500)",  0.5,  -1.0)
+LOADED       = Instance("loaded 500",  "v(inr500)", "v(outr500)", 0.5,  -1.0)
+LOADED_SMALL = Instance("loaded 50",   "v(inr50)",  "v(outr50)",  0.05, -1.0)
 
 # run and input checks
 MAX_TIME_STEP   = 1.0e-9
@@ -42,10 +55,9 @@ FINAL_SHARE     = 0.2
 FINAL_POINTS    = 10
 HOLD_SHARE      = 0.1
 
-# slew and V3
+# slew
 SLEW_LOW        = 0.2
 SLEW_HIGH       = 0.8
-V3_DRIFT        = 5e-3
 
 
 # ----------------------------------------------------------------------------
@@ -62,7 +74,8 @@ def read_run(folder, absent=()):
                                f"more than {MAX_TIME_STEP * 1e9:g} ns")
     data = {name: [row[index] for row in rows] for index, name in enumerate(HEADER)}
 
-    # V3 comes from the same transient, so its file must hold the same time points.
+    # No figure is taken from V3, but the damping study reads it from this run, so its
+    # file must be there and hold the same time points.
     if "v3" not in absent:
         inner = read_table(Path(folder) / V3_RUN, V3_HEADER)
         if [row[0] for row in inner] != time:
@@ -157,73 +170,69 @@ def settling(time, wave, middle, window, end, final, band, label):
     return time[last] + (a - edge) / (a - b) * (time[last + 1] - time[last]) - middle
 
 
-def measure(data, source_name, output_name, nominal, gain, bands):
+def measure(data, instance, bands):
     """Each output edge of one instance, with its settling time at each band."""
-    time, source, output = data["time"], data[source_name], data[output_name]
-    edge_list = edges(time, source, nominal, source_name)
+    time, source, output = data["time"], data[instance.source], data[instance.output]
+    source_label = f"{instance.name}: {instance.source}"
+    output_label = f"{instance.name}: {instance.output}"
+    edge_list = edges(time, source, instance.nominal, source_label)
     spans = plateaus(time, edge_list)
-    finals = [mean_over(time, output, final_window(*span), span[1], output_name) for span in spans]
-    inputs = [mean_over(time, source, final_window(*span), span[1], source_name) for span in spans]
+    finals = [mean_over(time, output, final_window(*span), span[1], output_label) for span in spans]
+    inputs = [mean_over(time, source, final_window(*span), span[1], source_label) for span in spans]
 
     steps = []
     for k, (start, middle) in enumerate(edge_list):
         before, after = finals[k], finals[k + 1]
         step, moved = after - before, inputs[k + 1] - inputs[k]
-        if moved == 0 or not abs(step / (gain * moved) - 1) <= GAIN_TOLERANCE:
-            raise MeasurementError(f"{output_name} moves {step * 1e3:.4g} mV for {moved * 1e3:.4g} mV at "
-                                   f"{source_name}, not a gain of {gain:g}")
+        if moved == 0 or not abs(step / (instance.gain * moved) - 1) <= GAIN_TOLERANCE:
+            raise MeasurementError(f"{output_label} moves {step * 1e3:.4g} mV for {moved * 1e3:.4g} mV at "
+                                   f"{instance.source}, not a gain of {instance.gain:g}")
         sense = "rising" if step > 0 else "falling"
         window, end = final_window(*spans[k + 1]), spans[k + 1][1]
         settle = {band: settling(time, output, middle, window, end, after, band * abs(step),
-                                 f"{output_name} {sense} at {band:.1%}") for band in bands}
+                                 f"{output_label} {sense} at {band:.1%}") for band in bands}
         beyond = max((v - after) * math.copysign(1, step) for t, v in zip(time, output) if middle <= t <= end)
         steps.append({"sense": sense, "start": start, "middle": middle, "before": before, "step": step,
                       "settle": settle, "overshoot": max(0.0, beyond / abs(step)), "window": window, "end": end})
     return steps
 
 
-def slew(time, output, step):
+def slew(time, output, step, name):
     """Mean slope from SLEW_LOW to SLEW_HIGH of the step, first crossings after the input edge starts."""
     low = step["before"] + SLEW_LOW * step["step"]
     high = step["before"] + SLEW_HIGH * step["step"]
     first = crossing(time, output, low, step["start"], step["end"])
     second = crossing(time, output, high, first, step["end"]) if first is not None else None
     if first is None or second is None or second <= first:
-        raise MeasurementError(f"{step['sense']} 500 mV step never passes {SLEW_LOW:.0%} and then {SLEW_HIGH:.0%}")
+        raise MeasurementError(f"{name}: {step['sense']} step never passes {SLEW_LOW:.0%} and then {SLEW_HIGH:.0%}")
     return (SLEW_HIGH - SLEW_LOW) * abs(step["step"]) / (second - first)
-
-
-def v3_level(time, wave, step):
-    """V3 over the final window after a 500 mV edge; it must hold still within V3_DRIFT."""
-    values = [v for t, v in zip(time, wave) if step["window"] <= t <= step["end"]]
-    if max(values) - min(values) > V3_DRIFT:
-        raise MeasurementError(f"V3 moves {(max(values) - min(values)) * 1e3:.3g} mV over the final window "
-                               f"after the {step['sense']} 500 mV edge, more than {V3_DRIFT * 1e3:g} mV")
-    return sum(values) / len(values)
 
 
 # ----------------------------------------------------------------------------
 # Figures
 # ----------------------------------------------------------------------------
+def slowest(steps, band):
+    return max(step["settle"][band] for step in steps) * 1e9
+
+
 def figures(folder, absent=()):
     data = read_run(folder, absent)
-    time = data["time"]
-    small = measure(data, *SMALL, (BAND, FINE_BAND))
-    large = measure(data, *LARGE, (BAND,))
-    rising = next(step for step in large if step["sense"] == "rising")
-    falling = next(step for step in large if step["sense"] == "falling")
+    follower = measure(data, FOLLOWER, (BAND, FINE_BAND))
+    capacitive = measure(data, CAPACITIVE, (BAND,))
+    loaded = measure(data, LOADED, (BAND,))
+    loaded_small = measure(data, LOADED_SMALL, (BAND,))
+    output = data[CAPACITIVE.output]
 
-    found = {
-        "sr_v_per_us":   min(slew(time, data[LARGE[1]], step) for step in large) / 1e6,
-        "ts50_ns":       max(step["settle"][BAND] for step in small) * 1e9,
-        "ts500_ns":      max(step["settle"][BAND] for step in large) * 1e9,
-        "ts50_fine_ns":  max(step["settle"][FINE_BAND] for step in small) * 1e9,
-        "overshoot_pct": max(step["overshoot"] for step in small + large) * 100,
+    return {
+        "sr_v_per_us":         min(slew(data["time"], output, step, CAPACITIVE.name) for step in capacitive) / 1e6,
+        "ts50_ns":             slowest(follower, BAND),
+        "ts500_ns":            slowest(capacitive, BAND),
+        "ts50_fine_ns":        slowest(follower, FINE_BAND),
+        "overshoot_pct":       max(step["overshoot"] for step in follower + capacitive) * 100,
+        "ts500_r100k_ns":      slowest(loaded, BAND),
+        "ts50_r100k_ns":       slowest(loaded_small, BAND),
+        "overshoot_r100k_pct": max(step["overshoot"] for step in loaded + loaded_small) * 100,
     }
-    if "v3" not in absent:
-        found["v3_low_v"] = v3_level(time, data[V3], falling)
-        found["v3_high_v"] = v3_level(time, data[V3], rising)
-    return found
 
 
 # ----------------------------------------------------------------------------
@@ -233,7 +242,7 @@ def main(argv):
     parser = argparse.ArgumentParser(prog="step_post", description="Figures of the step bench from its run folder.")
     parser.add_argument("folder", nargs="?", help="run folder (default: SIGNOFF_DIR)")
     parser.add_argument("--absent", action="append", default=[], choices=OPTIONAL,
-                        help="an inner node that the topology lacks, so its figures are not measured")
+                        help="an inner node that the topology lacks, so its file is not read")
     arguments = parser.parse_args(argv[1:])
     folder = arguments.folder or os.environ.get("SIGNOFF_DIR")
     if not folder:

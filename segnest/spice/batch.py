@@ -113,8 +113,9 @@ class Bench:
 LOOP  = Bench("loop", ("idd_ua",), "benches/loop_post.py", ("a0_db", "ugf_mhz", "pm_deg", "gm_db"))
 PSRR  = Bench("psrr", ("psrr_10k_db", "psrr_1meg_db"))
 STEP  = Bench("step", ("tail_min_v",), "benches/step_post.py",
-              ("sr_v_per_us", "ts50_ns", "ts500_ns", "ts50_fine_ns", "overshoot_pct", "v3_low_v", "v3_high_v"),
-              needs=(("tail_min_v", "tail"), ("v3_low_v", "v3"), ("v3_high_v", "v3")))
+              ("sr_v_per_us", "ts50_ns", "ts500_ns", "ts50_fine_ns", "overshoot_pct",
+               "ts500_r100k_ns", "ts50_r100k_ns", "overshoot_r100k_pct"),
+              needs=(("tail_min_v", "tail"),))
 NOISE = Bench("noise", ("vn_1k_nv", "vn_int_uv"))
 RING  = Bench("ring", ("ring_v1_mv", "ring_v2_mv", "v3_closed_v", "v3_open_v"),
               needs=(("v3_closed_v", "v3"), ("v3_open_v", "v3")))
