@@ -7,6 +7,7 @@ import subprocess
 import sys
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 from segnest import linear, spice
@@ -50,15 +51,20 @@ def pulse(source):
 
 
 @pytest.fixture(scope="module")
-def step(tmp_path_factory):
-    """The step bench at tt, with its post script's figures."""
+def step_run(tmp_path_factory):
+    """The step bench at tt: its run folder and its post script's figures."""
     folder = tmp_path_factory.mktemp("step")
     text = linear.run_bench("step", NETLIST, folder)
     found = {key: float(value) for key, value in FIGURE.findall(text)}
     post = subprocess.run([sys.executable, str(POST), str(folder)], capture_output=True, text=True)
     assert post.returncode == 0, post.stderr
     found.update((key, float(value)) for key, value in FIGURE.findall(post.stdout))
-    return found
+    return folder, found
+
+
+@pytest.fixture(scope="module")
+def step(step_run):
+    return step_run[1]
 
 
 @pytest.fixture(scope="module")
@@ -143,7 +149,7 @@ def linear_settling(point, tmp_path_factory):
     header = ["time", "v(in50)", "v(out50)"]
     rows = step_post.read_table(folder / "linear_tran.dat", header)
     data = {name: [row[index] for row in rows] for index, name in enumerate(header)}
-    edges = step_post.measure(data, *step_post.SMALL, (step_post.BAND, step_post.FINE_BAND))
+    edges = step_post.measure(data, step_post.FOLLOWER, (step_post.BAND, step_post.FINE_BAND))
     assert sorted(edge["sense"] for edge in edges) == ["falling", "rising"]
     return {band: max(edge["settle"][band] for edge in edges) * 1e9 for band in (step_post.BAND, step_post.FINE_BAND)}
 
@@ -154,3 +160,63 @@ def test_ts50_against_linear_model(step, linear_settling):
 
 def test_ts50_fine_against_linear_model(step, linear_settling):
     assert abs(step["ts50_fine_ns"] / linear_settling[step_post.FINE_BAND] - 1) < 0.2
+
+
+# ----------------------------------------------------------------------------
+# Settling read again from the written waves
+# ----------------------------------------------------------------------------
+# The plateau's last sample stands for its final value here, where the post
+# script takes a mean over the last fifth, and the band crossing is taken at
+# the sample, without interpolation.
+def band_exit_ns(folder, source, output):
+    """Greatest time from an input edge's midpoint to the output's last sample outside 1 % of its step."""
+    with open(folder / step_post.STEP_RUN) as text:
+        header = text.readline().split()
+    table = np.loadtxt(folder / step_post.STEP_RUN, skiprows=1)
+    assert table.shape[1] == len(header)
+    time, wave, out = table[:, 0], table[:, header.index(source)], table[:, header.index(output)]
+
+    middle = (wave.max() + wave.min()) / 2
+    above = wave > middle
+    crossings = np.flatnonzero(above[1:] != above[:-1])
+    assert len(crossings) == 2
+    midpoints = [time[n] + (middle - wave[n]) / (wave[n + 1] - wave[n]) * (time[n + 1] - time[n])
+                 for n in crossings]
+
+    # A plateau ends at its last sample on the input's level, before the next edge leaves it.
+    tolerance = 1e-6 * (wave.max() - wave.min())
+    levels = [wave[0], wave[(crossings[0] + crossings[1]) // 2]]
+    ends = [np.flatnonzero(np.abs(wave[:n] - level) < tolerance)[-1] for n, level in zip(crossings, levels)]
+    ends.append(len(time) - 1)
+    finals = out[ends]
+
+    found = []
+    for k, midpoint in enumerate(midpoints):
+        band = 0.01 * abs(finals[k + 1] - finals[k])
+        span = (time >= midpoint) & (np.arange(len(time)) <= ends[k + 1])
+        outside = np.flatnonzero(span & (np.abs(out - finals[k + 1]) > band))
+        assert len(outside) and outside[-1] < ends[k + 1]
+        found.append((time[outside[-1] + 1] - midpoint) * 1e9)
+    return max(found)
+
+
+@pytest.fixture(scope="module")
+def numpy_settling(step_run):
+    folder, found = step_run
+    again = {"ts50_ns": band_exit_ns(folder, "v(in50)", "v(out50)"),
+             "ts500_ns": band_exit_ns(folder, "v(in500)", "v(out500)")}
+    print()
+    for name in ("ts50_ns", "ts500_ns", "ts500_r100k_ns", "ts50_r100k_ns", "ts50_fine_ns", "sr_v_per_us",
+                 "overshoot_pct", "overshoot_r100k_pct", "tail_min_v"):
+        print(f"tt {name:<20} {found[name]:.6g}" + (f"   numpy {again[name]:.6g}" if name in again else ""))
+    return again
+
+
+@pytest.mark.parametrize("name", ["ts50_ns", "ts500_ns"])
+def test_settling_against_numpy(step, numpy_settling, name):
+    assert abs(step[name] / numpy_settling[name] - 1) <= 0.1
+
+
+def test_loaded_stage_settles_no_faster(step):
+    # The resistors on OUT add the detuned doublet to the capacitive stage's settling.
+    assert step["ts500_r100k_ns"] >= 0.95 * step["ts500_ns"]
