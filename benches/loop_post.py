@@ -5,6 +5,7 @@
 import math
 import os
 import sys
+from dataclasses import dataclass
 from pathlib import Path
 
 # The post scripts run from any folder under signoff's python3, so the shared reader
@@ -15,28 +16,69 @@ from wavedata import MeasurementError, read_table  # noqa: E402
 # ----------------------------------------------------------------------------
 # Bench contract
 # ----------------------------------------------------------------------------
-VOLTAGE_RUN = "loop_ac_v.dat"
-CURRENT_RUN = "loop_ac_i.dat"
-STEP_RUN    = "loop_tran.dat"
+@dataclass(frozen=True)
+class Follower:
+    """One follower of the deck: tag of its files and figures, its nodes and OUT less INP."""
+    tag:    str
+    about:  str
+    source: str
+    fb:     str
+    out:    str
+    probe:  str
+    shift:  float
 
-AC_HEADER   = ["frequency", "v(fb)", "v(fb)", "i(vprobe)", "i(vprobe)"]
-STEP_HEADER = ["time", "v(inp)", "v(out)"]
+    @property
+    def name(self):
+        return f"{self.tag or 'vcm'} follower ({self.about})"
+
+    def file(self, run):
+        return f"loop_{self.tag}_{run}.dat" if self.tag else f"loop_{run}.dat"
+
+    @property
+    def ac_header(self):
+        return ["frequency", f"v({self.fb})", f"v({self.fb})", f"i({self.probe})", f"i({self.probe})"]
+
+    @property
+    def step_header(self):
+        return ["time", f"v({self.source})", f"v({self.out})"]
+
+
+MIDDLE    = Follower("",   "OUT at VCM",          "inp",    "fb",    "out",    "vprobe",     0.0)
+LOW       = Follower("lo", "OUT at VCM - 0.25 V", "inp_lo", "fb_lo", "out_lo", "vprobe_lo", -0.25)
+HIGH      = Follower("hi", "OUT at VCM + 0.25 V", "inp_hi", "fb_hi", "out_hi", "vprobe_hi",  0.25)
+FOLLOWERS = (MIDDLE, LOW, HIGH)
+
+VOLTAGE_RUN = MIDDLE.file("ac_v")
+CURRENT_RUN = MIDDLE.file("ac_i")
+STEP_RUN    = MIDDLE.file("tran")
+
+AC_HEADER   = MIDDLE.ac_header
+STEP_HEADER = MIDDLE.step_header
 
 F_START           = 1.0
 F_STOP            = 10e9
 POINTS_PER_DECADE = 50
 MIN_SETTLE_S      = 1e-6
 DECAY_LIMIT       = 0.1
+LEVEL_TOLERANCE_V = 0.01
 START_PHASE_MIN   = -135.0
 START_PHASE_MAX   = 45.0
 PHASE_STEP_MAX    = 120.0
 
 
+def named(figure, tag):
+    """Figure name of a follower, such as pm_lo_deg for pm_deg of the lo follower."""
+    if not tag:
+        return figure
+    head, _, unit = figure.rpartition("_")
+    return f"{head}_{tag}_{unit}"
+
+
 # ----------------------------------------------------------------------------
 # Reading
 # ----------------------------------------------------------------------------
-def read_sweep(path):
-    rows = read_table(path, AC_HEADER)
+def read_sweep(path, header=AC_HEADER):
+    rows = read_table(path, header)
     if len(rows) < 2:
         raise MeasurementError(f"{path.name}: {len(rows)} points")
     first, last = rows[0][0], rows[-1][0]
@@ -61,11 +103,12 @@ def tian(v1, i1, v2, i2):
     return -1 / (1 - 1 / d)
 
 
-def loop_gain(folder):
-    freq, v1, i1 = read_sweep(Path(folder) / VOLTAGE_RUN)
-    freq2, v2, i2 = read_sweep(Path(folder) / CURRENT_RUN)
+def loop_gain(folder, follower=MIDDLE):
+    voltage_run, current_run = follower.file("ac_v"), follower.file("ac_i")
+    freq, v1, i1 = read_sweep(Path(folder) / voltage_run, follower.ac_header)
+    freq2, v2, i2 = read_sweep(Path(folder) / current_run, follower.ac_header)
     if len(freq) != len(freq2) or any(abs(a - b) > 1e-9 * a for a, b in zip(freq, freq2)):
-        raise MeasurementError(f"{VOLTAGE_RUN} and {CURRENT_RUN} have different frequency grids")
+        raise MeasurementError(f"{voltage_run} and {current_run} have different frequency grids")
     gain = []
     for f, a, b, c, d in zip(freq, v1, i1, v2, i2):
         try:
@@ -128,8 +171,9 @@ def inversions(freq, phase, magnitude):
     return found
 
 
-def margins(freq, gain):
-    """Figures and notes of one loop gain; raises MeasurementError on a failed measurement."""
+def margins(freq, gain, tag=""):
+    """Figures and notes of one loop gain, named for the follower of tag; raises MeasurementError on a failed
+    measurement."""
     if any(value == 0 for value in gain):
         raise MeasurementError("loop gain is zero at some frequency")
     magnitude = [20 * math.log10(abs(value)) for value in gain]
@@ -149,7 +193,8 @@ def margins(freq, gain):
     ugf = unity[-1][0]
     notes = []
     if len(unity) > 1:
-        notes.append(f"|T| crosses 0 dB {len(unity)} times, ugf_mhz is the last crossing and pm_deg the least margin")
+        notes.append(f"|T| crosses 0 dB {len(unity)} times, {named('ugf_mhz', tag)} is the last crossing"
+                     f" and {named('pm_deg', tag)} the least margin")
 
     inverted = inversions(freq, phase, magnitude)
     if inverted:
@@ -158,14 +203,14 @@ def margins(freq, gain):
         above = [n for n in range(len(freq)) if freq[n] > ugf]
         worst = min(above, key=lambda n: phase[n])
         gm = -magnitude[worst]
-        notes.append(f"phase never reaches -180 deg, so gm_db is -|T| at the most negative phase above the UGF "
-                     f"({phase[worst]:.1f} deg at {freq[worst] / 1e6:.4g} MHz)")
+        notes.append(f"phase never reaches -180 deg, so {named('gm_db', tag)} is -|T| at the most negative phase"
+                     f" above the UGF ({phase[worst]:.1f} deg at {freq[worst] / 1e6:.4g} MHz)")
 
     figures = {
-        "a0_db":   magnitude[0],
-        "ugf_mhz": ugf / 1e6,
-        "pm_deg":  min(180 + angle for _, angle in unity),
-        "gm_db":   gm,
+        named("a0_db", tag):   magnitude[0],
+        named("ugf_mhz", tag): ugf / 1e6,
+        named("pm_deg", tag):  min(180 + angle for _, angle in unity),
+        named("gm_db", tag):   gm,
     }
     return figures, notes
 
@@ -196,13 +241,23 @@ def decay_ratio(time, source, output):
     return (max(late) - min(late)) / 2 / excursion
 
 
-def check_decay(folder):
-    rows = read_table(Path(folder) / STEP_RUN, STEP_HEADER)
+def check_level(source, output, shift):
+    """OUT before the step must sit at INP plus the follower's shift, or the probe source is not in its place."""
+    level = source[0] + shift
+    if not abs(output[0] - level) <= LEVEL_TOLERANCE_V:
+        raise MeasurementError(f"OUT sits at {output[0]:.4g} V before the step, expected {level:.4g} V "
+                               f"within {LEVEL_TOLERANCE_V * 1e3:g} mV")
+
+
+def check_decay(folder, follower=MIDDLE):
+    step_run = follower.file("tran")
+    rows = read_table(Path(folder) / step_run, follower.step_header)
     if len(rows) < 2:
-        raise MeasurementError(f"{STEP_RUN}: {len(rows)} points")
+        raise MeasurementError(f"{step_run}: {len(rows)} points")
     time = [row[0] for row in rows]
     source = [row[1] for row in rows]
     output = [row[2] for row in rows]
+    check_level(source, output, follower.shift)
 
     # Ringing decays when OUT's half peak-to-peak over the last quarter after the step is
     # at most DECAY_LIMIT times its largest distance from that midpoint over the first quarter.
@@ -211,6 +266,24 @@ def check_decay(folder):
         raise MeasurementError(f"ringing at OUT does not decay: late swing is {ratio:.3g} of the early "
                                f"excursion (limit {DECAY_LIMIT}), so the AC margins are not printed")
     return ratio
+
+
+def measure(folder):
+    """Figures and notes of every follower; the first failure of any follower is raised, naming it."""
+    figures, notes = {}, []
+    for follower in FOLLOWERS:
+        try:
+            check_decay(folder, follower)
+        except MeasurementError as error:
+            raise MeasurementError(f"{follower.name}: {error}") from None
+    for follower in FOLLOWERS:
+        try:
+            found, remarks = margins(*loop_gain(folder, follower), follower.tag)
+        except MeasurementError as error:
+            raise MeasurementError(f"{follower.name}: {error}") from None
+        figures.update(found)
+        notes += [f"{follower.name}: {remark}" for remark in remarks]
+    return figures, notes
 
 
 # ----------------------------------------------------------------------------
@@ -226,8 +299,7 @@ def main(argv):
         return 2
 
     try:
-        check_decay(folder)
-        figures, notes = margins(*loop_gain(folder))
+        figures, notes = measure(folder)
     except MeasurementError as error:
         print(f"loop_post: {error}", file=sys.stderr)
         return 1

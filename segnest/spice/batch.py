@@ -110,7 +110,7 @@ class Bench:
         return {figure: node for figure, node in self.needs if node not in block.NODES[topology]}
 
 
-LOOP  = Bench("loop", ("idd_ua",), "benches/loop_post.py", ("a0_db", "ugf_mhz", "pm_deg", "gm_db"))
+LOOP  = Bench("loop", ("idd_ua",), "benches/loop_post.py", ("a0_db", "ugf_mhz", "pm_deg", "gm_db", "a0_lo_db", "ugf_lo_mhz", "pm_lo_deg", "gm_lo_db", "a0_hi_db", "ugf_hi_mhz", "pm_hi_deg", "gm_hi_db"))
 PSRR  = Bench("psrr", ("psrr_10k_db", "psrr_1meg_db"))
 STEP  = Bench("step", ("tail_min_v",), "benches/step_post.py",
               ("sr_v_per_us", "ts50_ns", "ts500_ns", "ts50_fine_ns", "overshoot_pct", "v3_low_v", "v3_high_v"),
