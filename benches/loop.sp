@@ -31,11 +31,12 @@ iprobe     0         fb        dc 0      ac 0
 * ----------------------------------------------------------------------------
 * Followers with OUT at the ends of the output range
 * ----------------------------------------------------------------------------
-* INP stays at VCM, because a follower driven to 0.35 V would starve the tail of
-* its input pair. The DC value of the probe source sets INN = OUT + v(vprobe), so
-* OUT sits at VCM - 0.25 V (lo) and VCM + 0.25 V (hi). The loop still closes through
-* the probe with feedback factor 1, the worst case for stability. Each follower has
-* its own supply and reference, so idd_ua is the current of the VCM follower alone.
+* INP stays at VCM, because with INP at 0.35 V the tail device of the input pair
+* leaves saturation. OUT is moved by the DC value of the probe source instead. With
+* 0.25 V INN sits at OUT + 0.25 V, so OUT = VCM - 0.25 V (lo), and -0.25 V gives
+* OUT = VCM + 0.25 V (hi). The feedback factor stays 1, the worst case for stability.
+* Each follower has its own supply and reference source, so idd_ua is the current of
+* the VCM follower alone.
 vdd_lo     vdd_lo    0         {vdd}
 ibias_lo   vdd_lo    ibias_lo  {ibias}
 vinp_lo    inp_lo    0         dc {vcm} pulse({vcm} {vcm+0.003} 50n 0.1n 0.1n 10u 20u)
