@@ -132,7 +132,11 @@ def write_rows(path, header, rows):
     path.write_text("\n".join(lines) + "\n")
 
 
-def write_sweep(folder, freq, loop):
+FOLLOWERS = loop_post.FOLLOWERS
+ENDS      = (loop_post.LOW, loop_post.HIGH)
+
+
+def write_sweep(folder, freq, loop, followers=FOLLOWERS):
     # Probe readings of a unilateral break with equal unit admittances on both
     # sides and forward admittance 2T, which the probe formula turns back into T.
     voltage_rows, current_rows = [], []
@@ -140,18 +144,22 @@ def write_sweep(folder, freq, loop):
         u = 1 / (2 + 2 * t)
         voltage_rows.append([f, u.real, u.imag, -u.real, -u.imag])
         current_rows.append([f, u.real, u.imag, 1 - u.real, -u.imag])
-    write_rows(folder / loop_post.VOLTAGE_RUN, loop_post.AC_HEADER, voltage_rows)
-    write_rows(folder / loop_post.CURRENT_RUN, loop_post.AC_HEADER, current_rows)
+    for follower in followers:
+        write_rows(folder / follower.file("ac_v"), follower.ac_header, voltage_rows)
+        write_rows(folder / follower.file("ac_i"), follower.ac_header, current_rows)
 
 
-def write_model(folder, factors, per_decade=100):
+def write_model(folder, factors, per_decade=100, followers=FOLLOWERS):
     freq = frequencies(per_decade)
-    write_sweep(folder, freq, [evaluate(factors, f)[0] for f in freq])
+    write_sweep(folder, freq, [evaluate(factors, f)[0] for f in freq], followers)
     return freq
 
 
-def write_step(folder, rows):
-    write_rows(folder / loop_post.STEP_RUN, loop_post.STEP_HEADER, rows)
+# OUT of an end follower sits its own shift away from INP, so the rows are moved by it.
+def write_step(folder, rows, followers=FOLLOWERS):
+    for follower in followers:
+        write_rows(folder / follower.file("tran"), follower.step_header,
+                   [[t, source, out + follower.shift] for t, source, out in rows])
 
 
 def settled_step(t_stop=1.5e-6, t_step=50e-9, step=3e-3, tau=10e-9, dt=0.2e-9):
@@ -212,6 +220,12 @@ def figures(result):
 
 def notes(result):
     return [line for line in result.stdout.splitlines() if line.startswith("note:")]
+
+
+def notes_of(result, follower):
+    """Notes of one follower, without the name that leads each."""
+    lead = f"note: {follower.name}: "
+    return [line[len(lead):] for line in notes(result) if line.startswith(lead)]
 
 
 def assert_failed(result, words):
@@ -394,8 +408,11 @@ def test_two_pole_fallback(tmp_path):
     top = evaluate(TWO_POLE, 10e9)[0]
     assert figures(result)["gm_db"] == pytest.approx(-20 * math.log10(abs(top)), abs=1e-3)
     assert figures(result)["gm_db"] > 60
-    assert len(notes(result)) == 1
-    assert notes(result)[0].startswith("note: phase never reaches -180 deg")
+    assert len(notes(result)) == 3
+    for follower in FOLLOWERS:
+        assert len(notes_of(result, follower)) == 1
+        assert notes_of(result, follower)[0].startswith(
+            f"phase never reaches -180 deg, so {loop_post.named('gm_db', follower.tag)} is")
 
 
 @pytest.mark.parametrize("factors, place", [(DIP_BELOW, "below"), (DIP_ABOVE, "between")],
@@ -415,7 +432,7 @@ def test_fallback_least_phase_above_ugf(tmp_path, factors, place):
     result = bench(tmp_path, factors)
     assert result.returncode == 0, result.stderr
     assert figures(result)["gm_db"] == pytest.approx(gm, abs=0.2)
-    assert notes(result)[0].startswith("note: phase never reaches -180 deg")
+    assert notes_of(result, loop_post.MIDDLE)[0].startswith("phase never reaches -180 deg")
 
 
 @pytest.mark.parametrize("clearance", [0.1, -0.1], ids=["above-180", "below-180"])
@@ -613,7 +630,8 @@ def test_folder_from_environment(tmp_path):
     environment = dict(os.environ, SIGNOFF_DIR=str(tmp_path))
     result = run_post(env=environment)
     assert result.returncode == 0, result.stderr
-    assert set(figures(result)) == {"a0_db", "ugf_mhz", "pm_deg", "gm_db"}
+    assert set(figures(result)) == {"a0_db", "ugf_mhz", "pm_deg", "gm_db", "a0_lo_db", "ugf_lo_mhz", "pm_lo_deg",
+                                    "gm_lo_db", "a0_hi_db", "ugf_hi_mhz", "pm_hi_deg", "gm_hi_db"}
 
 
 # ----------------------------------------------------------------------------
@@ -691,6 +709,177 @@ def test_output_does_not_move(tmp_path):
 
 
 # ----------------------------------------------------------------------------
+# Followers at the ends of the output range
+# ----------------------------------------------------------------------------
+def test_figure_names():
+    assert [loop_post.named("ugf_mhz", tag) for tag in ("", "lo", "hi")] == ["ugf_mhz", "ugf_lo_mhz", "ugf_hi_mhz"]
+    assert loop_post.named("a0_db", "lo") == "a0_lo_db"
+
+
+def ends_bench(tmp_path, factors, follower, per_decade=100):
+    """TWO_POLE for every follower but one, which gets factors."""
+    others = [other for other in FOLLOWERS if other != follower]
+    write_model(tmp_path, TWO_POLE, followers=others)
+    write_model(tmp_path, factors, per_decade, followers=[follower])
+    write_step(tmp_path, settled_step())
+    return run_post(tmp_path)
+
+
+@pytest.mark.parametrize("ratio, passes", [(0.099, True), (0.101, False)])
+@pytest.mark.parametrize("follower", FOLLOWERS, ids=lambda follower: follower.tag or "vcm")
+def test_decay_of_one_follower(tmp_path, follower, ratio, passes):
+    write_model(tmp_path, TWO_POLE)
+    write_step(tmp_path, settled_step())
+    write_step(tmp_path, ringing_step(ratio), followers=[follower])
+    result = run_post(tmp_path)
+    if passes:
+        assert result.returncode == 0, result.stderr
+        assert len(figures(result)) == 12
+    else:
+        assert_failed(result, f"{follower.name}: ringing at OUT does not decay")
+
+
+@pytest.mark.parametrize("factors, least", [(RESONANCE_LAST, 2), (RESONANCE_FIRST, 0)],
+                         ids=["least-last", "least-first"])
+@pytest.mark.parametrize("follower", ENDS, ids=lambda follower: follower.tag)
+def test_least_pm_of_end_follower(tmp_path, follower, factors, least):
+    unity, _ = reference_margins(factors)
+    margins = [pm for _, pm in unity]
+    assert margins.index(min(margins)) == least
+
+    result = ends_bench(tmp_path, factors, follower)
+    assert result.returncode == 0, result.stderr
+    found = figures(result)
+    assert found[loop_post.named("pm_deg", follower.tag)] == pytest.approx(min(margins), abs=0.3)
+    assert found[loop_post.named("ugf_mhz", follower.tag)] == pytest.approx(unity[-1][0] / 1e6, rel=5e-3)
+    assert found["pm_deg"] == pytest.approx(reference_margins(TWO_POLE)[0][0][1], abs=0.3)
+    assert notes_of(result, follower)[0] == (f"|T| crosses 0 dB 3 times, ugf_{follower.tag}_mhz is the last crossing"
+                                             f" and pm_{follower.tag}_deg the least margin")
+    assert sum("crosses 0 dB" in line for line in notes(result)) == 1
+
+
+@pytest.mark.parametrize("damping, least", [(-0.1, 0), (-0.01, 1)], ids=["least-first", "least-second"])
+@pytest.mark.parametrize("follower", ENDS, ids=lambda follower: follower.tag)
+def test_least_gm_of_end_follower(tmp_path, follower, damping, least):
+    factors = inverted_twice(damping)
+    _, inverted = reference_margins(factors)
+    margins = [gm for _, gm in inverted]
+    assert margins.index(min(margins)) == least
+
+    # The resonance at damping 0.01 is 2 % wide, so this sweep is denser than the bench's.
+    result = ends_bench(tmp_path, factors, follower, per_decade=1000)
+    assert result.returncode == 0, result.stderr
+    found = figures(result)
+    assert found[loop_post.named("gm_db", follower.tag)] == pytest.approx(min(margins), abs=0.2)
+    assert notes_of(result, follower) == []
+    assert found["gm_db"] == pytest.approx(-20 * math.log10(abs(evaluate(TWO_POLE, 10e9)[0])), abs=1e-3)
+
+
+# Three loops of one unity crossing each. The vcm and lo loops cross -180 deg once, the hi
+# loop never does, so its GM comes from the fallback and only it carries a note.
+SEPARATE = {
+    "":   [gain(1e4), pole(1e3), pole(20e6), pole(200e6)],
+    "lo": [gain(3e3), pole(2e3), pole(30e6), pole(300e6)],
+    "hi": [gain(2e4), pole(1e3), pole(60e6)],
+}
+
+
+def separate_reference(tag):
+    factors = SEPARATE[tag]
+    unity, inverted = reference_margins(factors)
+    assert len(unity) == 1
+    gm = min(value for _, value in inverted) if inverted else fallback_reference(factors)[1]
+    return {"a0_db": 20 * math.log10(abs(evaluate(factors, 1.0)[0])), "ugf_mhz": unity[0][0] / 1e6,
+            "pm_deg": unity[0][1], "gm_db": gm}
+
+
+def test_each_follower_has_its_own_figures(tmp_path):
+    for follower in FOLLOWERS:
+        write_model(tmp_path, SEPARATE[follower.tag], followers=[follower])
+    write_step(tmp_path, settled_step())
+    result = run_post(tmp_path)
+    assert result.returncode == 0, result.stderr
+    found = figures(result)
+    assert len(found) == 12
+
+    expected = {tag: separate_reference(tag) for tag in SEPARATE}
+    tolerance = {"a0_db": 0.01, "ugf_mhz": 0.05, "pm_deg": 0.3, "gm_db": 0.2}
+    for name, limit in tolerance.items():
+        values = sorted(reference[name] for reference in expected.values())
+        assert min(b - a for a, b in zip(values, values[1:])) > 10 * limit, name
+        for tag, reference in expected.items():
+            assert found[loop_post.named(name, tag)] == pytest.approx(reference[name], abs=limit), (name, tag)
+
+    assert notes_of(result, loop_post.MIDDLE) == [] and notes_of(result, loop_post.LOW) == []
+    assert len(notes(result)) == 1
+    assert notes_of(result, loop_post.HIGH)[0].startswith("phase never reaches -180 deg, so gm_hi_db is")
+
+
+def drop_column(path, line):
+    spoil(path, line, lambda s: s.rsplit(None, 1)[0])
+
+
+def garble(path, line):
+    spoil(path, line, lambda s: s.replace(s.split()[1], s.split()[1][:5] + "#x!", 1))
+
+
+# Each damage takes the follower and the folder, and names the words of the failure.
+END_BROKEN = {
+    "voltage-column-missing": (lambda f, d: drop_column(d / f.file("ac_v"), 300), "4 columns"),
+    "current-column-missing": (lambda f, d: drop_column(d / f.file("ac_i"), 7), "4 columns"),
+    "step-column-missing":    (lambda f, d: drop_column(d / f.file("tran"), 100), "2 columns"),
+    "voltage-garbled":        (lambda f, d: garble(d / f.file("ac_v"), 300), "not a number"),
+    "current-garbled":        (lambda f, d: garble(d / f.file("ac_i"), 900), "not a number"),
+    "step-garbled":           (lambda f, d: garble(d / f.file("tran"), 40), "not a number"),
+    "voltage-run-missing":    (lambda f, d: (d / f.file("ac_v")).unlink(), "_ac_v.dat is missing"),
+    "step-missing":           (lambda f, d: (d / f.file("tran")).unlink(), "_tran.dat is missing"),
+    "header-of-vcm":          (lambda f, d: spoil(d / f.file("ac_i"), 0, lambda s: s.replace(f.fb, "fb")), "header"),
+    "step-header-of-vcm":     (lambda f, d: spoil(d / f.file("tran"), 0, lambda s: s.replace(f.out, "out")),
+                               "header"),
+    "nan":                    (lambda f, d: spoil(d / f.file("ac_v"), 400,
+                                                  lambda s: s.replace(s.split()[3], "nan")), "not finite"),
+}
+
+
+@pytest.mark.parametrize("name", END_BROKEN)
+@pytest.mark.parametrize("follower", ENDS, ids=lambda follower: follower.tag)
+def test_broken_input_of_end_follower(tmp_path, follower, name):
+    write_model(tmp_path, TWO_POLE)
+    write_step(tmp_path, settled_step())
+    assert run_post(tmp_path).returncode == 0
+
+    damage, words = END_BROKEN[name]
+    damage(follower, tmp_path)
+    result = run_post(tmp_path)
+    assert_failed(result, words)
+    assert f"{follower.name}: loop_{follower.tag}_" in result.stderr
+
+
+# OUT must sit at INP plus the follower's shift within 10 mV before the step.
+@pytest.mark.parametrize("error, passes", [(9.9e-3, True), (10.1e-3, False), (-9.9e-3, True), (-10.1e-3, False)])
+@pytest.mark.parametrize("follower", FOLLOWERS, ids=lambda follower: follower.tag or "vcm")
+def test_output_level(tmp_path, follower, error, passes):
+    write_model(tmp_path, TWO_POLE)
+    write_step(tmp_path, settled_step())
+    write_step(tmp_path, [[t, source, out + error] for t, source, out in settled_step()], followers=[follower])
+    result = run_post(tmp_path)
+    if passes:
+        assert result.returncode == 0, result.stderr
+    else:
+        assert_failed(result, f"{follower.name}: OUT sits at")
+
+
+# The lo follower's files hold the hi follower's level, as from a probe source of the wrong sign.
+def test_output_level_of_the_other_end(tmp_path):
+    write_model(tmp_path, TWO_POLE)
+    write_step(tmp_path, settled_step())
+    low, high = loop_post.LOW, loop_post.HIGH
+    write_rows(tmp_path / low.file("tran"), low.step_header,
+               [[t, source, out + high.shift] for t, source, out in settled_step()])
+    assert_failed(run_post(tmp_path), f"{low.name}: OUT sits at 0.85 V before the step, expected 0.35 V")
+
+
+# ----------------------------------------------------------------------------
 # Review case 1: good AC margins, growing transient
 # ----------------------------------------------------------------------------
 def follower_step(unity_hz, natural_hz, damping, real_hz,
@@ -764,9 +953,10 @@ def deck_parameters(text):
     return found
 
 
-def known_factors(p):
+def known_factors(p, tag=""):
     r3 = 1 / (1 / p["r3"] + 1 / p["rb"])
-    return [gain(p["gm1"] * p["r1"] * p["gm2"] * p["r2"] * p["gm3"] * r3),
+    gm3 = p[f"gm3_{tag}" if tag else "gm3"]
+    return [gain(p["gm1"] * p["r1"] * p["gm2"] * p["r2"] * gm3 * r3),
             pole(1 / (2 * math.pi * p["r1"] * p["c1"])),
             pole(1 / (2 * math.pi * p["r2"] * p["c2"])),
             pole(1 / (2 * math.pi * r3 * (p["c3"] + p["cb"])))]
@@ -787,12 +977,30 @@ def test_probe_on_known_loop(tmp_path):
     voltage_only = -(v1[0] - 1) / v1[0]
     assert abs(20 * math.log10(abs(voltage_only / loop[0]))) > 5
 
-    unity, inverted = reference_margins(factors)
-    assert len(unity) == 1 and len(inverted) == 1
+
+# Three loops that differ in gm3, one per follower, each probed with the DC value of its follower.
+def test_probe_on_three_known_loops(tmp_path):
+    deck = CASES / "h2_loop_known.sp"
+    runner.run(deck.read_text(), tmp_path, "h2_loop_known")
     result = run_post(tmp_path)
     assert result.returncode == 0, result.stderr
     found = figures(result)
-    assert found["a0_db"] == pytest.approx(20 * math.log10(abs(evaluate(factors, 1.0)[0])), abs=0.01)
-    assert found["ugf_mhz"] == pytest.approx(unity[-1][0] / 1e6, rel=5e-3)
-    assert found["pm_deg"] == pytest.approx(unity[-1][1], abs=0.3)
-    assert found["gm_db"] == pytest.approx(inverted[0][1], abs=0.2)
+    assert len(found) == 12
+
+    for follower in FOLLOWERS:
+        factors = known_factors(deck_parameters(deck.read_text()), follower.tag)
+        freq, loop = loop_post.loop_gain(tmp_path, follower)
+        for f, t in zip(freq, loop):
+            assert abs(t / evaluate(factors, f)[0] - 1) < 1e-6, f"{follower.name} at {f:g} Hz"
+
+        unity, inverted = reference_margins(factors)
+        assert len(unity) == 1 and len(inverted) == 1
+        assert found[loop_post.named("a0_db", follower.tag)] == pytest.approx(
+            20 * math.log10(abs(evaluate(factors, 1.0)[0])), abs=0.01)
+        assert found[loop_post.named("ugf_mhz", follower.tag)] == pytest.approx(unity[-1][0] / 1e6, rel=5e-3)
+        assert found[loop_post.named("pm_deg", follower.tag)] == pytest.approx(unity[-1][1], abs=0.3)
+        assert found[loop_post.named("gm_db", follower.tag)] == pytest.approx(inverted[0][1], abs=0.2)
+
+    # The loops lie far enough apart that a follower read from another's files would show.
+    margins = sorted(found[loop_post.named("pm_deg", follower.tag)] for follower in FOLLOWERS)
+    assert min(b - a for a, b in zip(margins, margins[1:])) > 5
