@@ -26,12 +26,26 @@ def run(bench, folder):
     return linear.run_bench(bench, folder / "amp3.spice", folder)
 
 
-def test_loop_bench_prints_no_figure(undamped):
+@pytest.fixture(scope="module")
+def loop_run(undamped):
     run("loop", undamped)
-    post = subprocess.run([sys.executable, str(ROOT / "benches" / "loop_post.py"), str(undamped)], capture_output=True, text=True)
+    return undamped
+
+
+def test_loop_bench_prints_no_figure(loop_run):
+    post = subprocess.run([sys.executable, str(ROOT / "benches" / "loop_post.py"), str(loop_run)], capture_output=True, text=True)
     assert post.returncode != 0
     assert "does not decay" in post.stderr
-    assert "pm_deg" not in post.stdout
+    assert post.stdout == ""
+
+
+# The post script stops at the first follower that rings, so each is held to the check alone.
+@pytest.mark.parametrize("tag", ["", "lo", "hi"], ids=["vcm", "lo", "hi"])
+def test_every_follower_rings(loop_run, tag):
+    post = linear.loop_post()
+    follower = next(follower for follower in post.FOLLOWERS if follower.tag == tag)
+    with pytest.raises(post.MeasurementError, match="does not decay"):
+        post.check_decay(loop_run, follower)
 
 
 def test_ring_bench_exceeds_its_goal(undamped):
