@@ -119,7 +119,11 @@ NOISE = Bench("noise", ("vn_1k_nv", "vn_int_uv"))
 RING  = Bench("ring", ("ring_v1_mv", "ring_v2_mv", "v3_closed_v", "v3_open_v"),
               needs=(("v3_closed_v", "v3"), ("v3_open_v", "v3")))
 AC    = Bench("ac", ("a0_ol_db", "ugf_ol_mhz"))
-BENCHES = {bench.name: bench for bench in (LOOP, PSRR, STEP, NOISE, RING, AC)}
+MARGINS = Bench("margins", ("m9_lo_mv", "m12_lo_mv", "v3_lo_v", "m9_mid_mv", "m12_mid_mv", "v3_mid_v", "m9_hi_mv",
+                            "m12_hi_mv", "v3_hi_v", "out_lo_v", "out_mid_v", "out_hi_v"),
+                needs=tuple((f"{name}_{level}_{unit}", "v3") for level in ("lo", "mid", "hi")
+                            for name, unit in (("m9", "mv"), ("m12", "mv"), ("v3", "v"))))
+BENCHES = {bench.name: bench for bench in (LOOP, PSRR, STEP, NOISE, RING, AC, MARGINS)}
 
 
 def known_figures(topology):
