@@ -10,7 +10,8 @@ COMMANDS = {
     "render":   ("segnest.render",       "write a sized netlist from a sizes file"),
     "gmid":     ("segnest.sizing.gmid",  "sweep the gm/ID tables of the specification's corners"),
     "evaluate": ("segnest.evaluate",     "simulate the current sizes at every corner and write the report"),
-    "mc":       ("segnest.montecarlo",   "offset over mismatch samples, each a fresh parse of netlist and models"),
+    "mc":       ("segnest.montecarlo",   "offset or margins over mismatch samples, each a fresh parse of netlist"
+                                         " and models"),
 }
 
 

@@ -299,7 +299,7 @@ def counted_samples(monkeypatch, failing, barrier=None):
         Path(folder).mkdir(parents=True)
         if index in failing:
             raise montecarlo.MonteCarloError(f"{folder}: stand-in failure")
-        return montecarlo.Sample(index, montecarlo.seed(index), Path(folder), float(index), 1)
+        return montecarlo.Sample(index, montecarlo.seed(index), Path(folder), {"vos_mv": float(index)}, 1)
 
     monkeypatch.setattr(montecarlo, "run_sample", run_sample)
     return started
@@ -339,21 +339,38 @@ def test_montecarlo_does_not_import_evaluate():
 
 
 # ----------------------------------------------------------------------------
-# Mismatch section of the tt library
+# Mismatch section of the corner's process
 # ----------------------------------------------------------------------------
 class Twice:
     """The tt corner with its transistor library named twice."""
     tt = corners.parse("tt")
-    vdd = tt.vdd
+    name, process, vdd = tt.name, tt.process, tt.vdd
 
     def header(self):
         return [*self.tt.header(), montecarlo.NOMINAL]
 
 
-@pytest.mark.parametrize("corner", [corners.parse("ss"), corners.parse("ff_hot"), Twice()])
-def test_corner_without_exactly_one_tt_library_fails(corner):
+class Without:
+    """The ss corner without its transistor library."""
+    ss = corners.parse("ss")
+    name, process, vdd = ss.name, ss.process, ss.vdd
+
+    def header(self):
+        return self.ss.header()[1:]
+
+
+@pytest.mark.parametrize("corner", [Twice(), Without()])
+def test_corner_without_exactly_one_transistor_library_fails(corner):
     with pytest.raises(montecarlo.MonteCarloError, match="mismatch section cannot be put in"):
         montecarlo.sample_deck(NETLIST, "amp3", 1001, batch.SIGNOFF, corner)
+
+
+@pytest.mark.parametrize("name, section", [("ss", "mos_ss_mismatch"), ("ff_hot", "mos_ff_mismatch"),
+                                           ("fs_cold", "mos_fs_mismatch")])
+def test_other_process_reads_its_own_mismatch_section(name, section):
+    lines = montecarlo.sample_deck(NETLIST, "amp3", 1001, batch.SIGNOFF, corners.parse(name)).splitlines()
+    transistors = [line for line in lines if line.startswith(".lib cornerMOSlv.lib")]
+    assert transistors == [f".lib cornerMOSlv.lib {section}"]
 
 
 # ----------------------------------------------------------------------------
