@@ -36,8 +36,6 @@ cl      out     0       {cl}
 xdut    vdd     0       inp     inn     out     ibias   amp3
 
 .control
-* Each scalar has a print of its own, because a print of several comes out as a table.
-
 * OUT at 0.35 V, set again because an alter outlives the reset between candidates
 alter vin dc = -0.35
 op
