@@ -39,7 +39,10 @@ TRANSISTORS = {
     "m11": ("nmos", "d10",   "d10",   "VSS"),
     "m12": ("nmos", "v3",    "d10",   "VSS"),
 }
-PASSIVES = {"cc": "cmim", "cd": "cmim", "rd": "rppd"}
+# DC path of V3, one rppd segment between each two neighbours
+DC_PATH  = ["v3", "nb1", "nb2", "nb3", "nb4", "nb5", "pb"]
+SEGMENTS = [f"rb{index}" for index in range(1, len(DC_PATH))]
+PASSIVES = {"cc": "cmim", "cd": "cmim", "rd": "rppd"} | {name: "rppd" for name in SEGMENTS}
 
 # top plate, bottom plate
 CC_NETS = ("v1", "v3")
@@ -100,6 +103,10 @@ TOP_VIA_SET   = 2.00     # top-plate via_stack centre to the bottom plate
 PLATE_MARGIN  = 0.60     # Metal5 beyond MIM in the cmim PCell
 TOP_INSET     = 0.40     # TopMetal1 inside MIM in the cmim PCell
 TOP_PAD       = 1.05     # half of the 2x2 TopVia1 stack
+SEGMENT_GAP   = 0.60     # between two rppd SalBlocks, Sal.b is 0.42
+WELL_GAP      = 1.00     # NWell to the lowest rppd SalBlock, keeps the body on the substrate
+RISER_INSET   = 1.00     # DC path risers inside the edge of the CC plate
+PATH_JOG      = 0.80     # pb riser to the right of the v3 riser
 
 
 # Errors are raised as exceptions, because klayout -zz exits with status 0
@@ -336,8 +343,9 @@ class Capacitor:
 
 
 class Resistor:
-    def __init__(self, canvas, spec):
+    def __init__(self, canvas, spec, nets):
         self.canvas = canvas
+        self.nets = nets
         self.cell = canvas.pcell("rppd", {"w": um(spec["w"]), "l": um(spec["l"]), "b": "0"})
         # laid along x: R90 turns the PCell's length from y to -x
         self.rotation = 1
@@ -355,19 +363,91 @@ class Resistor:
     def height(self):
         return self.bbox.height()
 
+    @property
+    def reach(self):
+        return snap(self.pads[-1].center().x - self.bbox.left)
+
+    def pad_boxes(self):
+        shift = pya.DVector(self.x - self.bbox.left, self.y - self.bbox.bottom)
+        return [self.pads[0].moved(shift), self.pads[-1].moved(shift)]
+
     def pad_centres(self):
-        dx, dy = self.x - self.bbox.left, self.y - self.bbox.bottom
-        return [(snap(p.center().x + dx), snap(p.center().y + dy)) for p in (self.pads[0], self.pads[-1])]
+        return [(snap(pad.center().x), snap(pad.center().y)) for pad in self.pad_boxes()]
+
+    def pad_of(self, net):
+        return self.pad_boxes()[self.nets.index(net)]
 
     def pins(self):
-        return [(net, x) for net, (x, _) in zip(RD_NETS, self.pad_centres())]
+        return [(net, x) for net, (x, _) in zip(self.nets, self.pad_centres())]
+
+    def place(self):
+        self.canvas.place(self.cell, self.x - self.bbox.left, self.y - self.bbox.bottom, self.rotation)
 
     def draw(self, tracks):
         canvas = self.canvas
-        canvas.place(self.cell, self.x - self.bbox.left, self.y - self.bbox.bottom, self.rotation)
-        for net, (x, y) in zip(RD_NETS, self.pad_centres()):
+        self.place()
+        for net, (x, y) in zip(self.nets, self.pad_centres()):
             canvas.cut("Via1", x, y)
             canvas.box("Metal2", x - RISER / 2, y - 0.145, x + RISER / 2, tracks[net] + TRACK / 2)
+            canvas.cut("Via2", x, tracks[net])
+
+
+class DcPath:
+    """rb1 to rb6 stacked along y with their right pads in one column, rb1 lowest."""
+
+    def __init__(self, canvas, devices):
+        self.canvas = canvas
+        self.segments = []
+        for index, name in enumerate(SEGMENTS):
+            ends = (DC_PATH[index], DC_PATH[index + 1])
+            # Every other segment turns round, so each join stays at one end and
+            # the even count brings v3 and pb out on the right.
+            nets = ends[::-1] if index % 2 == 0 else ends
+            self.segments.append(Resistor(canvas, devices[name], nets))
+        self.right = 0.0
+
+    @property
+    def reach(self):
+        return max(segment.reach for segment in self.segments)
+
+    def risers(self):
+        return [(DC_PATH[0], self.right), (DC_PATH[-1], snap(self.right + PATH_JOG))]
+
+    def place(self, bottom):
+        y = bottom
+        for segment in self.segments:
+            segment.x = snap(self.right - segment.reach)
+            segment.y = snap(y)
+            y += segment.height + SEGMENT_GAP
+
+    def join(self, lower, upper, net):
+        canvas = self.canvas
+        low, high = lower.pad_of(net), upper.pad_of(net)
+        centres = (low.center().x, high.center().x)
+        outer = max(centres) if lower.nets[1] == net else min(centres)
+        half = low.width() / 2
+        canvas.box("Metal1", outer - half, low.bottom, outer + half, high.top)
+        # Pads of unequal segments meet through an arm that runs outward.
+        for pad in (low, high):
+            canvas.box("Metal1", min(pad.left, outer - half), pad.bottom, max(pad.right, outer + half), pad.top)
+
+    def draw(self, tracks):
+        canvas = self.canvas
+        for segment in self.segments:
+            segment.place()
+
+        # joins, alternately left and right
+        for index, (lower, upper) in enumerate(zip(self.segments, self.segments[1:])):
+            self.join(lower, upper, DC_PATH[index + 1])
+
+        # v3 and pb down to the channel
+        first = self.segments[0].pad_of(DC_PATH[0])
+        last = self.segments[-1].pad_of(DC_PATH[-1])
+        (v3_net, v3_x), (pb_net, pb_x) = self.risers()
+        canvas.box("Metal1", last.left, last.bottom, pb_x + 0.15, last.top)
+        for net, x, y in ((v3_net, v3_x, first.center().y), (pb_net, pb_x, last.center().y)):
+            canvas.cut("Via1", x, y)
+            canvas.box("Metal2", x - RISER / 2, tracks[net] - TRACK / 2, x + RISER / 2, y + 0.145)
             canvas.cut("Via2", x, tracks[net])
 
 
@@ -423,7 +503,8 @@ def generate(sizes_path, gds_path):
     mos = {name: Transistor(canvas, name, devices[name]) for name in TRANSISTORS}
     cc = Capacitor(canvas, devices["cc"], CC_NETS)
     cd = Capacitor(canvas, devices["cd"], CD_NETS)
-    rd = Resistor(canvas, devices["rd"])
+    rd = Resistor(canvas, devices["rd"], RD_NETS)
+    path = DcPath(canvas, devices)
 
     # placement along x
     stages = []
@@ -450,8 +531,17 @@ def generate(sizes_path, gds_path):
         x = place_stage(nmos_names, pmos_names, x)
     width = snap(x - STAGE_GAP + 0.5)
 
+    # The DC path lies above the first two stages and runs on under CC, where
+    # its risers reach the channel clear of every device. The kit has no rule
+    # against GatPoly under a MIM, and an rppd has no Activ.
+    lowest = snap(cc.x + RISER_INSET)
+    highest = snap(cc.x + cc.plate_width - RISER_INSET - PATH_JOG)
+    if highest < lowest:
+        raise LayoutError(f"amp3.py: cc is {cc.mim_width:g} um wide, too narrow for the risers of the DC path")
+    path.right = min(max(snap(0.5 + path.reach), lowest), highest)
+
     # channel tracks
-    pins = [pin for device in mos.values() for pin in device.pins()] + rd.pins()
+    pins = [pin for device in mos.values() for pin in device.pins()] + rd.pins() + path.risers()
     pins += [(cc.top_net, cc.top_via_x), (cc.bottom_net, cc.mim.right + PLATE_MARGIN / 2),
              (cd.top_net, cd.top_via_x)]
     rows, spans, count = assign_tracks(pins)
@@ -468,7 +558,9 @@ def generate(sizes_path, gds_path):
     pmos_bottom = channel_top + TRACK_MARGIN + PMOS_REACH
     pmos_top = snap(pmos_bottom + max(d.height for d in pmos_all))
     vdd_rail = snap(pmos_top + PMOS_GAP)
+    well_top = snap(vdd_rail + RAIL / 2 + 0.74)
     rails = {"VSS": RAIL, "VDD": vdd_rail}
+    path.place(well_top + WELL_GAP)
     cc.y = 0.0
     cd.y = snap(rd.y + rd.height + 0.6)
 
@@ -487,7 +579,7 @@ def generate(sizes_path, gds_path):
         tap = canvas.pcell("ntap1", {"w": um(high - low), "l": "1u"})
         canvas.place(tap, low, vdd_rail + RAIL / 2 - 0.5)
         well_bottom = min(pmos_top - d.height for d in pmos_row) - 0.31
-        canvas.box("NWell", low - 0.31, well_bottom, high + 0.24, vdd_rail + RAIL / 2 + 0.74)
+        canvas.box("NWell", low - 0.31, well_bottom, high + 0.24, well_top)
 
     # devices
     for device in nmos_all:
@@ -495,6 +587,7 @@ def generate(sizes_path, gds_path):
     for device in pmos_all:
         device.draw(snap(pmos_top - device.height), rails, tracks)
     rd.draw(tracks)
+    path.draw(tracks)
 
     # compensation capacitors
     cc.draw()
