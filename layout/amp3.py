@@ -2,6 +2,7 @@
 # amp3.py   Layout generator of the amp3 amplifier
 # ============================================================================
 
+import math
 import os
 import sys
 import tomllib
@@ -487,6 +488,10 @@ def read_sizes(path):
             raise LayoutError(f"amp3.py: {path} has no device {name}")
         if devices[name].get("type") != kind:
             raise LayoutError(f"amp3.py: {path} gives {name} the type {devices[name].get('type')}, not {kind}")
+        for key in ("w", "l"):
+            value = devices[name].get(key)
+            if isinstance(value, bool) or not isinstance(value, (int, float)) or not 0 < value < math.inf:
+                raise LayoutError(f"amp3.py: {path} gives {name} no positive {key} in um, but {value!r}")
     return devices
 
 
