@@ -284,13 +284,29 @@ def slow_pole(elements, beta):
     return abs(pole) / (2 * math.pi), share
 
 
+def inner_resistance(elements):
+    """R3 at DC: the resistance into V3 with V2 and INN held, so the DC path and its feedback through pb count."""
+    conductance, _, index = linear.nodal_matrices(elements, {"0", "VDD", "VSS", "INP", "INN", "v2"})
+    if "v3" not in index:
+        raise linear.LinearError("the linear model has no node v3")
+    drive = numpy.zeros(len(index))
+    drive[index["v3"]] = 1.0
+    try:
+        value = numpy.linalg.solve(conductance, drive)[index["v3"]]
+    except numpy.linalg.LinAlgError:
+        raise linear.LinearError("V3 has no DC path in the linear model, so R3 is not defined") from None
+    if not math.isfinite(value) or value <= 0:
+        raise linear.LinearError(f"R3 of the linear model is {value:g} ohm, not a resistance")
+    return float(value)
+
+
 def doublet(result):
     """Output pole 1/(RO CL), zero 1/(R3 (CC + CD)) and the slow closed-loop pole of one study."""
     values = result["op"]["devices"]
-    output = 1 / (values["xm7"]["gds"] + values["xm8"]["gds"])
-    inner = 1 / (values["xm9"]["gds"] + values["xm12"]["gds"])
-    total = values["xcc"]["c"] + values["xcd"]["c"]
     elements = linear.linear_elements(result["devices"], result["op"])
+    output = 1 / (values["xm7"]["gds"] + values["xm8"]["gds"])
+    inner = inner_resistance(elements)
+    total = values["xcc"]["c"] + values["xcd"]["c"]
     return {"pole_hz": 1 / (2 * math.pi * output * linear.CL_F), "zero_hz": 1 / (2 * math.pi * inner * total),
             "r3": inner, "ro": output, "total_pf": total * 1e12,
             "follower": slow_pole(elements, 1.0), "inverting": slow_pole(elements, 0.5)}

@@ -20,7 +20,7 @@ OP      = batch.Bench("op", FIGURES, deck=ROOT / "tests" / "cases" / "batch_op.s
 TT      = corners.parse("tt")
 
 # wider output device and input pair, so drain and source areas change with w and ng
-WIDE = {"m8_w": "60u", "m8_ng": "12", "m1_w": "30u", "m1_ng": "6", "m2_w": "30u", "m2_ng": "6"}
+WIDE = {"m8_w": "60u", "m8_ng": "12", "m1_w": "45u", "m1_ng": "9", "m2_w": "45u", "m2_ng": "9"}
 
 
 def job(folder, *candidates, bench=OP, netlist=NETLIST):

@@ -145,6 +145,10 @@ NMC_PAIR = {**PAIR_COUPLINGS, frozenset(("inn", "d1")): "cgd1", frozenset(("inp"
 AMP3_PAIR = {**PAIR_COUPLINGS, frozenset(("inp", "d1")): "cgd1", frozenset(("inn", "v1")): "cgd2"}
 AMP3_COUPLINGS = {**AMP3_PAIR, frozenset(("v1", "v2")): "cgd6", frozenset(("v2", "out")): "cgd8"}
 AMP3_PASSIVES = (cap("cc", "v1", "v3"), res("rd", "v3", "vx"), cap("cd", "vx"), cap("cl", "out"))
+# The DC path of V3 (six rppd segments from V3 to pb) is left out of the model.
+# With it, pb joins the signal loop and sympy's solve grew past 12 minutes and
+# 3 GB on one core, against seconds without it.
+SEGMENTED = re.compile(r"(rb)\d+")
 
 CIRCUITS = {
     ("nmc", None): Circuit(
@@ -160,11 +164,12 @@ CIRCUITS = {
         {"tail": "t", "d1": "mir", "v1": "1", "v2": "2", "v2a": "2a", "out": "o"},
         {**NMC_PAIR, frozenset(("v1", "v2")): "cgd6", frozenset(("v2a", "out")): "cgd9"},
         (cap("cc1", "v1", "out"), cap("cc2", "v1", "v2"), cap("cl", "out"))),
-    ("proposed", None): Circuit(FIRST_STAGE_AMP3 + AMP3_STAGES + BIAS, AMP3_LUMPS, AMP3_COUPLINGS, AMP3_PASSIVES),
+    ("proposed", None): Circuit(FIRST_STAGE_AMP3 + AMP3_STAGES + BIAS, AMP3_LUMPS, AMP3_COUPLINGS, AMP3_PASSIVES,
+                                removed=("rb",)),
     ("proposed", "undamped"): Circuit(FIRST_STAGE_AMP3 + AMP3_STAGES + BIAS, AMP3_LUMPS, AMP3_COUPLINGS,
-                                      (cap("cc", "v1", "v3"), cap("cl", "out")), removed=("rd", "cd")),
+                                      (cap("cc", "v1", "v3"), cap("cl", "out")), removed=("rd", "cd", "rb")),
     ("proposed", "m10_nmos"): Circuit(FIRST_STAGE_AMP3 + AMP3_FLIPPED, {k: v for k, v in AMP3_LUMPS.items() if k != "pb"},
-                                      AMP3_COUPLINGS, AMP3_PASSIVES),
+                                      AMP3_COUPLINGS, AMP3_PASSIVES, removed=("rb",)),
 }
 
 
@@ -605,10 +610,14 @@ def values_at(topology, operating, variant=None):
                     values[f"c{network.lumps[end]}"] += value
                 elif end not in (GROUND, *INPUTS):
                     raise EquationError(f"{topology}: {name} ends on {end}, which has no capacitance in the model")
-        elif kind == "R" and name.startswith("r_x") and name[3:] not in network.removed:
-            if name[3:] not in passives:
+        elif kind == "R" and name.startswith("r_x"):
+            segment = SEGMENTED.fullmatch(name[3:])
+            owner = segment[1] if segment else name[3:]
+            if owner in network.removed:
+                continue
+            if owner not in passives:
                 raise EquationError(f"{topology}: resistor {name[2:]} is not in the model")
-            values[name[3:]] = value
+            values[owner] = value
     values["cl"] = linear.CL_F
     if variant == "m10_nmos":
         for name in ("m11", "m12"):

@@ -83,16 +83,21 @@ SIGNOFF = Conditions()
 class Bench:
     """A deck of benches/ with the figures its control block prints and an optional post script.
 
-    needs pairs a figure with the inner node of the cell that it probes."""
+    needs pairs a figure with the inner node of the cell that it probes. post_nodes are inner nodes whose
+    data the post script reads beyond its figures, so it is told with --absent when a topology lacks one."""
     name: str
     figures: tuple
     post: str = None
     post_figures: tuple = ()
     deck: Path = None
     needs: tuple = ()
+    post_nodes: tuple = ()
 
     def __post_init__(self):
         inner = set().union(*block.NODES.values())
+        for node in self.post_nodes:
+            if node not in inner:
+                raise BatchError(f"bench {self.name}: its post script reads {node}, which no topology lists")
         for figure, node in self.needs:
             if figure not in (*self.figures, *self.post_figures):
                 raise BatchError(f"bench {self.name}: {figure} needs {node}, but the bench prints no {figure}")
@@ -110,12 +115,14 @@ class Bench:
         return {figure: node for figure, node in self.needs if node not in block.NODES[topology]}
 
 
-LOOP  = Bench("loop", ("idd_ua",), "benches/loop_post.py", ("a0_db", "ugf_mhz", "pm_deg", "gm_db", "a0_lo_db", "ugf_lo_mhz", "pm_lo_deg", "gm_lo_db", "a0_hi_db", "ugf_hi_mhz", "pm_hi_deg", "gm_hi_db"))
+LOOP  = Bench("loop", ("idd_ua",), "benches/loop_post.py",
+              tuple(f"{figure}{level}_{unit}" for level in ("", "_lo", "_hi")
+                    for figure, unit in (("a0", "db"), ("ugf", "mhz"), ("pm", "deg"), ("gm", "db"))))
 PSRR  = Bench("psrr", ("psrr_10k_db", "psrr_1meg_db"))
 STEP  = Bench("step", ("tail_min_v",), "benches/step_post.py",
               ("sr_v_per_us", "ts50_ns", "ts500_ns", "ts50_fine_ns", "overshoot_pct",
                "ts500_r100k_ns", "ts50_r100k_ns", "overshoot_r100k_pct"),
-              needs=(("tail_min_v", "tail"),))
+              needs=(("tail_min_v", "tail"),), post_nodes=("v3",))
 NOISE = Bench("noise", ("vn_1k_nv", "vn_int_uv"))
 RING  = Bench("ring", ("ring_v1_mv", "ring_v2_mv", "v3_closed_v", "v3_open_v"),
               needs=(("v3_closed_v", "v3"), ("v3_open_v", "v3")))
@@ -308,7 +315,8 @@ def sections(text, names, folder):
 
 def post_figures(bench, folder, topology="proposed"):
     absent = bench.absent(topology)
-    arguments = [word for node in sorted({absent[name] for name in bench.post_figures if name in absent})
+    lacking = {node for node in bench.post_nodes if node not in block.NODES[topology]}
+    arguments = [word for node in sorted({absent[name] for name in bench.post_figures if name in absent} | lacking)
                  for word in ("--absent", node)]
     done = subprocess.run([sys.executable, str(ROOT / bench.post), str(folder), *arguments], capture_output=True,
                           text=True)
