@@ -9,8 +9,8 @@ IBIAS_A = 10e-6
 
 # Inner nodes of each topology that a bench may probe, as in its template
 NODES = {
-    "proposed": ("tail", "v1", "v2", "v3"),
-    "nmc":      ("tail", "v1", "v2"),
-    "nmcnr":    ("tail", "v1", "v2"),
-    "rnmc":     ("tail", "v1", "v2"),
+    "proposed": ("tail", "v1", "v2", "v3", "pb", "d10"),
+    "nmc":      ("tail", "v1", "v2", "pb"),
+    "nmcnr":    ("tail", "v1", "v2", "pb"),
+    "rnmc":     ("tail", "v1", "v2", "pb"),
 }

@@ -142,3 +142,54 @@ def test_report_path_that_is_a_folder_fails_before_any_run(tmp_path, monkeypatch
                            "--output", str(tmp_path)]) == 1
     assert "a folder, not a report file" in capsys.readouterr().err
     assert runs == []
+
+
+# ----------------------------------------------------------------------------
+# Goals of the sign-off configuration
+# ----------------------------------------------------------------------------
+def goals_file(tmp_path, spec_rows, goal_rows):
+    path = tmp_path / "amp3.toml"
+    path.write_text("".join(f"[[spec]]\n{row}\n" for row in spec_rows) + "".join(f"[[goal]]\n{row}\n" for row in goal_rows))
+    return path
+
+
+def test_goals_of_the_signoff_configuration_are_rows():
+    targets = {target.name: target for target in crossings.goal_targets()}
+    assert targets["ts500"].figure == "step.ts500_ns" and targets["ts500"].max == 297
+    assert targets["m9_lo"].figure == "margins.m9_lo_mv" and targets["m9_lo"].min == 50
+    assert targets["pm_hi"].figure == "loop.pm_hi_deg" and targets["pm_hi"].min == 60
+
+
+def test_goal_is_judged_at_its_worst_crossing_each_way(tmp_path):
+    path = goals_file(tmp_path, ['name = "ts500"\nfigure = "step.ts500_ns"\nmax = 297',
+                                 'name = "m9_lo"\nfigure = "margins.m9_lo_mv"\nmin = 50'],
+                      ['figure = "spec.ts500"\nmax = 297', 'figure = "spec.m9_lo"\nmin = 50'])
+    made = figures()
+    for index, corner in enumerate(crossings.CROSSINGS):
+        made[corner]["step.ts500_ns"] = 200.0 + index
+        made[corner]["margins.m9_lo_mv"] = 100.0 - index
+    made["sf_cold"]["step.ts500_ns"] = 297.001
+    text = crossings.report(SPEC, "x.spice", made, "specs/amp3.toml", "abc1234", goals=crossings.goal_targets(path))
+    assert row_of(text, "ts500")[3:5] == ["297", "sf_cold"] and row_of(text, "ts500")[-1] == "missed |"
+    assert row_of(text, "m9_lo")[3:5] == ["92", "ff_hot_1v14"] and row_of(text, "m9_lo")[-1] == "met |"
+
+
+@pytest.mark.parametrize("spec_rows, goal_rows, message", [
+    ([], ['figure = "spec.ts500"\nmax = 297'], "0 \\[\\[spec\\]\\] rows named ts500"),
+    (['name = "ts500"\nfigure = "step.ts500_ns"'], ['figure = "ts500"\nmax = 297'], "does not name a spec row"),
+    (['name = "ts500"\nfigure = "step.ts500_ns"'], ['figure = "spec.ts500"'], "needs one finite min or max"),
+    (['name = "ts500"\nfigure = "step.ts500_ns"'], ['figure = "spec.ts500"\nmax = "297"'], "needs one finite min or max"),
+    (['name = "ts500"\nfigure = "ts500"'], ['figure = "spec.ts500"\nmax = 297'], "goal ts500"),
+], ids=["no-row", "not-a-row", "no-limit", "text-limit", "garbled-figure"])
+def test_garbled_goal_fails(tmp_path, spec_rows, goal_rows, message):
+    with pytest.raises(evaluate.EvaluateError, match=message):
+        crossings.goal_targets(goals_file(tmp_path, spec_rows, goal_rows))
+
+
+def test_unreadable_configuration_fails(tmp_path):
+    path = tmp_path / "amp3.toml"
+    path.write_text("[[goal]\n")
+    with pytest.raises(evaluate.EvaluateError):
+        crossings.goal_targets(path)
+    with pytest.raises(evaluate.EvaluateError):
+        crossings.goal_targets(tmp_path / "none.toml")

@@ -159,15 +159,20 @@ def test_one_corner_end_to_end(tmp_path):
     spec = amp3(corners=[corners.parse("tt")])
     cell, made = evaluate.simulate(spec, tmp_path, 2, out=io.StringIO())
     assert cell == "amp3"
-    assert sorted(made["tt"]) == ["ac.a0_ol_db", "ac.ugf_ol_mhz",
-                                  "comp.cc_total_pf", "loop.a0_db", "loop.gm_db", "loop.idd_ua", "loop.pm_deg", "loop.ugf_mhz",
-                                  "noise.vn_1k_nv", "noise.vn_int_uv",
-                                  "psrr.psrr_10k_db", "psrr.psrr_1meg_db",
-                                  "ring.ring_v1_mv", "ring.ring_v2_mv", "ring.v3_closed_v", "ring.v3_open_v",
-                                  "step.overshoot_pct", "step.sr_v_per_us", "step.tail_min_v", "step.ts500_ns",
-                                  "step.ts50_fine_ns", "step.ts50_ns", "step.v3_high_v", "step.v3_low_v"]
+    levels = ("lo", "mid", "hi")
+    assert sorted(made["tt"]) == sorted([
+        "ac.a0_ol_db", "ac.ugf_ol_mhz", "comp.cc_total_pf",
+        *(f"loop.{name}{level}_{unit}" for level in ("", "_lo", "_hi")
+          for name, unit in (("a0", "db"), ("ugf", "mhz"), ("pm", "deg"), ("gm", "db"))), "loop.idd_ua",
+        *(f"margins.{name}_{level}_{unit}" for level in levels
+          for name, unit in (("m9", "mv"), ("m12", "mv"), ("v3", "v"), ("out", "v"))),
+        "noise.vn_1k_nv", "noise.vn_int_uv", "psrr.psrr_10k_db", "psrr.psrr_1meg_db",
+        "ring.ring_v1_mv", "ring.ring_v2_mv", "ring.v3_closed_v", "ring.v3_open_v",
+        "step.overshoot_pct", "step.overshoot_r100k_pct", "step.sr_v_per_us", "step.tail_min_v", "step.ts500_ns",
+        "step.ts500_r100k_ns", "step.ts50_fine_ns", "step.ts50_ns", "step.ts50_r100k_ns"])
     assert 150 < made["tt"]["loop.idd_ua"] < 250
-    assert sorted(path.name for path in tmp_path.glob("tt_*")) == ["tt_ac", "tt_loop", "tt_noise", "tt_psrr", "tt_ring", "tt_step"]
+    assert sorted(path.name for path in tmp_path.glob("tt_*")) == ["tt_ac", "tt_loop", "tt_margins", "tt_noise", "tt_psrr",
+                                                                         "tt_ring", "tt_step"]
     assert not list(tmp_path.glob("**/debug-out*.txt"))
     text = evaluate.report(spec, AMP3, cell, made)
     assert row_of(text, "a0")[4] == "tt"

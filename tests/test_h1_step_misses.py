@@ -62,12 +62,8 @@ def write(path, columns, header):
 # ----------------------------------------------------------------------------
 # Topologies without V3 in the batch
 # ----------------------------------------------------------------------------
-# The runner passes --absent only for nodes that a post figure needs, and no step
-# figure needs V3 now, so on nmc the post script looks for step_v3.dat, which the
-# deck of nmc does not write.
-@pytest.mark.xfail(strict=True, raises=batch.BatchError,
-                   reason="batch.post_figures passes --absent v3 only when a post figure needs v3, "
-                          "and no step figure does, so the step bench fails on nmc, nmcnr and rnmc")
+# The deck of nmc writes no step_v3.dat, so the runner must pass --absent v3 to the
+# post script although no step figure needs V3 (batch.STEP.post_nodes).
 def test_step_post_runs_on_nmc_without_v3_file(tmp_path):
     write(tmp_path / step_post.STEP_RUN, waves(), step_post.HEADER)
     found, _ = batch.post_figures(batch.STEP, tmp_path, "nmc")

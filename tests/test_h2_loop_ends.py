@@ -102,15 +102,16 @@ def test_low_end_matches_plain_follower(runs):
         assert bench[name] == pytest.approx(plain[name], rel=1e-4), name
 
 
-# At tt pm_lo_deg lies 0.85 deg from pm_hi_deg and 0.71 deg from pm_deg, inside the 1 deg
-# hold above. A swapped sign or follower is caught by the 1e-4 holds on a0 and UGF instead,
-# where the followers lie at least 0.4 dB and 3 % apart.
+# At tt pm_lo_deg lies within 1 deg of pm_hi_deg and of pm_deg, inside the 1 deg hold
+# above. A swapped sign or follower is caught by the 1e-4 holds on a0 and UGF instead, so
+# the followers must lie at least ten times that apart (at 5a8f171 the UGF of the two
+# ends differ by 0.5 %).
 def test_ends_are_apart_at_tt(runs):
     bench = runs["bench"]
     assert abs(bench["a0_lo_db"] - bench["a0_hi_db"]) > 0.2
-    assert abs(bench["ugf_lo_mhz"] / bench["ugf_hi_mhz"] - 1) > 0.02
+    assert abs(bench["ugf_lo_mhz"] / bench["ugf_hi_mhz"] - 1) > 1e-3
     assert abs(bench["a0_lo_db"] - bench["a0_db"]) > 0.2
-    assert abs(bench["ugf_lo_mhz"] / bench["ugf_mhz"] - 1) > 0.02
+    assert abs(bench["ugf_lo_mhz"] / bench["ugf_mhz"] - 1) > 1e-3
 
 
 def test_other_figures_unchanged_by_the_plain_follower(runs):

@@ -5,8 +5,9 @@ from pathlib import Path
 
 import pytest
 
-from segnest import corners
+from segnest import corners, render
 from segnest.spice import batch
+from segnest.units import spice_number
 
 ROOT    = Path(__file__).resolve().parent.parent
 NETLIST = ROOT / "netlists" / "amp3.spice"
@@ -81,3 +82,35 @@ def test_figures_of_nmc_name_their_reason():
     found = batch.known_figures("nmc")
     assert {name: found[f"margins.{name}"] for name in INNER} == dict.fromkeys(INNER, "nmc has no node v3")
     assert found["margins.out_lo_v"] is None
+
+
+# ----------------------------------------------------------------------------
+# Replicas of one finger
+# ----------------------------------------------------------------------------
+def replica_line(name):
+    deck = (ROOT / "benches" / "margins.sp").read_text()
+    (line,) = [line for line in deck.splitlines() if line.startswith(f"{name} ")]
+    return dict(word.split("=") for word in line.split() if "=" in word)
+
+
+@pytest.mark.parametrize("replica, device", [("xr9", "m9"), ("xr12", "m12")])
+def test_replica_is_one_finger_of_the_drawn_device(replica, device):
+    sizes = render.read_sizes(ROOT / "sizes" / "amp3.toml")[2][device]
+    found = replica_line(replica)
+    assert spice_number(found["w"]) * 1e6 == pytest.approx(float(sizes["w"]) / int(sizes["ng"]), abs=1e-9)
+    assert spice_number(found["l"]) * 1e6 == pytest.approx(float(sizes["l"]), abs=1e-9)
+    assert found["ng"] == "1" and found["mm_ok"] == "0"
+
+
+# Second reading of the margins at tt: the devices of the block read by name, which only the
+# schematic allows, against the replicas that sign-off reads on the extracted netlist.
+def test_replicas_read_the_margins_of_the_devices(tmp_path, tt):
+    deck = (ROOT / "benches" / "margins.sp").read_text()
+    deck = deck.replace("@n.xr9.nsg13_lv_pmos", "@n.xdut.xm9.nsg13_lv_pmos")
+    deck = deck.replace("@n.xr12.nsg13_lv_nmos", "@n.xdut.xm12.nsg13_lv_nmos")
+    path = tmp_path / "margins_by_name.sp"
+    path.write_text(deck.replace(".include ../netlists/amp3.spice", f".include {NETLIST}"))
+    bench = batch.Bench("margins", batch.MARGINS.figures, deck=path, needs=batch.MARGINS.needs)
+    (result,) = batch.run_all([batch.Job(bench, NETLIST, "amp3", TT, (batch.Candidate("current"),), tmp_path / "run")], 1)
+    for name, value in result.figures["current"].items():
+        assert value == pytest.approx(tt.figures["first"][name], abs=0.1 if name.endswith("_mv") else 1e-6), name

@@ -7,7 +7,7 @@ from pathlib import Path
 
 import pytest
 
-from segnest import linear, montecarlo
+from segnest import compensation, linear, montecarlo
 from segnest.spice import runner
 from segnest.units import spice_number
 
@@ -78,6 +78,17 @@ def devices(tmp_path_factory):
     return values
 
 
+@pytest.fixture(scope="module")
+def inner(tmp_path_factory):
+    """R3 at DC with the DC path of V3, and the current of that path, at the tt operating point."""
+    folder = tmp_path_factory.mktemp("inner")
+    _, found, op = linear.operating_point(NETLIST.read_text(), linear.corners()["tt"], folder)
+    chain = sum(op["devices"][device.name]["r"] for device in found if re.fullmatch(r"xrb\d+", device.name))
+    assert chain > 0, "the netlist has no DC path of V3"
+    return {"r3": compensation.inner_resistance(linear.linear_elements(found, op)),
+            "path": (op["nodes"]["v3"] - op["nodes"]["pb"]) / chain}
+
+
 # ----------------------------------------------------------------------------
 # Estimate
 # ----------------------------------------------------------------------------
@@ -100,8 +111,10 @@ def combine(*terms):
     return total
 
 
-def v3_sigma(parameters, devices):
-    """Sigma of V3 in mV from the current error of M9 less that of M12, times I9 R3."""
+def v3_sigma(parameters, devices, r3):
+    """Sigma of V3 in mV from the current error of M9 less that of M12, times I9 R3.
+
+    R3 is the resistance into V3 at DC, with the DC path to pb and its feedback through M9."""
     ratio = {name: device["gm"] / device["ids"] for name, device in devices.items()}
 
     def threshold(name):
@@ -127,7 +140,6 @@ def v3_sigma(parameters, devices):
     for (kind, name), weight in error.items():
         vt, beta = spreads(parameters, devices[name])
         variance += (weight * (vt if kind == "threshold" else beta)) ** 2
-    r3 = 1 / (devices["xm9"]["gds"] + devices["xm12"]["gds"])
     return math.sqrt(variance) * devices["xm9"]["ids"] * r3 * 1e3
 
 
@@ -141,14 +153,18 @@ def sampled(tmp_path_factory):
     return [sample.figures["v3_mid_v"] * 1e3 for sample in samples]
 
 
-def test_v3_sigma_against_the_mirror_estimate(kit, devices, sampled):
-    estimate = v3_sigma(kit, devices)
+def test_v3_sigma_against_the_mirror_estimate(kit, devices, inner, sampled):
+    estimate = v3_sigma(kit, devices, inner["r3"])
     _, sigma = montecarlo.statistics(sampled)
     print(f"V3 sigma at tt, OUT 0.6 V: estimate {estimate:.1f} mV, {SAMPLES} samples {sigma:.1f} mV")
     assert 1 / FACTOR <= estimate / sigma <= FACTOR, f"estimate {estimate:.1f} mV, samples {sigma:.1f} mV"
 
 
-def test_mirror_currents_match_at_the_operating_point(devices):
-    # M9 and M12 carry one current, as do M8 and M7, and MB3 and MB2.
-    for first, second in (("xm9", "xm12"), ("xm8", "xm7"), ("xmb3", "xmb2"), ("xm10", "xm11")):
+def test_mirror_currents_match_at_the_operating_point(devices, inner):
+    # M8 and M7 carry one current, as do M10 and M11. The DC path carries the difference
+    # of M9 and M12 out of V3 and into pb, where MB3 makes up the rest of MB2's current.
+    for first, second in (("xm8", "xm7"), ("xm10", "xm11")):
         assert devices[first]["ids"] == pytest.approx(devices[second]["ids"], rel=1e-3), (first, second)
+    path = inner["path"]
+    assert devices["xm9"]["ids"] == pytest.approx(devices["xm12"]["ids"] + path, rel=1e-3)
+    assert devices["xmb3"]["ids"] + path == pytest.approx(devices["xmb2"]["ids"], rel=1e-3)

@@ -118,8 +118,10 @@ def test_bad_sample_fails_naming_its_folder(tmp_path, monkeypatch, case, message
         montecarlo.run_samples(NETLIST, "amp3", 2, tmp_path, 1, bench=MARGINS)
 
 
+# A bare netlist does not tell mc its topology, so the deck keeps its V3 lines and ngspice
+# fails on the nodes that nmc lacks.
 def test_margins_on_a_cell_without_v3_fail(tmp_path):
-    with pytest.raises(montecarlo.MonteCarloError, match=re.escape(str(tmp_path / "sample_001")) + ".*xdut.v3"):
+    with pytest.raises(montecarlo.MonteCarloError, match=re.escape(str(tmp_path / "sample_001")) + ": ngspice"):
         montecarlo.run_samples(ROOT / "netlists" / "nmc.spice", "nmc", 2, tmp_path, 1, bench=MARGINS)
 
 

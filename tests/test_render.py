@@ -48,7 +48,7 @@ def test_amp3_device_lines():
     assert "xm8   OUT   v2    VDD  VDD  sg13_lv_pmos w={m8_w}    l={m8_l}    ng={m8_ng}" in lines
     assert ".param mb1_w=8u      mb1_l=2u      mb1_ng=2" in lines
     assert ".param m8_w=40u      m8_l=0.4u     m8_ng=10" in lines
-    assert ".param cc_w=31.75u   cc_l=31.75u" in lines
+    assert ".param cc_w=43.19u   cc_l=43.19u" in lines
     assert ".param rd_w=1u       rd_l=11u" in lines
 
 

@@ -100,18 +100,20 @@ def slew_limits(point):
 
 
 # With the first sizing (CC 1.95 pF) this missed by 29 % and stood as a listed miss. With CC at
-# 1.52 pF, I_tail/CC is 6.6 V/us and meets the measured slew, which the output path below explains
-# better, because I_tail/CC is the slew of V3, not OUT.
+# 1.52 pF, I_tail/CC was 6.6 V/us and met the measured slew. I_tail/CC is the slew of V3, not OUT,
+# and at commit 5a8f171 (CC 2.8 pF, tail 15 uA) it reads 5.35 V/us against 8.25 V/us measured.
+@pytest.mark.xfail(strict=True, reason="I_tail/CC is the slew of V3, not of OUT: 5.35 V/us at tt "
+                                       "against 8.25 V/us measured on the capacitive stage at 5a8f171")
 def test_slew_against_tail_current_into_cc(step, slew_limits):
     expected = min(slew_limits["v3"], slew_limits["sink"])
     assert abs(step["sr_v_per_us"] * 1e6 / expected - 1) <= 0.25
 
 
 def test_slew_against_auxiliary_path(step, slew_limits):
-    # The pair never fully switches, because the 10 V/us input ramp is barely
-    # faster than the 8.7 V/us limit, so the figure reads 24 % under it at tt.
+    # With the tail at 15 uA the output path allows about 12 V/us, so the 10 V/us input ramp
+    # is the least limit, and the capacitive stage reads about 18 % under it at tt.
     expected = min(slew_limits["output"], slew_limits["sink"], slew_limits["ramp"])
-    assert expected == slew_limits["output"]
+    assert expected == slew_limits["ramp"] < slew_limits["output"]
     assert 0.75 <= step["sr_v_per_us"] * 1e6 / expected <= 1.02
 
 

@@ -124,6 +124,12 @@ def test_step_and_ring_decks_lose_only_the_v3_lines(topology):
 # ----------------------------------------------------------------------------
 # Figures per topology
 # ----------------------------------------------------------------------------
+# figures that probe V3, in the order of the benches
+V3_FIGURES = ("ring.v3_closed_v", "ring.v3_open_v",
+              *(f"margins.{name}_{level}_{unit}" for level in ("lo", "mid", "hi")
+                for name, unit in (("m9", "mv"), ("m12", "mv"), ("v3", "v"))))
+
+
 def every_figure():
     return {f"{bench.name}.{name}" for bench in batch.BENCHES.values()
             for name in (*bench.figures, *bench.post_figures)}
@@ -139,8 +145,7 @@ def test_other_topologies_lack_the_v3_figures(topology):
     found = batch.known_figures(topology)
     assert set(found) == every_figure()
     reasons = {name: reason for name, reason in found.items() if reason is not None}
-    assert reasons == {name: f"{topology} has no node v3" for name in
-                       ("step.v3_low_v", "step.v3_high_v", "ring.v3_closed_v", "ring.v3_open_v")}
+    assert reasons == {name: f"{topology} has no node v3" for name in V3_FIGURES}
 
 
 def test_benches_cover_every_deck_but_offset():
@@ -172,7 +177,8 @@ def test_step_and_ring_run_on_nmc(tmp_path):
     jobs = [batch.Job(bench, netlist, cell, TT, (batch.Candidate("current"),), tmp_path / bench.name,
                       topology="nmc") for bench in (batch.STEP, batch.RING)]
     step, ring = (result.figures["current"] for result in batch.run_all(jobs, 2))
-    assert sorted(step) == ["overshoot_pct", "sr_v_per_us", "tail_min_v", "ts500_ns", "ts50_fine_ns", "ts50_ns"]
+    assert sorted(step) == ["overshoot_pct", "overshoot_r100k_pct", "sr_v_per_us", "tail_min_v", "ts500_ns",
+                            "ts500_r100k_ns", "ts50_fine_ns", "ts50_ns", "ts50_r100k_ns"]
     assert sorted(ring) == ["ring_v1_mv", "ring_v2_mv"]
     assert not (tmp_path / "step" / "current" / "step_v3.dat").exists()
 
@@ -247,25 +253,25 @@ def test_report_lists_the_figures_that_do_not_apply(tmp_path):
     lines = text.splitlines()
     start = lines.index("| figure | reason |")
     assert lines.index(next(line for line in lines if line.startswith("| figure | unit |"))) < start
-    assert lines[start + 2:start + 6] == [f"| `{name}` | rnmc has no node v3 |" for name in
-                                          ("step.v3_low_v", "step.v3_high_v", "ring.v3_closed_v", "ring.v3_open_v")]
-    assert lines[start + 6] == "" and lines.index("## 2. Worst corner") > start
-    assert "`step.v3_low_v` |" not in "\n".join(lines[:start])
+    end = start + 2 + len(V3_FIGURES)
+    assert lines[start + 2:end] == [f"| `{name}` | rnmc has no node v3 |" for name in V3_FIGURES]
+    assert lines[end] == "" and lines.index("## 2. Worst corner") > start
+    assert "`margins.m9_lo_mv` |" not in "\n".join(lines[:start])
 
 
 def test_report_of_proposed_has_no_such_table():
     spec = specification.load(CASES / "spec_cl5p.toml")
     text = evaluate.report(spec, CASES / "spec_cl5p.toml", "amp3", made_up(spec))
     assert "| figure | reason |" not in text.splitlines()
-    assert "CL 5 pF" in text and "the loop, psrr, step, noise, ring and ac benches" in text
+    assert "CL 5 pF" in text and "the loop, psrr, step, noise, ring, ac and margins benches" in text
 
 
 def test_row_of_a_figure_that_does_not_apply_names_the_reason():
     spec = specification.load(CASES / "spec_nmc.toml")
-    rows = [*spec.targets, spec.targets[0].model_copy(update={"name": "v3_high", "figure": "step.v3_high_v",
-                                                               "min": 0.21, "stretch": True})]
+    rows = [*spec.targets, spec.targets[0].model_copy(update={"name": "m9_lo", "figure": "margins.m9_lo_mv",
+                                                               "min": 50, "stretch": True})]
     text = evaluate.report(spec.model_copy(update={"targets": rows}), CASES / "spec_nmc.toml", "nmc", made_up(spec))
-    assert "| v3_high | `step.v3_high_v` | nmc has no node v3 |" in text.splitlines()
+    assert "| m9_lo | `margins.m9_lo_mv` | nmc has no node v3 |" in text.splitlines()
 
 
 def test_figure_that_does_not_apply_but_was_simulated_fails():

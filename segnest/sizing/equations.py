@@ -146,8 +146,8 @@ AMP3_PAIR = {**PAIR_COUPLINGS, frozenset(("inp", "d1")): "cgd1", frozenset(("inn
 AMP3_COUPLINGS = {**AMP3_PAIR, frozenset(("v1", "v2")): "cgd6", frozenset(("v2", "out")): "cgd8"}
 AMP3_PASSIVES = (cap("cc", "v1", "v3"), res("rd", "v3", "vx"), cap("cd", "vx"), cap("cl", "out"))
 # The DC path of V3 (six rppd segments from V3 to pb) is left out of the model.
-# With it, pb joins the signal loop and sympy's solve grew past 12 minutes and
-# 3 GB on one core, against seconds without it.
+# With it, pb joins the signal loop, and a run of the equation tests had not
+# finished after 12 minutes and 3.4 GB on one core, against 38 s without it.
 SEGMENTED = re.compile(r"(rb)\d+")
 
 CIRCUITS = {
@@ -593,6 +593,9 @@ def values_at(topology, operating, variant=None):
             if drain in network.lumps:
                 values[f"g{network.lumps[drain]}"] += op["devices"][device.name]["gds"]
     for kind, name, pair, value in elements:
+        # The body capacitance of the resistors is left out of the model.
+        if kind == "C" and name.startswith(("cr0_", "cr1_")):
+            continue
         if kind == "C":
             owner = name.split("_", 1)[1] if name.startswith("c_x") else None
             if owner is not None and owner[1:] in network.removed:

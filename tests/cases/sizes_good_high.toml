@@ -24,3 +24,9 @@ m12 = {type = "nmos", w = 4.0,  l = 0.5, ng = 2}
 cc  = {type = "cmim", w = 36.0, l = 36.0}
 rd  = {type = "rppd", w = 1.0,  l = 14.0}
 cd  = {type = "cmim", w = 26.0, l = 26.0}
+rb1 = {type = "rppd", w = 0.5,  l = 95.0}
+rb2 = {type = "rppd", w = 0.5,  l = 95.0}
+rb3 = {type = "rppd", w = 0.5,  l = 95.0}
+rb4 = {type = "rppd", w = 0.5,  l = 95.0}
+rb5 = {type = "rppd", w = 0.5,  l = 95.0}
+rb6 = {type = "rppd", w = 0.5,  l = 95.0}

@@ -27,7 +27,8 @@ The commands of the package are listed in the following table.
 | `segnest gmid SPEC -o build/gmid` | sweeps sg13_lv_nmos and sg13_lv_pmos at every corner of the specification into gm/ID tables |
 | `segnest evaluate SPEC` | simulates the current sizes at every corner and writes the report per corner |
 | `segnest mc NETLIST --samples 30` | offset of the follower over mismatch samples, each a fresh ngspice parse of the netlist and the models with a fixed seed, with its sigma and mean |
-| `python -m segnest.crossings` | runs the loop and psrr testbenches on the extracted netlist of the last `signoff run` at the nine crossings that the sign-off corners leave out, and writes `reports/amp3/crossings.md`; it is run outside CI after every change of the layout |
+| `segnest mc NETLIST --bench margins --corner C --samples 200 --report FILE` | VDS less VDSAT of M9 and M12 and the level of V3 with OUT at 0.35, 0.6 and 0.85 V over mismatch samples at each corner given (the mismatch section of its process, `ss_hot_1v14` for VDD 1.14 V), with mean, sigma, least and greatest and the seed of the least margin |
+| `python -m segnest.crossings` | runs the loop, psrr, step and margins testbenches on the extracted netlist of the last `signoff run` at the nine crossings that the sign-off corners leave out, judges the rows of the specification and the goals of `signoff/amp3.toml`, and writes `reports/amp3/crossings.md`; it is run outside CI after every change of the layout |
 | `python -m segnest.spice.speed` | times a batch of 50 candidates in one ngspice process against one ngspice start per candidate |
 | `python -m segnest.sizing.sample` | gives 200 sampled candidates of each topology a Routh–Hurwitz verdict and holds it to closed-loop `.pz`, writing every miss to `reports/routh_misses.csv` with its kind (a disagreement, an undecided `.pz` or an undecided criterion) |
 | `python -m segnest.sizing.equations` | evaluates the sympy models of the four topologies at tt beside the loop and psrr benches and writes `reports/equations.md` |
