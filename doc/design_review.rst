@@ -36,12 +36,9 @@ The findings are listed below, most severe first.
        still shows a large PM. V3 has no DC path and drifts over corners.
      - M10 drives V3 through an NMOS mirror (M11, M12), and a damping branch
        of RD (rppd, about 3 kohm) in series with CD (cap_cmim, 1.2 pF) ties V3
-       to ground. This branch is a departure from the paper. V3 is set by
-       M9 against M12. Both currents follow the output stage's bias, because
-       MB2 feeds M9's mirror at nearly M7's drain voltage. V3 sits between
-       0.610 V and 0.649 V at the seven corners and between 0.579 V and
-       0.677 V at the crossings (schematic, Section 5 of the damping study
-       report).
+       to ground. This branch is a departure from the paper. V3 also has a DC
+       path to pb, a second departure (Section 5). Its level is given at
+       every corner and crossing in Section 5 of the damping study report.
      - ``make study`` (in CI): the least damped pair of the linear model is
        at zeta 0.64 or more at tt, ss_cold and ff_hot, and the variant without
        the branch shows a right-half-plane pair and rings at 717 mV. The ring
@@ -57,9 +54,10 @@ The findings are listed below, most severe first.
        output pole, with a low UGF and PM and an auxiliary branch over the
        current budget.
      - n = gm8/gm10 = 5. M10 is M8's device (PMOS, source on VDD, L 0.4 um,
-       4 um fingers) with a fifth of the fingers. CC is 1.52 pF and CD 1.20 pF
-       for CL = 10 pF, so that R3·(CC + CD) equals RO·CL at tt and the zero
-       sits on the output pole (Section 8 of the damping study).
+       4 um fingers) with a fifth of the fingers. CC and CD are sized for CL = 10 pF so
+       that R3·(CC + CD) equals RO·CL at tt, with R3 taken with the DC path
+       of V3, and the zero sits on the output pole (Sections 5 and 8 of the
+       damping study).
      - ``tests/test_hand_check.py`` holds the loop bench's UGF to
        gm1·gm8/(2π·gm10·CL)·(1 + CD/CC) from the operating point.
        ``tests/test_equations.py`` holds the model's UGF under cancellation
@@ -88,11 +86,12 @@ The findings are listed below, most severe first.
      - major
      - A 500 mV step at the follower's input drives the input pair out of its
        common-mode range.
-     - The step bench is an inverting stage with the inputs at 0.6 V.
+     - The 500 mV step is taken on a gain -1 stage with the inputs at 0.6 V,
+       whose feedback is capacitive (Section 6, T1).
      - ``benches/step.sp`` in sign-off at every corner on the extracted
-       netlist prints the least tail voltage of the inverting stage's pair
-       (``tail_min``, 0.233 V or more), ``tests/test_step_post.py`` and
-       ``tests/test_step_hand.py``.
+       netlist prints the least tail voltage of that stage's pair
+       (``tail_min``, 0.235 V or more at commit 9566bd9),
+       ``tests/test_step_post.py`` and ``tests/test_step_hand.py``.
    * - R6
      - major
      - M10 of the opposite type to M8 gives the same A0, UGF and PM but about
@@ -165,10 +164,12 @@ The cases below were first checked with the shortest run that shows them.
        at -40 and 125 °C) gave PM 72 deg or more, GM 19.1 dB or more and
        damping 0.63 or more. It is not the rule's run.
      - ``python -m segnest.crossings`` (outside CI, on the extracted netlist
-       of ``signoff run``) writes ``reports/amp3/crossings.md``: every binding
-       row met at the nine crossings, least margins GM 15.9 dB and A0 83.6 dB
-       at ff hot with 1.14 V, PM 72.9 deg at ff with wcs passives, cold
-       (resized compensation).
+       of ``signoff run``) writes ``reports/amp3/crossings.md``. It now runs
+       the step and margins benches too and judges the goals of the sign-off
+       configuration beside the rows. On the extracted netlist of commit
+       9566bd9 every row and goal is met at the nine crossings, with least
+       margins PM 65.2 deg (fs cold), GM 15.0 dB (ss with bcs, hot), ts500
+       251.4 ns (ss with bcs, hot) and M9 200.5 mV above VDSAT (sf hot).
 
 4. Repairs after the review of main
 -----------------------------------
@@ -275,15 +276,123 @@ repairs are listed in the following table.
 ------------------------
 
 The first sizing settled the 500 mV step in up to 488 ns after extraction
-(ss_hot), against 297 ns in the paper's Table 3. The cause is a doublet, not a
-device leaving saturation: the zero 1/(R3·(CC + CD)) sat at 0.64 MHz against
-the output pole 1/(RO·CL) at 0.82 MHz at tt, and the closed loop kept a pole
-of 255 ns next to the zero with about 2 % of the step (1.3 % in the follower,
-2.9 % at gain -1). CC and CD were shrunk to 0.778 of their area, which puts the
-zero on the output pole at tt and keeps the inner pair at a damping of 0.66 or
-more. Two other variants (shorter M9, M11 and M12, and an rppd from V3 to pb,
-which would be a departure from the paper) are kept with their figures in
-Section 8 of the damping study. V3 still has no DC path of its own. Its level
-is set by M9 against M12 through R3, moves by about 0.39 V over the output
-range and has a sigma of about 65 mV over 30 mismatch samples, and M9 and M12
-stay at least 99 mV above VDSAT in every sample and corner checked there.
+(ss_hot), against 297 ns in the paper's Table 3. The cause was the doublet of
+the zero 1/(R3·(CC + CD)) against the output pole 1/(RO·CL), and CC and CD
+were shrunk to put the zero on the pole at tt. A second simulation then found
+that this rested on two things a user does not control. V3 had no DC path of
+its own, so its level was set by M9 against M12 through R3 (71 kohm), moved by
+about 0.39 V over the output range and had a sigma near 100 mV over mismatch,
+with M9 out of saturation in some samples. And any resistance on OUT detuned
+the doublet, so a gain -1 stage with two 100 kohm settled in 381.5 ns at
+ss_hot. Both are mended in the circuit at commit 5a8f171, as follows.
+
+- V3 has a DC path of six rppd segments in series (0.5 um by 95 um each,
+  300 kohm in all) from V3 to pb. Its current also moves pb and so the gate of
+  M9, which raises its conductance at V3 about threefold. R3 falls to
+  41.3 kohm at tt (the linear model with V2 and INN held), and the sigma of V3
+  to 47 mV over 200 samples at tt. This path is a departure from the paper.
+- CC and CD are 43.19 um and 35.70 um square (4.7 pF together at tt), so the
+  zero sits on the output pole again at tt. CD is kept the smaller share,
+  because the lag of the damping branch above 1/(RD·CD) falls near the UGF as
+  CD grows and costs PM.
+- The rppd part of R3 does not follow RO over temperature, and the rppd and
+  cmim corners move the zero the same way, so the zero now spreads from
+  0.79 to 1.27 times the output pole over the seven corners (linear model,
+  schematic). The input pair
+  and its tail carry 15 uA instead of 10 uA, which raises the UGF from
+  14.7 MHz to 19.4 MHz at tt. The doublet's share of a step is about
+  (f_p - f_z)/(beta·UGF), so the wider loop absorbs both that spread and a
+  resistance on OUT.
+- M9 is 10.45 um wide instead of 11 um, which centres V3 between the limits of
+  M9 and M12.
+
+After extraction (``signoff run signoff/amp3.toml`` at commit 9566bd9, SIGNOFF
+PASS) the worst figures are PM 65.4 deg (ss_cold), GM 15.3 dB (ff_hot), UGF
+14.8 MHz (ss_hot), A0 84.5 dB (ss_hot), 217.6 uA (ff_cold), ts50 40.6 ns
+(ss_hot), ts500 on the capacitive gain -1 stage 262.8 ns (ff_hot), and with
+two 100 kohm on OUT 294.0 ns for the 500 mV step and 252.3 ns for the 50 mV
+step (both at ss_hot). The least margin of M9 and M12 is 223 mV at the
+corners. The costs are 5 uA of supply current, 2.0 pF of capacitance (the
+``cc_total`` stretch row is missed and stands in ``signoff/pending``) and a
+bounding box of 10028 um2 against 6481 um2. The damping study (Sections 8 and
+9) gives the variants that were tried beside the drawn circuit, and the
+mismatch report ``reports/amp3/margins.md`` the 200-sample margins.
+
+The equation model of the proposed scheme leaves the DC path out. With it, pb
+joins the signal loop, and a run of the equation tests had not finished after
+12 minutes and 3.4 GB on one core. This is a listed difference of the model,
+and the model still holds to the loop bench at tt within the factor of 1.1
+that ``tests/test_equations.py`` asks.
+
+6. Review of the changes for V3 and settling
+--------------------------------------------
+
+The findings of the review of these changes (T1 to T5 of the plan's design
+review) are listed below with the fix taken and the test or run that covers
+each.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 28 30 29
+
+   * - id
+     - severity
+     - failing case
+     - fix
+     - test or run
+   * - T1
+     - critical
+     - With two 100 kohm on OUT no common scaling of CC and CD meets both
+       settling goals, and a goal moved to a loaded stage would fail with no
+       row to hold it.
+     - The goals stay on stages with no resistor on OUT and no controlled
+       source. The 500 mV step cannot be taken on the follower, because with
+       INP at 0.35 V the tail device leaves saturation at six of the seven
+       corners, so it is taken on a gain -1 stage with a capacitive network
+       (1 pF and 1 pF, a 1 Gohm DC path). The loaded stages are stretch rows
+       (``ts500_r100k``, ``ts50_r100k``), and the wider input pair brings the
+       loaded 500 mV step to 294.0 ns at its worst corner. The loaded 50 mV
+       step misses at 252.3 ns and stands in ``signoff/pending``.
+     - The step bench in sign-off at every corner on the extracted netlist,
+       with the goals ``ts50`` and ``ts500``. The damping study, Section 9:
+       settling against the resistance on OUT from 10 kohm to 1 Mohm at tt
+       and the worst corner, and R3/RO at the three output levels.
+       ``python -m segnest.crossings`` runs the step bench at the crossings.
+   * - T2
+     - major
+     - The optimiser's objective pushes toward less auxiliary current and
+       smaller CC + CD, which could undo the DC definition of V3.
+     - The margins of M9 and M12 are goals of sign-off at three output levels.
+       The optimiser's screen on the zero and on the sigma of V3 is the
+       optimiser's issue.
+     - The margins goals in sign-off. The screen and the 200-sample run before
+       adoption are pending (``segnest:optimiser:loop``).
+   * - T3
+     - major
+     - A CI optimiser at several corners with every row passes the 60-minute
+       budget.
+     - The 200-sample margins run outside CI in a recorded report. CI keeps
+       sign-off's 30-sample offset.
+     - ``reports/amp3/margins.md`` (``segnest mc --bench margins``). The CI
+       optimiser's budget is pending (``segnest:optimiser:loop``).
+   * - T4
+     - major
+     - A bound on V3 set at tt leaves 16 mV for M9 at ss_hot, because its
+       VDSAT grows from 0.176 V to 0.214 V.
+     - The margins bench prints VDS less VDSAT of M9 and M12 at OUT 0.35,
+       0.6 and 0.85 V. Extraction renumbers the devices, so it reads them on
+       replicas of one finger of each device (no mismatch) driven by the
+       block's own gate and drain voltages. The bounds on V3 are gone.
+     - The margins goals (at least 50 mV) at every corner on the extracted
+       netlist, least 223 mV. ``tests/test_h3_margins_bench.py`` holds the
+       replicas to the devices read by name on the schematic and to the
+       finger sizes. ``reports/amp3/margins.md``: 200 samples at tt, ss_hot
+       and ss_hot with VDD 1.14 V.
+   * - T5
+     - major
+     - The start rule and the UGF formula do not describe the drawn circuit.
+     - R3 is taken from the linear model with the DC path
+       (``compensation.inner_resistance``). The start from
+       (CC + CD)·R3 = RO·CL and the predictions from the full model belong
+       to the optimiser.
+     - Pending (``segnest:optimiser:loop``, ``segnest:optimiser:prediction``).

@@ -2,9 +2,9 @@
 
 # amp3 sign-off
 
-The amp3 block was judged by `signoff run signoff/amp3.toml`. Every verdict, row and goal below is transcribed from `build/signoff/amp3/report.json` and `build/signoff/amp3/spec/table.md` of that run and is not judged again. Each of the 10 inputs that report.json lists has the SHA-256 recorded there in the tree named below. report.json does not record the versions of KLayout, Magic and Netgen, which sign-off also ran.
+The amp3 block was judged by `signoff run signoff/amp3.toml`. Every verdict, row and goal below is transcribed from `build/signoff/amp3/report.json` and `build/signoff/amp3/spec/table.md` of that run and is not judged again. Each of the 11 inputs that report.json lists has the SHA-256 recorded there in the tree named below. report.json does not record the versions of KLayout, Magic and Netgen, which sign-off also ran.
 
-Run at commit 40d0ba1ca95b, with signoff 1.6c and ngspice-45.
+Run at commit 9566bd90a19b, with signoff 1.6c and ngspice-45.
 
 ## 1. Verdict
 
@@ -23,7 +23,7 @@ The checks of the run are listed in the following table. A check with nothing to
 | lef | n/a | 0 of 0 |
 | spec | pass | 7 of 7 |
 | rebuilt | n/a | 0 of 0 |
-| goals | pass | 4 of 4 |
+| goals | pass | 14 of 14 |
 | faults | pass | 1 of 1 |
 
 The notes of the checks that ran are listed in the following table.
@@ -34,6 +34,7 @@ The notes of the checks that ran are listed in the following table.
 | drc | antenna rules are not run |
 | spec | not run, as no row uses them: ac |
 | spec | the project's own commands, whose figures are taken as printed: comp |
+| spec | decks with kit devices that are in no layout: margins (2) |
 
 ## 2. Rows of the specification
 
@@ -41,18 +42,18 @@ Each row is given at its worst corner as sign-off judged it. A stretch row gates
 
 | row | kind | limit | worst | unit | corner | result |
 |-----|------|-------|-------|------|--------|--------|
-| a0 | binding | at least 75 | 84.206 | dB | ss_hot | met |
-| ugf | binding | at least 5 | 11.076 | MHz | ss_hot | met |
-| pm | binding | at least 60 | 73.441 | deg | ss_cold | met |
-| gm | binding | at least 10 | 16.117 | dB | ff_hot | met |
-| psrr_10k | binding | at least 50 | 58.792 | dB | ff_hot | met |
-| idd | binding | at most 250 | 212.87 | uA | ff_cold | met |
-| a0_stretch | stretch | at least 90 | 84.206 | dB | ss_hot | missed |
-| cc_total | stretch | at most 3 | 2.9869 | pF | ss_cold | met |
-| slew | stretch | at least 5 | 5.9611 | V/us | ss_hot | met |
-| offset | stretch | at most 2 | 1.4171 | mV | tt, sigma of 30 samples | met |
-| psrr_1meg | stretch | at least 20 | 26.07 | dB | ss_hot | met |
-| area | stretch | at most 20000 | 6480.9 | um2 | the bounding box of amp3 | met |
+| a0 | binding | at least 75 | 84.505 | dB | ss_hot | met |
+| ugf | binding | at least 5 | 14.816 | MHz | ss_hot | met |
+| pm | binding | at least 60 | 65.35 | deg | ss_cold | met |
+| gm | binding | at least 10 | 15.329 | dB | ff_hot | met |
+| psrr_10k | binding | at least 50 | 58.381 | dB | ff_hot | met |
+| idd | binding | at most 250 | 217.61 | uA | ff_cold | met |
+| a0_stretch | stretch | at least 90 | 84.505 | dB | ss_hot | missed |
+| cc_total | stretch | at most 3 | 5.1934 | pF | ss_cold | missed |
+| slew | stretch | at least 5 | 7.6182 | V/us | ss_hot | met |
+| offset | stretch | at most 2 | 1.347 | mV | tt, sigma of 30 samples | met |
+| psrr_1meg | stretch | at least 20 | 25.2 | dB | ss_hot | met |
+| area | stretch | at most 20000 | 10028 | um2 | the bounding box of amp3 | met |
 
 ## 3. Project rows
 
@@ -60,17 +61,27 @@ The rows that signoff/amp3.toml adds of its own are listed in the following tabl
 
 | row | kind | limit | worst | unit | corner | result |
 |-----|------|-------|-------|------|--------|--------|
-| ring_v1 | stretch | at most 1 | 4.1398e-07 | mV | ff_cold | met |
-| ring_v2 | stretch | at most 1 | 1.6185e-05 | mV | ff_cold | met |
-| ts50 | stretch | at most 93 | 66.056 | ns | ss_hot | met |
-| ts500 | stretch | at most 297 | 177.37 | ns | ss_hot | met |
-| ts50_fine | stretch | at most 1000 | 503.84 | ns | ff_hot | met |
-| overshoot | stretch | at most 5 | 0.97865 | % | ff_hot | met |
-| v3_low | stretch | at most 0.97 | 0.84807 | V | ss_cold | met |
-| v3_high | stretch | at least 0.21 | 0.41028 | V | ff_cold | met |
-| tail_min | stretch | at least 0.1 | 0.23341 | V | ss_cold | met |
-| vn_1k | stretch | at most 1000 | 637.67 | nV/rtHz | ss_hot | met |
-| vn_int | stretch | at most 500 | 205.85 | uV | ss_hot | met |
+| ring_v1 | stretch | at most 1 | 7.1781e-07 | mV | ff_cold | met |
+| ring_v2 | stretch | at most 1 | 2.9849e-05 | mV | ff_cold | met |
+| ts50 | stretch | at most 93 | 40.588 | ns | ss_hot | met |
+| ts500 | stretch | at most 297 | 262.84 | ns | ff_hot | met |
+| ts50_r100k | stretch | at most 93 | 252.34 | ns | ss_hot | missed |
+| ts500_r100k | stretch | at most 297 | 293.95 | ns | ss_hot | met |
+| ts50_fine | stretch | at most 1000 | 481.15 | ns | ff_hot | met |
+| overshoot | stretch | at most 5 | 1.7421 | % | ff_hot | met |
+| tail_min | stretch | at least 0.1 | 0.23532 | V | ss_cold | met |
+| vn_1k | stretch | at most 1000 | 518.13 | nV/rtHz | ss_hot | met |
+| vn_int | stretch | at most 500 | 152.29 | uV | ss_hot | met |
+| pm_lo | stretch | at least 60 | 65.686 | deg | ss_cold | met |
+| gm_lo | stretch | at least 10 | 15.257 | dB | ff_hot | met |
+| pm_hi | stretch | at least 60 | 65.761 | deg | ss_cold | met |
+| gm_hi | stretch | at least 10 | 15.536 | dB | ff_hot | met |
+| m9_lo | stretch | at least 50 | 223 | mV | ff_hot | met |
+| m12_lo | stretch | at least 50 | 538.53 | mV | ss_hot | met |
+| m9_mid | stretch | at least 50 | 346.65 | mV | ff_hot | met |
+| m12_mid | stretch | at least 50 | 398.12 | mV | ss_hot | met |
+| m9_hi | stretch | at least 50 | 469 | mV | ff_hot | met |
+| m12_hi | stretch | at least 50 | 260.38 | mV | ss_hot | met |
 
 ## 4. Goals
 
@@ -78,10 +89,20 @@ The goals of the run are listed in the following table.
 
 | goal | measured | result |
 |------|----------|--------|
-| spec.ring_v1 | 4.1398e-07 (at most 1) | pass |
-| spec.ring_v2 | 1.6185e-05 (at most 1) | pass |
-| spec.ts50 | 66.056 (at most 93) | pass |
-| spec.ts500 | 177.37 (at most 297) | pass |
+| spec.ring_v1 | 7.1781e-07 (at most 1) | pass |
+| spec.ring_v2 | 2.9849e-05 (at most 1) | pass |
+| spec.ts50 | 40.588 (at most 93) | pass |
+| spec.ts500 | 262.84 (at most 297) | pass |
+| spec.pm_lo | 65.686 (at least 60) | pass |
+| spec.gm_lo | 15.257 (at least 10) | pass |
+| spec.pm_hi | 65.761 (at least 60) | pass |
+| spec.gm_hi | 15.536 (at least 10) | pass |
+| spec.m9_lo | 223 (at least 50) | pass |
+| spec.m12_lo | 538.53 (at least 50) | pass |
+| spec.m9_mid | 346.65 (at least 50) | pass |
+| spec.m12_mid | 398.12 (at least 50) | pass |
+| spec.m9_hi | 469 (at least 50) | pass |
+| spec.m12_hi | 260.38 (at least 50) | pass |
 
 ## 5. Open items
 
