@@ -118,8 +118,13 @@ def loop_post():
     return bench_script("loop_post")
 
 
-def operating_point(netlist_text, corner, folder, cell="amp3"):
-    """Device parameters in the unity-gain follower, plus the value of every passive."""
+def operating_point(netlist_text, corner, folder, cell="amp3", offset=0.0):
+    """Device parameters in the unity-gain follower, plus the value of every passive.
+
+    A nonzero offset in V drives INN from OUT through a DC source, INN = OUT + offset, so the loop
+    sets OUT near VCM less the offset. With offset 0 INN is tied to OUT."""
+    if isinstance(offset, bool) or not isinstance(offset, (int, float)) or not math.isfinite(offset):
+        raise LinearError(f"offset {offset!r} is not a finite number of volts")
     ports, devices = parse_subckt(netlist_text, cell)
     prints, extra = [], []
     for device in devices:
@@ -144,7 +149,8 @@ def operating_point(netlist_text, corner, folder, cell="amp3"):
         f"vdd   vdd   0     {corner.vdd}",
         f"vin   inp   0     {VCM_V:g}",
         f"ib    vdd   ibias {IBIAS_A:g}",
-        f"xdut  vdd   0     inp   out   out   ibias {cell}",
+        *([f"xdut  vdd   0     inp   out   out   ibias {cell}"] if offset == 0 else
+          [f"xdut  vdd   0     inp   inn   out   ibias {cell}", f"voff  inn   out   {offset:.12g}"]),
         f"cl    out   0     {CL_F:g}",
         *extra,
         ".control",
