@@ -267,11 +267,20 @@ def test_closing_the_loop_moves_the_poles(typical):
     assert compensation.agreement(typical["closed_eigen"], typical["open_eigen"]) > 0.1
 
 
+DC_PATH = [f"RB{number}" for number in range(1, 7)]
+
+
 def test_study_gives_v3_and_the_passives(typical):
     assert typical["v3"] == typical["op"]["nodes"]["v3"]
-    assert sorted(typical["passives"]) == ["CC", "CD", "RD"]
+    assert sorted(typical["passives"]) == ["CC", "CD", *DC_PATH, "RD"]
     assert typical["passives"]["CC"] == typical["op"]["devices"]["xcc"]["c"]
     assert typical["passives"]["RD"] == typical["op"]["devices"]["xrd"]["r"]
+    for segment in DC_PATH:
+        assert typical["passives"][segment] == typical["op"]["devices"][f"x{segment.lower()}"]["r"]
+
+    # Six equal segments of 300 kohm in all, drawn at 0.5 um by 95 um each
+    assert len({typical["passives"][segment] for segment in DC_PATH}) == 1
+    assert 250e3 < sum(typical["passives"][segment] for segment in DC_PATH) < 350e3
 
 
 def test_loop_figures_that_cannot_be_measured_fail(monkeypatch, tmp_path):
@@ -322,24 +331,55 @@ def canned_study(text, corner, folder):
                       "xcc": {"c": 1e-12}}}
     poles = [complex(-1e3, 0), *both(pair(2e8, 0.8))]
     return {"v3": 0.62, "idd_ua": 150.0, "devices": devices, "op": op,
-            "passives": {"CC": 1e-12, "CD": 2e-12, "RD": 1e4},
+            "passives": {"CC": 1e-12, "CD": 2e-12, "RD": 1e4, **{f"RB{number}": 5e4 for number in range(1, 7)}},
             "open_poles": poles, "open_eigen": poles, "open_agreement": 0.0,
             "closed_poles": poles, "closed_eigen": poles, "closed_agreement": 0.0,
             "figures": {"a0_db": 85.0, "ugf_mhz": 12.0, "pm_deg": 70.0, "gm_db": 15.0}}
 
 
-def canned_run_all(jobs, jobs_at_once=None, progress=None):
-    results = []
-    for done, job in enumerate(jobs, 1):
-        results.append(compensation.batch.Result(job, {"step": {"ts50_ns": 80.0, "ts500_ns": 250.0,
-                                                                 "ts50_fine_ns": 60.0}}, 1, {}))
-        progress(done, len(jobs), results[-1])
-    return results
+STEP_FIGURES = {"tail_min_v": 0.3, "sr_v_per_us": 8.0, "ts50_ns": 40.0, "ts50_fine_ns": 60.0,
+                "overshoot_pct": 0.5, "ts50_r100k_ns": 120.0, "overshoot_r100k_pct": 6.0}
+MARGIN_FIGURES = {**{f"{device}_{level}_mv": 200.0 for device in ("m9", "m12") for level in ("lo", "mid", "hi")},
+                  "v3_lo_v": 0.74, "v3_mid_v": 0.60, "v3_hi_v": 0.47, "out_lo_v": 0.35, "out_mid_v": 0.6,
+                  "out_hi_v": 0.85}
+
+
+def canned_figures(job, slowest):
+    """Figures of a stood-in bench run, the loaded step slowest at the corner named slowest."""
+    if job.bench.name == "margins":
+        return {"margins": dict(MARGIN_FIGURES)}
+    loaded = 290.0 if job.corner.name == slowest else 150.0
+    return {"step": {**STEP_FIGURES, "ts500_ns": 250.0, "ts500_r100k_ns": loaded}}
+
+
+def canned_samples(netlist, cell, count, folder, jobs=None, progress=None, conditions=None, corner=None, keep=False,
+                   bench=None):
+    samples = []
+    for index in range(1, count + 1):
+        samples.append(compensation.montecarlo.Sample(index, compensation.montecarlo.seed(index), Path(folder),
+                                                      {**MARGIN_FIGURES, "v3_lo_v": 0.74 + index * 1e-3}, 1))
+        progress(index, count, samples[-1])
+    return samples
+
+
+def canned_level(devices, op, load=100e3):
+    return {"pole_hz": 8.2e5, "zero_hz": 8.1e5, "r3": 41e3, "ro": 19e3, "total_pf": 4.7, "out": 0.35, "v3": 0.72,
+            "ratio": 2.2, "gds78": 5e-5, "gds12": 1e-5, "loaded_hz": 9.8e5, "inverting": (8e5, -0.002),
+            "loaded": (8e5, -0.02)}
 
 
 @pytest.fixture
 def stood_in(monkeypatch):
-    level = [{"out": 0.35, "v3": 0.60, "m9": 0.1, "m12": 0.1}, {"out": 0.85, "v3": 0.64, "m9": 0.1, "m12": 0.1}]
+    """Every ngspice run of the study stood in for, the loaded step slowest at ss_hot unless changed."""
+    slowest = {"corner": "ss_hot"}
+
+    def canned_run_all(jobs, jobs_at_once=None, progress=None):
+        results = []
+        for done, job in enumerate(jobs, 1):
+            results.append(compensation.batch.Result(job, canned_figures(job, slowest["corner"]), 1, {}))
+            progress(done, len(jobs), results[-1])
+        return results
+
     monkeypatch.setattr(compensation, "study", canned_study)
     monkeypatch.setattr(compensation, "ring", lambda netlist, corner, folder: {
         "ring_v1_mv": 2e-7, "ring_v2_mv": 6e-6, "v3_closed_v": 0.62})
@@ -347,8 +387,14 @@ def stood_in(monkeypatch):
         "pole_hz": 1e6, "zero_hz": 1e6, "r3": 1e6, "ro": 1e5, "total_pf": 3.0,
         "follower": (1e6, 0.001), "inverting": (1e6, 0.002)})
     monkeypatch.setattr(compensation.batch, "run_all", canned_run_all)
-    monkeypatch.setattr(compensation, "transient_v3", lambda path: (0.60, 0.64))
-    monkeypatch.setattr(compensation, "level", lambda netlist, corner, folder, seed=None: level)
+    monkeypatch.setattr(compensation.montecarlo, "run_samples", canned_samples)
+    monkeypatch.setattr(compensation, "transient_v3", lambda path: (0.48, 0.72))
+    monkeypatch.setattr(compensation.linear, "operating_point",
+                        lambda text, corner, folder, cell="amp3", offset=0.0: ([], [], {}))
+    monkeypatch.setattr(compensation, "output_level", canned_level)
+    monkeypatch.setattr(compensation, "loaded_pair", lambda elements, resistance: (1e7, 0.5))
+    monkeypatch.setattr(compensation.linear, "linear_elements", lambda devices, op: [])
+    return slowest
 
 
 def test_report_names_its_run_once(stood_in, tmp_path):
@@ -359,15 +405,27 @@ def test_report_names_its_run_once(stood_in, tmp_path):
     assert compensation.provenance.without_run(text) == "\n".join(lines[:4] + lines[5:]) + "\n"
 
 
-def test_every_step_of_the_study_prints_one_line(stood_in, tmp_path, capsys):
-    compensation.run(NETLIST, tmp_path)
+# Drawn and damping variants, rings, crossings, attempts, then the settling variants with their samples
+BEFORE_LOADS = 7 + 4 * 3 + 2 * 3 + 8 + 3 * 7 + (3 * 4 - 1) * 7 + 4 * 30
+
+
+@pytest.mark.parametrize("slowest, load_corners", [("ss_hot", 2), ("tt", 1)])
+def test_every_step_of_the_study_prints_one_line(stood_in, tmp_path, capsys, slowest, load_corners):
+    stood_in["corner"] = slowest
+    found = compensation.run(NETLIST, tmp_path)
     lines = capsys.readouterr().out.splitlines()
     total = len(lines)
-    assert total == 7 + 4 * 3 + 2 * 3 + 8 + 3 * 7 + (3 * 4 - 1) * 7 + 30
-    assert [line.rsplit(", ", 1)[1] for line in lines] == [f"{done} of {total}" for done in range(1, total + 1)]
+    assert total == BEFORE_LOADS + 2 * 3 + load_corners * 5
+    counts = [line.rsplit(", ", 1)[1].split(" of ") for line in lines]
+    assert [int(done) for done, _ in counts] == list(range(1, total + 1))
+    assert counts[-1][1] == str(total)
     assert all(line.startswith("compensation: ") and " finished, " in line for line in lines)
-    assert "compensation: settling variant 2: step bench at ff_hot finished" in "\n".join(lines)
-    assert lines[-1].startswith("compensation: V3 level of mismatch sample 30 finished")
+    text = "\n".join(lines)
+    assert "compensation: settling variant 2: step bench at ff_hot finished" in text
+    assert "compensation: settling variant 3: margins bench of mismatch sample 30 finished" in text
+    assert "compensation: linear model with OUT hi at ss_hot finished" in text
+    assert lines[-1].startswith("compensation: step bench of step_rnet_")
+    assert found["load_corners"] == list(dict.fromkeys(["tt", slowest]))
 
 
 def test_study_without_a_run_line_fails(stood_in, monkeypatch, tmp_path, capsys):
@@ -379,3 +437,31 @@ def test_study_without_a_run_line_fails(stood_in, monkeypatch, tmp_path, capsys)
     assert compensation.main(["--folder", str(tmp_path / "run"), "--output", str(output)]) == 1
     assert not output.exists()
     assert "compensation: git cannot name the commit" in capsys.readouterr().err
+
+
+def test_report_judges_the_settling_targets_from_the_figures(stood_in, tmp_path):
+    text, _, _ = compensation.report(ROOT / "netlists" / "amp3.spice", tmp_path, RUN_LINE)
+    sections = [line for line in text.splitlines() if line.startswith("## ")]
+    assert sections[-2:] == ["## 8. V3 level and settling", "## 9. Resistance on OUT"]
+    for number in range(4):
+        assert f"Variant {number} meets every target, with ts50 of 40.0 ns at tt, ts500 of 250.0 ns at tt" in text
+    assert "it is within the limit in variants 0 (290.0 ns at ss_hot), 1 (290.0 ns at ss_hot)" in text
+    assert "at tt and ss_hot. The corner ss_hot is that of the greatest ts500_r100k" in text
+    assert "| 0 | tt | 0.740 | 0.600 | 0.470 | 200 | 200 | 200 | 200 | 200 | 200 |" in text
+
+
+@pytest.mark.parametrize("figure, value", [("ts50_ns", None), ("ts500_ns", math.nan), ("m12_hi_mv", "200")])
+def test_report_with_a_garbled_settling_figure_fails(stood_in, monkeypatch, tmp_path, figure, value):
+    original = compensation.batch.run_all
+
+    def garbled(jobs, jobs_at_once=None, progress=None):
+        results = original(jobs, jobs_at_once, progress)
+        for result in results:
+            for figures in result.figures.values():
+                if figure in figures:
+                    figures[figure] = value
+        return results
+
+    monkeypatch.setattr(compensation.batch, "run_all", garbled)
+    with pytest.raises(linear.LinearError, match=f"{figure} is .*, not a finite number"):
+        compensation.report(ROOT / "netlists" / "amp3.spice", tmp_path, RUN_LINE)
