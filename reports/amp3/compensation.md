@@ -2,7 +2,7 @@
 
 # amp3 inner-loop damping
 
-Run at commit 40d0ba1ca95b, with ngspice-45, Python 3.11.7, numpy 2.2.6, scipy 1.16.3, sympy 1.14.0, pydantic 2.14.4, jinja2 3.1.6.
+Run at commit bb043b469ee8, with ngspice-45, Python 3.11.7, numpy 2.2.6, scipy 1.16.3, sympy 1.14.0, pydantic 2.14.4, jinja2 3.1.6.
 
 ## 1. Result
 
@@ -14,21 +14,21 @@ Each variant was linearised at its own operating point in the unity-gain followe
 
 | variant | corner | open-loop pair | closed-loop pair | closed loop | UGF (MHz) | PM (deg) | GM (dB) | V3 (V) | poles from |
 |---------|--------|----------------|------------------|-------------|-----------|----------|---------|--------|------------|
-| 0: drawn: mirror in the M10 path, CC from V3 to V1, RD and CD from V3 to ground | tt | 202 MHz, zeta 0.87 | 196 MHz, zeta 0.92 | stable | 14.8 | 76.6 | 20.4 | 0.621 | .pz |
-| 0: drawn: mirror in the M10 path, CC from V3 to V1, RD and CD from V3 to ground | ss_cold | 288 MHz, zeta 0.66 | 280 MHz, zeta 0.68 | stable | 17.3 | 74.2 | 22.3 | 0.642 | .pz |
-| 0: drawn: mirror in the M10 path, CC from V3 to V1, RD and CD from V3 to ground | ff_hot | 86 MHz, zeta 0.70 | 76 MHz, zeta 0.65 | stable | 11.8 | 79.0 | 17.6 | 0.610 | .pz |
-| 1: CC from a high-impedance V3 straight to V1, no damping branch | tt | 293 MHz, zeta -0.10 | 289 MHz, zeta -0.11 | unstable | 8.4 | 83.3 | 81.2 | 0.621 | .pz |
-| 1: CC from a high-impedance V3 straight to V1, no damping branch | ss_cold | 337 MHz, zeta -0.10 | 333 MHz, zeta -0.11 | unstable | 10.0 | 84.8 | 80.4 | 0.642 | eigenvalues, .pz missed poles |
-| 1: CC from a high-impedance V3 straight to V1, no damping branch | ff_hot | 249 MHz, zeta -0.10 | 246 MHz, zeta -0.11 | unstable | 6.6 | 81.3 | 81.3 | 0.610 | eigenvalues, .pz missed poles |
-| 2: damping capacitor CD at half its area | tt | 139 MHz, zeta 0.57 | 129 MHz, zeta 0.53 | stable | 11.7 | 83.1 | 18.7 | 0.621 | eigenvalues, .pz missed poles |
-| 2: damping capacitor CD at half its area | ss_cold | 238 MHz, zeta 0.66 | 220 MHz, zeta 0.70 | stable | 13.9 | 82.8 | 20.6 | 0.642 | .pz |
-| 2: damping capacitor CD at half its area | ff_hot | 110 MHz, zeta 0.38 | 105 MHz, zeta 0.34 | stable | 9.2 | 83.0 | 16.6 | 0.610 | eigenvalues, .pz missed poles |
-| 3: damping resistor RD at half its length | tt | 87 MHz, zeta 0.47 | 80 MHz, zeta 0.39 | stable | 15.2 | 80.1 | 13.4 | 0.621 | eigenvalues, .pz missed poles |
-| 3: damping resistor RD at half its length | ss_cold | 101 MHz, zeta 0.66 | 89 MHz, zeta 0.58 | stable | 18.1 | 78.3 | 15.9 | 0.642 | .pz |
-| 3: damping resistor RD at half its length | ff_hot | 75 MHz, zeta 0.34 | 71 MHz, zeta 0.26 | stable | 11.9 | 81.5 | 11.3 | 0.610 | eigenvalues, .pz missed poles |
-| 4: damping resistor RD at twice its length | tt | 276 MHz, zeta 0.39 | 269 MHz, zeta 0.39 | stable | 13.8 | 72.1 | 23.7 | 0.621 | .pz |
-| 4: damping resistor RD at twice its length | ss_cold | 326 MHz, zeta 0.28 | 320 MHz, zeta 0.28 | stable | 15.6 | 70.3 | 23.4 | 0.642 | .pz |
-| 4: damping resistor RD at twice its length | ff_hot | 222 MHz, zeta 0.53 | 216 MHz, zeta 0.54 | stable | 11.4 | 74.9 | 23.3 | 0.610 | eigenvalues, .pz missed poles |
+| 0: drawn: mirror in the M10 path, CC from V3 to V1, RD and CD from V3 to ground | tt | 235 MHz, zeta 0.83 | 29 MHz, zeta 0.77 | stable | 19.6 | 67.6 | 19.4 | 0.601 | .pz |
+| 0: drawn: mirror in the M10 path, CC from V3 to V1, RD and CD from V3 to ground | ss_cold | 298 MHz, zeta 0.64 | 286 MHz, zeta 0.67 | stable | 22.1 | 66.4 | 20.2 | 0.588 | .pz |
+| 0: drawn: mirror in the M10 path, CC from V3 to V1, RD and CD from V3 to ground | ff_hot | none | 37 MHz, zeta 0.95 | stable | 16.2 | 70.5 | 17.5 | 0.643 | .pz |
+| 1: CC from a high-impedance V3 straight to V1, no damping branch | tt | 285 MHz, zeta -0.07 | 279 MHz, zeta -0.09 | unstable | 12.4 | 83.9 | 78.2 | 0.601 | eigenvalues, .pz missed poles |
+| 1: CC from a high-impedance V3 straight to V1, no damping branch | ss_cold | 326 MHz, zeta -0.08 | 320 MHz, zeta -0.09 | unstable | 15.0 | 85.0 | 77.5 | 0.588 | .pz |
+| 1: CC from a high-impedance V3 straight to V1, no damping branch | ff_hot | 245 MHz, zeta -0.07 | 240 MHz, zeta -0.08 | unstable | 9.7 | 81.9 | 78.3 | 0.643 | eigenvalues, .pz missed poles |
+| 2: damping capacitor CD at half its area | tt | 164 MHz, zeta 0.93 | 107 MHz, zeta 0.81 | stable | 16.9 | 79.0 | 17.6 | 0.601 | .pz |
+| 2: damping capacitor CD at half its area | ss_cold | 274 MHz, zeta 0.66 | 259 MHz, zeta 0.70 | stable | 20.2 | 77.6 | 18.9 | 0.588 | .pz |
+| 2: damping capacitor CD at half its area | ff_hot | 93 MHz, zeta 0.59 | 85 MHz, zeta 0.51 | stable | 13.2 | 79.9 | 15.7 | 0.643 | .pz |
+| 3: damping resistor RD at half its length | tt | 70 MHz, zeta 0.66 | 60 MHz, zeta 0.48 | stable | 21.9 | 70.5 | 12.7 | 0.601 | .pz |
+| 3: damping resistor RD at half its length | ss_cold | 82 MHz, zeta 0.91 | 57 MHz, zeta 0.72 | stable | 25.5 | 67.5 | 15.6 | 0.588 | .pz |
+| 3: damping resistor RD at half its length | ff_hot | 61 MHz, zeta 0.48 | 55 MHz, zeta 0.33 | stable | 17.2 | 74.3 | 10.2 | 0.643 | .pz |
+| 4: damping resistor RD at twice its length | tt | 275 MHz, zeta 0.39 | 266 MHz, zeta 0.40 | stable | 17.0 | 67.0 | 20.8 | 0.601 | eigenvalues, .pz missed poles |
+| 4: damping resistor RD at twice its length | ss_cold | 320 MHz, zeta 0.28 | 310 MHz, zeta 0.29 | stable | 19.0 | 68.1 | 20.0 | 0.588 | .pz |
+| 4: damping resistor RD at twice its length | ff_hot | 229 MHz, zeta 0.52 | 221 MHz, zeta 0.54 | stable | 14.5 | 67.5 | 21.1 | 0.643 | eigenvalues, .pz missed poles |
 
 ## 3. Poles of the drawn circuit
 
@@ -36,12 +36,12 @@ All poles under 1 GHz from ngspice `.pz` on the linear model. The eigenvalues of
 
 | corner | loop | poles | .pz against eigenvalues |
 |--------|------|-------|--------------------------|
-| tt | open | 0.00073 MHz, 0.82 MHz, 11.2 MHz, 65.8 MHz, 183 MHz, 202 MHz (zeta 0.87), 309 MHz, 466 MHz | 2.8e-06 |
-| tt | closed | 0.811 MHz, 10.9 MHz, 22.5 MHz, 50.8 MHz, 170 MHz, 196 MHz (zeta 0.92), 307 MHz, 465 MHz | 3.3e-06 |
-| ss_cold | open | 0.000657 MHz, 0.931 MHz, 13.8 MHz, 42.8 MHz, 215 MHz, 288 MHz (zeta 0.66), 341 MHz, 437 MHz | 2.4e-06 |
-| ss_cold | closed | 0.775 MHz, 13.2 MHz, 29.5 MHz (zeta 0.88), 211 MHz, 280 MHz (zeta 0.68), 338 MHz, 433 MHz | 3.8e-06 |
-| ff_hot | open | 0.000805 MHz, 0.69 MHz, 8.38 MHz, 85.8 MHz (zeta 0.70), 148 MHz, 231 MHz, 271 MHz, 532 MHz | 8.0e-07 |
-| ff_hot | closed | 0.815 MHz, 8.25 MHz, 14.3 MHz, 76 MHz (zeta 0.65), 149 MHz, 239 MHz, 269 MHz, 532 MHz | 1.5e-06 |
+| tt | open | 0.00103 MHz, 0.818 MHz, 11.1 MHz, 32.1 MHz, 183 MHz, 235 MHz (zeta 0.83), 320 MHz, 430 MHz | 2.9e-06 |
+| tt | closed | 0.804 MHz, 10.6 MHz, 28.7 MHz (zeta 0.77), 170 MHz, 228 MHz (zeta 0.88), 314 MHz, 426 MHz | 4.8e-06 |
+| ss_cold | open | 0.00088 MHz, 0.929 MHz, 13.8 MHz, 24 MHz, 215 MHz, 298 MHz (zeta 0.64), 349 MHz, 433 MHz | 2.0e-06 |
+| ss_cold | closed | 0.725 MHz, 12.9 MHz, 27.4 MHz (zeta 0.73), 208 MHz, 286 MHz (zeta 0.67), 342 MHz, 429 MHz | 2.3e-06 |
+| ff_hot | open | 0.00122 MHz, 0.688 MHz, 8.25 MHz, 60.7 MHz, 84.9 MHz, 155 MHz, 219 MHz, 289 MHz, 472 MHz | 3.0e-06 |
+| ff_hot | closed | 0.881 MHz, 8.01 MHz, 37 MHz (zeta 0.95), 55.6 MHz, 156 MHz, 244 MHz, 284 MHz, 472 MHz | 2.4e-06 |
 
 ## 4. Ring bench
 
@@ -49,57 +49,57 @@ The ring bench was run on the transistor netlists of the drawn circuit and of va
 
 | circuit | corner | ring_v1_mv | ring_v2_mv | V3, closed (V) |
 |---------|--------|------------|------------|----------------|
-| 0 | tt | 2.957e-07 | 1.021e-05 | 0.621 |
-| 0 | ss_cold | 2.817e-07 | 9.468e-06 | 0.642 |
-| 0 | ff_hot | 2.623e-07 | 1.016e-05 | 0.610 |
-| 1 | tt | 714.8 | 506.9 | 0.621 |
-| 1 | ss_cold | 766.7 | 586.6 | 0.642 |
-| 1 | ff_hot | 613.1 | 419.8 | 0.610 |
+| 0 | tt | 5.741e-07 | 1.998e-05 | 0.601 |
+| 0 | ss_cold | 5.051e-07 | 1.682e-05 | 0.588 |
+| 0 | ff_hot | 5.964e-07 | 2.277e-05 | 0.643 |
+| 1 | tt | 624.5 | 495.5 | 0.601 |
+| 1 | ss_cold | 649.9 | 566.5 | 0.588 |
+| 1 | ff_hot | 529.4 | 401 | 0.643 |
 
 ## 5. Operating point
 
-The drawn circuit was biased in the unity-gain follower at every corner that the study runs. The table gives V3 and the values of CC, CD and RD as the kit's devices give them at each corner (the cmim capacitance at 1 MHz, the rppd resistance at DC), with the supply current from the 10 uA reference.
+The drawn circuit was biased in the unity-gain follower at every corner that the study runs. The table gives V3 and the values of CC, CD, RD and RB as the kit's devices give them at each corner (the cmim capacitance at 1 MHz, the rppd resistance at DC), with the supply current from the 10 uA reference. RB is the DC path of V3, the sum of RB1 to RB6.
 
-| corner | V3 (V) | CC (pF) | CD (pF) | RD (kohm) | supply (uA) |
-|--------|--------|---------|---------|-----------|-------------|
-| tt | 0.621 | 1.517 | 1.199 | 2.896 | 210.6 |
-| tt_cold | 0.624 | 1.517 | 1.199 | 2.873 | 211.5 |
-| tt_hot | 0.627 | 1.518 | 1.200 | 2.948 | 210.2 |
-| ss_cold | 0.642 | 1.668 | 1.318 | 3.153 | 207.7 |
-| ss_hot | 0.649 | 1.669 | 1.319 | 3.236 | 207.0 |
-| ff_cold | 0.610 | 1.366 | 1.079 | 2.594 | 215.6 |
-| ff_hot | 0.610 | 1.366 | 1.080 | 2.659 | 213.7 |
-| ss_bcs_cold | 0.642 | 1.366 | 1.079 | 2.594 | 207.7 |
-| ss_bcs_hot | 0.649 | 1.366 | 1.080 | 2.659 | 207.0 |
-| ff_wcs_cold | 0.610 | 1.668 | 1.318 | 3.153 | 215.6 |
-| ff_wcs_hot | 0.610 | 1.669 | 1.319 | 3.236 | 213.7 |
-| sf_typ_cold | 0.672 | 1.517 | 1.199 | 2.873 | 210.5 |
-| sf_typ_hot | 0.677 | 1.518 | 1.200 | 2.948 | 209.3 |
-| fs_typ_cold | 0.579 | 1.517 | 1.199 | 2.873 | 212.6 |
-| fs_typ_hot | 0.580 | 1.518 | 1.200 | 2.948 | 211.2 |
+| corner | V3 (V) | CC (pF) | CD (pF) | RD (kohm) | RB (kohm) | supply (uA) |
+|--------|--------|---------|---------|-----------|-----------|-------------|
+| tt | 0.601 | 2.805 | 1.917 | 2.896 | 290.3 | 215.3 |
+| tt_cold | 0.597 | 2.804 | 1.917 | 2.873 | 287.6 | 216.0 |
+| tt_hot | 0.622 | 2.806 | 1.918 | 2.948 | 296.1 | 215.3 |
+| ss_cold | 0.588 | 3.084 | 2.108 | 3.153 | 316.2 | 211.7 |
+| ss_hot | 0.609 | 3.086 | 2.109 | 3.236 | 325.7 | 211.6 |
+| ff_cold | 0.613 | 2.525 | 1.726 | 2.594 | 258.9 | 220.6 |
+| ff_hot | 0.643 | 2.526 | 1.727 | 2.659 | 266.6 | 219.3 |
+| ss_bcs_cold | 0.591 | 2.525 | 1.726 | 2.594 | 258.9 | 211.7 |
+| ss_bcs_hot | 0.615 | 2.526 | 1.727 | 2.659 | 266.6 | 211.7 |
+| ff_wcs_cold | 0.605 | 3.084 | 2.108 | 3.153 | 316.2 | 220.5 |
+| ff_wcs_hot | 0.630 | 3.086 | 2.109 | 3.236 | 325.7 | 219.2 |
+| sf_typ_cold | 0.637 | 2.804 | 1.917 | 2.873 | 287.6 | 214.8 |
+| sf_typ_hot | 0.663 | 2.806 | 1.918 | 2.948 | 296.1 | 214.2 |
+| fs_typ_cold | 0.560 | 2.804 | 1.917 | 2.873 | 287.6 | 217.3 |
+| fs_typ_hot | 0.583 | 2.806 | 1.918 | 2.948 | 296.1 | 216.5 |
 
 The sizes were set from the operating point at tt, then checked at every corner. The table below gives each transistor's bias at tt.
 
 | device | ID (uA) | gm (uS) | gds (uS) | gm/ID (1/V) | VGS (V) | VDS (V) | VDSAT (V) |
 |--------|---------|---------|----------|-------------|---------|---------|-----------|
 | MB1 | 10.00 | 134.8 | 4.49 | 13.5 | 0.330 | 0.330 | 0.154 |
-| MB2 | 11.39 | 146.8 | 3.36 | 12.9 | 0.330 | 0.688 | 0.154 |
-| MB3 | 11.39 | 124.6 | 1.54 | 10.9 | 0.512 | 0.512 | 0.176 |
-| M0 | 10.00 | 134.8 | 4.49 | 13.5 | 0.330 | 0.330 | 0.154 |
-| M1 | 5.00 | 110.9 | 3.63 | 22.2 | 0.270 | 0.400 | 0.119 |
-| M2 | 5.00 | 110.9 | 3.63 | 22.2 | 0.270 | 0.399 | 0.119 |
-| M3 | 5.00 | 66.8 | 0.81 | 13.4 | 0.470 | 0.470 | 0.153 |
-| M4 | 5.00 | 66.9 | 0.81 | 13.4 | 0.470 | 0.471 | 0.153 |
+| MB2 | 11.38 | 146.7 | 3.36 | 12.9 | 0.330 | 0.686 | 0.154 |
+| MB3 | 11.67 | 126.5 | 1.56 | 10.8 | 0.514 | 0.514 | 0.177 |
+| M0 | 15.00 | 202.2 | 6.73 | 13.5 | 0.330 | 0.330 | 0.154 |
+| M1 | 7.50 | 166.3 | 5.45 | 22.2 | 0.270 | 0.398 | 0.119 |
+| M2 | 7.50 | 166.3 | 5.45 | 22.2 | 0.270 | 0.399 | 0.119 |
+| M3 | 7.50 | 99.7 | 1.22 | 13.3 | 0.472 | 0.472 | 0.154 |
+| M4 | 7.50 | 99.7 | 1.22 | 13.3 | 0.472 | 0.471 | 0.154 |
 | M5 | 20.40 | 248.2 | 4.65 | 12.2 | 0.330 | 0.677 | 0.162 |
 | M6 | 20.40 | 271.5 | 2.95 | 13.3 | 0.471 | 0.523 | 0.154 |
 | M7 | 110.80 | 1442.5 | 35.77 | 13.0 | 0.330 | 0.600 | 0.154 |
 | M8 | 110.80 | 1177.4 | 16.00 | 10.6 | 0.523 | 0.600 | 0.179 |
-| M9 | 25.26 | 276.3 | 2.97 | 10.9 | 0.512 | 0.579 | 0.176 |
+| M9 | 24.74 | 268.0 | 2.79 | 10.8 | 0.514 | 0.599 | 0.177 |
 | M10 | 22.70 | 240.5 | 2.48 | 10.6 | 0.523 | 0.793 | 0.180 |
-| M11 | 22.70 | 277.6 | 12.90 | 12.2 | 0.407 | 0.407 | 0.161 |
-| M12 | 25.26 | 297.0 | 11.09 | 11.8 | 0.407 | 0.621 | 0.161 |
+| M11 | 22.70 | 277.5 | 12.90 | 12.2 | 0.407 | 0.407 | 0.161 |
+| M12 | 25.04 | 295.4 | 11.24 | 11.8 | 0.407 | 0.601 | 0.161 |
 
-The supply current is 210.6 uA with the 10 uA reference, and V3 sits at 0.621 V.
+The supply current is 215.3 uA with the 10 uA reference, and V3 sits at 0.601 V.
 
 ## 6. Crossings at schematic level
 
@@ -107,14 +107,14 @@ The crossings that the sign-off corners leave out were run on the linear model o
 
 | crossing | A0 (dB) | UGF (MHz) | PM (deg) | GM (dB) | least damped pair |
 |----------|---------|-----------|----------|---------|-------------------|
-| ss_bcs_cold | 87.2 | 17.8 | 76.5 | 19.8 | 232 MHz, zeta 0.84 |
-| ss_bcs_hot | 84.2 | 11.4 | 79.4 | 17.6 | 83 MHz, zeta 0.69 |
-| ff_wcs_cold | 87.5 | 18.0 | 73.5 | 21.9 | 286 MHz, zeta 0.64 |
-| ff_wcs_hot | 84.6 | 11.6 | 77.2 | 20.9 | 169 MHz, zeta 0.90 |
-| sf_typ_cold | 87.5 | 17.6 | 75.3 | 21.3 | 268 MHz, zeta 0.73 |
-| sf_typ_hot | 84.5 | 11.3 | 78.6 | 19.5 | 89 MHz, zeta 0.88 |
-| fs_typ_cold | 87.2 | 18.3 | 74.7 | 20.8 | 266 MHz, zeta 0.74 |
-| fs_typ_hot | 84.4 | 11.7 | 78.0 | 19.1 | 86 MHz, zeta 0.87 |
+| ss_bcs_cold | 87.2 | 24.0 | 67.2 | 18.8 | 270 MHz, zeta 0.81 |
+| ss_bcs_hot | 84.2 | 15.9 | 70.5 | 17.3 | 68 MHz, zeta 0.97 |
+| ff_wcs_cold | 87.5 | 22.7 | 66.2 | 19.9 | 297 MHz, zeta 0.62 |
+| ff_wcs_hot | 84.6 | 15.3 | 68.6 | 20.0 | 198 MHz, zeta 0.86 |
+| sf_typ_cold | 87.5 | 23.0 | 66.8 | 19.7 | 287 MHz, zeta 0.70 |
+| sf_typ_hot | 84.5 | 15.4 | 69.8 | 19.1 | 179 MHz, zeta 0.96 |
+| fs_typ_cold | 87.1 | 23.7 | 66.2 | 19.3 | 287 MHz, zeta 0.71 |
+| fs_typ_hot | 84.4 | 15.9 | 69.1 | 18.7 | 179 MHz, zeta 0.97 |
 
 ## 7. Attempts at the a0_stretch row
 
@@ -122,104 +122,199 @@ The drawn circuit misses the stretch row of 90 dB. Each attempt below lengthens,
 
 | attempt | A0 (dB) | PM (deg) | GM (dB) | least damping | supply (uA) |
 |---------|---------|----------|---------|---------------|-------------|
-| drawn | 84.2 | 74.2 | 17.6 | 0.66 | 215.6 |
-| input pair M1, M2 at L = 4 um | 85.6 | 66.5 | 11.5 | 0.63 | 215.6 |
-| output sink M7 at L = 4 um | 85.3 | 70.6 | 17.0 | 0.69 | 253.7 |
-| second-stage sink M5 at L = 8 um | 84.8 | 74.4 | 18.1 | 0.57 | 223.3 |
+| drawn | 84.2 | 66.4 | 17.5 | 0.64 | 220.6 |
+| input pair M1, M2 at L = 4 um | 85.6 | 56.2 | 10.1 | 0.60 | 220.7 |
+| output sink M7 at L = 4 um | 85.3 | 64.8 | 17.3 | 0.65 | 259.9 |
+| second-stage sink M5 at L = 8 um | 84.8 | 67.1 | 17.9 | 0.56 | 228.4 |
 
 ## 8. V3 level and settling
 
-The targets are the settling times of the paper's Table 3 at the seven corners (ts50 at most 93 ns, ts500 at most 297 ns), and M9 and M12 at least 50 mV above VDSAT with OUT at 0.35 V and at 0.85 V, at the seven corners and over the mismatch samples at tt. The drawn circuit meets them, with ts50 at most 66.0 ns, ts500 at most 179.0 ns and a least saturation margin of 147 mV at the corners and 99 mV over the samples.
+### 8.1 Circuits and targets
 
-The slow tail of the step response is the doublet of the zero 1/(R3 (CC + CD)), with R3 = 1/(gds9 + gds12), against the output pole 1/(RO CL), with RO = 1/(gds7 + gds8). The closed loop keeps a pole near the zero, and its term in the step response grows with the distance between zero and pole. V3 leaves the range of its settled levels in some step runs, see the table of each corner. For variant 3 the zero column leaves out the rppd and its feedback through pb, so its slow pole is the figure to compare. The table below gives the doublet of the linear model at each corner. The tail is the slow pole's share of the step response, in the follower and in the inverting stage of gain -1 of the step bench.
-
-| variant | corner | output pole (MHz) | zero (MHz) | slow pole (MHz) | tail, follower (%) | tail, gain -1 (%) |
-|---------|--------|-------------------|------------|-----------------|--------------------|-------------------|
-| 0 | tt | 0.824 | 0.824 | 0.811 | -0.07 | -0.15 |
-| 0 | tt_cold | 0.946 | 0.904 | 0.887 | -0.31 | -0.68 |
-| 0 | tt_hot | 0.689 | 0.719 | 0.711 | +0.22 | +0.51 |
-| 0 | ss_cold | 0.936 | 0.793 | 0.774 | -0.90 | -1.94 |
-| 0 | ss_hot | 0.686 | 0.637 | 0.625 | -0.53 | -1.19 |
-| 0 | ff_cold | 0.956 | 1.039 | 1.026 | +0.41 | +0.93 |
-| 0 | ff_hot | 0.692 | 0.817 | 0.814 | +1.13 | +2.70 |
-| 1 | tt | 0.824 | 0.641 | 0.624 | -1.34 | -2.88 |
-| 1 | tt_cold | 0.946 | 0.703 | 0.684 | -1.43 | -3.03 |
-| 1 | tt_hot | 0.689 | 0.560 | 0.546 | -1.25 | -2.73 |
-| 1 | ss_cold | 0.936 | 0.617 | 0.597 | -1.87 | -3.92 |
-| 1 | ss_hot | 0.686 | 0.496 | 0.481 | -1.82 | -3.88 |
-| 1 | ff_cold | 0.956 | 0.808 | 0.790 | -0.89 | -1.92 |
-| 1 | ff_hot | 0.692 | 0.636 | 0.624 | -0.58 | -1.30 |
-| 2 | tt | 0.824 | 0.698 | 0.683 | -0.94 | -2.04 |
-| 2 | tt_cold | 0.946 | 0.747 | 0.728 | -1.17 | -2.50 |
-| 2 | tt_hot | 0.689 | 0.629 | 0.618 | -0.62 | -1.37 |
-| 2 | ss_cold | 0.936 | 0.654 | 0.635 | -1.65 | -3.47 |
-| 2 | ss_hot | 0.686 | 0.555 | 0.541 | -1.27 | -2.77 |
-| 2 | ff_cold | 0.956 | 0.858 | 0.842 | -0.60 | -1.31 |
-| 2 | ff_hot | 0.692 | 0.717 | 0.709 | +0.17 | +0.39 |
-| 3 | tt | 0.824 | 0.464 | 0.797 | -0.16 | -0.35 |
-| 3 | tt_cold | 0.946 | 0.510 | 0.842 | -0.55 | -1.21 |
-| 3 | tt_hot | 0.689 | 0.405 | 0.736 | +0.47 | +1.10 |
-| 3 | ss_cold | 0.936 | 0.447 | 0.716 | -1.21 | -2.58 |
-| 3 | ss_hot | 0.686 | 0.359 | 0.626 | -0.51 | -1.14 |
-| 3 | ff_cold | 0.956 | 0.586 | 1.006 | +0.31 | +0.71 |
-| 3 | ff_hot | 0.692 | 0.461 | 0.881 | +1.81 | +4.44 |
-
-The variants are listed below. Each was run on the linear model and on the step bench at the seven corners.
+Each circuit below was built from the drawn netlist by text edits. Each was run on the linear model, on the step bench and on the margins bench at the seven corners, and on the margins bench over 30 mismatch samples at tt (seeds 1001 to 1030, one parse each).
 
 | variant | circuit |
 |---------|---------|
 | 0 | drawn |
-| 1 | first sizing, CC 36 um and CD 32 um square |
-| 2 | first-sizing CC and CD, M11 and M12 at L 0.35 um, M9 and MB3 at L 0.4 um |
-| 3 | rppd 0.5 um by 570 um from V3 to pb, CC and CD at 1.38 times the first area |
+| 1 | sizing before the DC path: no RB1 to RB6, CC 31.75 um and CD 28.22 um square, M0 8 um in 2 fingers, M1 and M2 20 um in 4, M3 and M4 4 um, M9 11.0 um |
+| 2 | DC path with the input pair at 10 uA: drawn, with M0 and M1 to M4 of variant 1 |
+| 3 | wider input pair without the DC path: drawn, with no RB1 to RB6 and the CC and CD of variant 1 |
 
-The following table gives the least and the greatest figure of each variant over the seven corners. The V3 range is taken from the level deck with OUT at 0.35 V and at 0.85 V, and the margin is the least VDS less VDSAT of M9 and M12 there. A0, UGF, PM and GM are those of the linear model.
+The targets are the settling times of the paper's Table 3 at the seven corners (ts50 at most 93 ns in the follower, ts500 at most 297 ns in the capacitive gain -1 stage), and VDS less VDSAT of M9 and M12 of at least 50 mV with OUT at 0.35, 0.6 and 0.85 V in the margins bench, at the seven corners and over the mismatch samples.
 
-| variant | ts50 (ns) | ts500 (ns) | ts50_fine (ns) | V3 (V) | least margin (mV) | least damping | A0 (dB) | UGF (MHz) | PM (deg) | GM (dB) | supply (uA) | CC + CD (pF) |
-|---------|-----------|------------|----------------|--------|-------------------|---------------|---------|-----------|----------|---------|-------------|--------------|
-| 0 | 41.1 to 66.0 | 82.4 to 179.0 | 70 to 493 | 0.413 to 0.851 | 147 | 0.66 | 84.2 | 11.2 | 74.2 | 17.6 | 215.6 | 2.45 to 2.99 |
-| 1 | 46.3 to 187.8 | 173.8 to 486.3 | 419 to 947 | 0.413 to 0.851 | 147 | 0.64 | 84.2 | 11.1 | 72.7 | 19.1 | 215.6 | 3.14 to 3.84 |
-| 2 | 43.2 to 120.6 | 121.0 to 354.9 | 217 to 735 | 0.436 to 0.858 | 159 | 0.69 | 84.2 | 11.2 | 72.1 | 19.0 | 215.1 | 3.14 to 3.84 |
-| 3 | 38.5 to 103.3 | 81.5 to 266.3 | 111 to 552 | 0.510 to 0.794 | 192 | 0.64 | 84.2 | 10.7 | 69.5 | 21.4 | 216.1 | 4.33 to 5.30 |
+### 8.2 Result
 
-The settling times and V3 levels of every variant at each corner are given in the following table.
+Variant 0 meets every target, with ts50 of 41.0 ns at ss_hot, ts500 of 255.7 ns at ff_hot and a least margin of 218 mV (m9_lo_mv at ff_hot). Variant 1 meets every target, with ts50 of 66.0 ns at ss_hot, ts500 of 276.0 ns at ff_hot and a least margin of 67 mV (m9_lo_mv at seed 1012). Variant 2 meets the margin target with a least margin of 218 mV (m9_lo_mv at ff_hot), and misses ts50 and ts500 with ts50 of 130.2 ns at ff_hot and ts500 of 336.9 ns at ff_hot. Variant 3 meets every target, with ts50 of 41.8 ns at ss_hot, ts500 of 201.6 ns at ff_hot and a least margin of 54 mV (m12_hi_mv at seed 1021).
 
-| variant | corner | ts50 (ns) | ts500 (ns) | ts50_fine (ns) | V3, OUT 0.35 V (V) | V3, OUT 0.85 V (V) | V3 in the steps (V) | M9 margin (mV) | M12 margin (mV) |
-|---------|--------|-----------|------------|----------------|--------------------|--------------------|---------------------|----------------|-----------------|
-| 0 | tt | 49.5 | 108.6 | 70 | 0.821 | 0.431 | 0.430 to 0.823 | 203 | 266 |
-| 0 | tt_cold | 43.2 | 99.7 | 175 | 0.834 | 0.426 | 0.424 to 0.835 | 218 | 288 |
-| 0 | tt_hot | 59.9 | 127.1 | 253 | 0.818 | 0.444 | 0.443 to 0.825 | 168 | 233 |
-| 0 | ss_cold | 45.6 | 176.3 | 439 | 0.851 | 0.441 | 0.440 to 0.853 | 202 | 305 |
-| 0 | ss_hot | 66.0 | 179.0 | 400 | 0.840 | 0.463 | 0.462 to 0.841 | 147 | 254 |
-| 0 | ff_cold | 41.1 | 82.4 | 247 | 0.820 | 0.413 | 0.405 to 0.844 | 230 | 274 |
-| 0 | ff_hot | 55.5 | 109.2 | 493 | 0.802 | 0.429 | 0.403 to 0.844 | 184 | 216 |
-| 1 | tt | 75.6 | 304.8 | 650 | 0.821 | 0.431 | 0.430 to 0.823 | 203 | 266 |
-| 1 | tt_cold | 79.0 | 283.7 | 610 | 0.834 | 0.426 | 0.424 to 0.835 | 218 | 288 |
-| 1 | tt_hot | 85.1 | 344.9 | 720 | 0.818 | 0.444 | 0.443 to 0.820 | 168 | 233 |
-| 1 | ss_cold | 161.3 | 393.9 | 774 | 0.851 | 0.441 | 0.440 to 0.853 | 202 | 305 |
-| 1 | ss_hot | 187.8 | 486.3 | 947 | 0.840 | 0.463 | 0.462 to 0.841 | 147 | 254 |
-| 1 | ff_cold | 46.3 | 173.8 | 426 | 0.820 | 0.413 | 0.412 to 0.821 | 230 | 274 |
-| 1 | ff_hot | 66.2 | 186.1 | 419 | 0.802 | 0.429 | 0.427 to 0.804 | 184 | 216 |
-| 2 | tt | 53.6 | 217.9 | 508 | 0.813 | 0.458 | 0.457 to 0.815 | 209 | 290 |
-| 2 | tt_cold | 45.8 | 232.7 | 530 | 0.836 | 0.456 | 0.455 to 0.838 | 213 | 313 |
-| 2 | tt_hot | 64.4 | 195.1 | 444 | 0.796 | 0.465 | 0.464 to 0.798 | 187 | 253 |
-| 2 | ss_cold | 120.6 | 336.4 | 697 | 0.858 | 0.476 | 0.474 to 0.860 | 193 | 336 |
-| 2 | ss_hot | 84.7 | 354.9 | 735 | 0.825 | 0.491 | 0.489 to 0.827 | 159 | 282 |
-| 2 | ff_cold | 43.2 | 121.0 | 324 | 0.814 | 0.436 | 0.435 to 0.816 | 233 | 291 |
-| 2 | ff_hot | 58.3 | 126.1 | 217 | 0.770 | 0.441 | 0.439 to 0.774 | 214 | 227 |
-| 3 | tt | 44.0 | 113.4 | 111 | 0.764 | 0.536 | 0.534 to 0.765 | 262 | 370 |
-| 3 | tt_cold | 39.6 | 126.4 | 323 | 0.766 | 0.520 | 0.519 to 0.768 | 286 | 382 |
-| 3 | tt_hot | 52.2 | 121.7 | 350 | 0.780 | 0.570 | 0.569 to 0.786 | 207 | 359 |
-| 3 | ss_cold | 40.5 | 259.6 | 552 | 0.762 | 0.510 | 0.508 to 0.764 | 293 | 374 |
-| 3 | ss_hot | 53.7 | 193.6 | 415 | 0.772 | 0.556 | 0.554 to 0.774 | 215 | 347 |
-| 3 | ff_cold | 38.5 | 81.5 | 193 | 0.776 | 0.537 | 0.535 to 0.785 | 274 | 397 |
-| 3 | ff_hot | 103.3 | 266.3 | 530 | 0.794 | 0.592 | 0.569 to 0.827 | 192 | 379 |
+The loaded 500 mV step (ts500_r100k) is not one of these targets. Against the same 297 ns, it is within the limit in variants 0 (296.9 ns at ss_hot) and 3 (258.0 ns at ss_hot), and it is over the limit in variants 1 (381.8 ns at ss_hot) and 2 (419.2 ns at ss_hot).
 
-The drawn circuit was run with 30 mismatch samples at tt (seeds 1001 to 1030, one parse each). The V3 level follows the mismatch of I9 against I12 through R3, and the table below gives its range.
+The wider input pair raises the least UGF over the corners from 10.4 MHz in variant 2 to 15.1 MHz in variant 0, with zeros within 0.00 % of each other, and the greatest ts500 falls from 336.9 ns to 255.7 ns. At ff_hot, the slow pole's share of the gain -1 step is +4.95 % in variant 2 and +2.84 % in variant 0. The DC path holds the sigma of V3 over the samples at OUT 0.35 V to 39.8 mV, against 70.4 mV in variant 3 and 66.7 mV in variant 1 without it, so the least margin over the samples is 225 mV against 54 mV and 67 mV.
 
-| OUT (V) | V3 (V) | least M9 margin (mV) | least M12 margin (mV) |
-|---------|--------|----------------------|-----------------------|
-| 0.35 | 0.680 to 0.926 | 99 | 522 |
-| 0.85 | 0.312 to 0.535 | 489 | 146 |
+### 8.3 Doublet
 
-Variant 1 is the first sizing, whose zero sits 22 % below the output pole at tt. Shrinking CC and CD to 0.778 times their area moves the zero onto the pole at tt and centres the spread of the corners, which come from the cmim corners (10 % either way against a fixed CL) and from R3/RO over temperature. Variant 2 shortens M9, M11 and M12 to lower R3, and gains only 4 % to 8 %. Variant 3 stiffens V3 with a resistor and the feedback of its current through pb onto M9, but the DC path does not track RO over the corners, and it needs 4.8 pF of capacitance. In the drawn circuit the least robust corner is ff_hot, whose tail of +2.7 % in the inverting stage sits near the 1 % band, and CC and CD 1.6 % smaller were seen to move its ts500 from 109 ns to 222 ns.
+The slow tail of the step response is the doublet of the zero 1/(R3 (CC + CD)) against the output pole 1/(RO CL), with RO = 1/(gds7 + gds8). R3 is the resistance into V3 of the linear model at DC with V2 and INN held, so it counts the DC path and the feedback of its current through pb onto M9. The tail is the slow closed-loop pole's share of the step response, in the follower and in the gain -1 stage. The table below gives the doublet of each variant at each corner, linearised in the follower.
+
+| variant | corner | output pole (MHz) | R3 (kohm) | zero (MHz) | slow pole (MHz) | tail, follower (%) | tail, gain -1 (%) |
+|---------|--------|-------------------|-----------|------------|-----------------|--------------------|-------------------|
+| 0 | tt | 0.824 | 41.3 | 0.816 | 0.804 | -0.07 | -0.15 |
+| 0 | tt_cold | 0.946 | 38.9 | 0.866 | 0.850 | -0.35 | -0.75 |
+| 0 | tt_hot | 0.689 | 45.0 | 0.748 | 0.740 | +0.36 | +0.79 |
+| 0 | ss_cold | 0.936 | 41.3 | 0.742 | 0.724 | -0.81 | -1.69 |
+| 0 | ss_hot | 0.686 | 47.6 | 0.644 | 0.633 | -0.31 | -0.67 |
+| 0 | ff_cold | 0.956 | 36.5 | 1.025 | 1.011 | +0.24 | +0.53 |
+| 0 | ff_hot | 0.692 | 42.4 | 0.882 | 0.880 | +1.24 | +2.84 |
+| 1 | tt | 0.824 | 71.1 | 0.824 | 0.811 | -0.07 | -0.15 |
+| 1 | tt_cold | 0.946 | 64.8 | 0.904 | 0.887 | -0.31 | -0.68 |
+| 1 | tt_hot | 0.689 | 81.4 | 0.719 | 0.711 | +0.22 | +0.51 |
+| 1 | ss_cold | 0.936 | 67.2 | 0.793 | 0.774 | -0.90 | -1.94 |
+| 1 | ss_hot | 0.686 | 83.6 | 0.637 | 0.625 | -0.53 | -1.19 |
+| 1 | ff_cold | 0.956 | 62.7 | 1.039 | 1.026 | +0.41 | +0.93 |
+| 1 | ff_hot | 0.692 | 79.6 | 0.817 | 0.814 | +1.13 | +2.70 |
+| 2 | tt | 0.824 | 41.3 | 0.816 | 0.804 | -0.11 | -0.25 |
+| 2 | tt_cold | 0.946 | 38.9 | 0.866 | 0.848 | -0.54 | -1.19 |
+| 2 | tt_hot | 0.689 | 45.0 | 0.748 | 0.742 | +0.56 | +1.32 |
+| 2 | ss_cold | 0.936 | 41.3 | 0.742 | 0.721 | -1.24 | -2.66 |
+| 2 | ss_hot | 0.686 | 47.6 | 0.644 | 0.632 | -0.48 | -1.09 |
+| 2 | ff_cold | 0.956 | 36.5 | 1.025 | 1.012 | +0.38 | +0.86 |
+| 2 | ff_hot | 0.692 | 42.4 | 0.882 | 0.886 | +1.99 | +4.95 |
+| 3 | tt | 0.824 | 70.5 | 0.832 | 0.819 | -0.00 | -0.01 |
+| 3 | tt_cold | 0.946 | 64.7 | 0.906 | 0.891 | -0.18 | -0.39 |
+| 3 | tt_hot | 0.689 | 80.0 | 0.732 | 0.723 | +0.22 | +0.48 |
+| 3 | ss_cold | 0.936 | 67.2 | 0.793 | 0.776 | -0.57 | -1.20 |
+| 3 | ss_hot | 0.686 | 82.6 | 0.645 | 0.634 | -0.28 | -0.61 |
+| 3 | ff_cold | 0.956 | 62.4 | 1.043 | 1.029 | +0.28 | +0.60 |
+| 3 | ff_hot | 0.692 | 78.0 | 0.834 | 0.829 | +0.81 | +1.81 |
+
+### 8.4 Summary
+
+The following table gives the least and the greatest step figure of each variant over the seven corners. The r100k figures are those of the gain -1 stages with two 100 kohm on OUT.
+
+| variant | ts50 (ns) | ts500 (ns) | ts500_r100k (ns) | ts50_r100k (ns) | ts50_fine (ns) | overshoot (%) | overshoot_r100k (%) |
+|---------|-----------|------------|------------------|-----------------|----------------|---------------|---------------------|
+| 0 | 33.0 to 41.0 | 60.2 to 255.7 | 103.7 to 296.9 | 94.7 to 254.2 | 55 to 468 | 0.3 to 1.7 | 3.6 to 7.9 |
+| 1 | 41.1 to 66.0 | 83.9 to 276.0 | 73.3 to 381.8 | 51.4 to 370.3 | 70 to 493 | 0.2 to 1.4 | 0.0 to 0.9 |
+| 2 | 40.9 to 130.2 | 88.9 to 336.9 | 78.5 to 419.2 | 53.5 to 376.5 | 74 to 548 | 0.1 to 2.0 | 0.0 to 0.8 |
+| 3 | 32.2 to 41.8 | 57.8 to 201.6 | 93.0 to 258.0 | 86.5 to 223.7 | 41 to 425 | 0.2 to 1.3 | 3.2 to 7.5 |
+
+The V3 levels and saturation margins of each variant are given below. The least margins of M9 and M12 are taken over the three OUT levels and the seven corners. The mean and sigma (n - 1) of V3 at each OUT level and the least margin of either device are taken over the mismatch samples, with the seed of that sample.
+
+| variant | least M9 margin (mV) | least M12 margin (mV) | V3 at OUT 0.35 V (V, sigma mV) | V3 at OUT 0.6 V (V, sigma mV) | V3 at OUT 0.85 V (V, sigma mV) | least margin, samples (mV) | figure and seed |
+|---------|----------------------|-----------------------|--------------------------------|-------------------------------|--------------------------------|----------------------------|-----------------|
+| 0 | 218 | 268 | 0.731, 39.8 | 0.593, 39.8 | 0.460, 38.6 | 225 | m9_lo_mv, seed 1012 |
+| 1 | 105 | 180 | 0.845, 66.7 | 0.608, 69.8 | 0.390, 61.2 | 67 | m9_lo_mv, seed 1012 |
+| 2 | 218 | 268 | 0.731, 39.7 | 0.593, 39.8 | 0.460, 38.6 | 225 | m9_lo_mv, seed 1012 |
+| 3 | 199 | 102 | 0.763, 70.4 | 0.526, 67.3 | 0.319, 56.9 | 54 | m12_hi_mv, seed 1021 |
+
+The loop figures below are the least over the seven corners of the linear model, and the supply current the greatest. The areas are taken from the drawn w and l of CC, RD and CD, and of RB1 to RB6.
+
+| variant | least damping | A0 (dB) | UGF (MHz) | PM (deg) | GM (dB) | supply (uA) | CC + CD at tt (pF) | CC, RD, CD (um2) | RB1 to RB6 (um2) |
+|---------|---------------|---------|-----------|----------|---------|-------------|--------------------|------------------|------------------|
+| 0 | 0.64 | 84.2 | 15.1 | 66.4 | 17.5 | 220.6 | 4.72 | 3151 | 285 |
+| 1 | 0.66 | 84.2 | 11.2 | 74.2 | 17.6 | 215.6 | 2.72 | 1815 | 0 |
+| 2 | 0.65 | 84.2 | 10.4 | 72.0 | 21.1 | 215.6 | 4.72 | 3151 | 285 |
+| 3 | 0.65 | 84.2 | 17.1 | 67.0 | 13.6 | 219.7 | 2.72 | 1815 | 0 |
+
+### 8.5 Each corner
+
+The step figures of every variant at each corner are given in the following table, with the range of V3 over the run of the capacitive stage. V3 leaves the range of its levels in the margins bench by more than 10 mV in variant 0 at ff_hot, variant 1 at ff_hot, variant 2 at ff_hot and variant 3 at ff_hot.
+
+| variant | corner | ts50 (ns) | ts500 (ns) | ts500_r100k (ns) | ts50_r100k (ns) | ts50_fine (ns) | overshoot (%) | overshoot_r100k (%) | V3 in the step (V) |
+|---------|--------|-----------|------------|------------------|-----------------|----------------|---------------|---------------------|--------------------|
+| 0 | tt | 36.0 | 74.3 | 138.4 | 124.7 | 55 | 0.49 | 6.12 | 0.483 to 0.719 |
+| 0 | tt_cold | 33.6 | 66.7 | 175.0 | 113.6 | 218 | 0.53 | 7.13 | 0.471 to 0.721 |
+| 0 | tt_hot | 40.4 | 86.6 | 154.8 | 136.8 | 311 | 0.66 | 4.36 | 0.504 to 0.743 |
+| 0 | ss_cold | 34.3 | 102.9 | 257.1 | 233.3 | 448 | 0.48 | 6.58 | 0.460 to 0.717 |
+| 0 | ss_hot | 41.0 | 100.1 | 296.9 | 254.2 | 255 | 0.29 | 3.60 | 0.498 to 0.718 |
+| 0 | ff_cold | 33.0 | 60.2 | 111.7 | 104.5 | 171 | 0.65 | 7.89 | 0.479 to 0.754 |
+| 0 | ff_hot | 39.5 | 255.7 | 103.7 | 94.7 | 468 | 1.74 | 5.41 | 0.497 to 0.785 |
+| 1 | tt | 49.5 | 107.4 | 206.8 | 177.7 | 70 | 0.23 | 0.00 | 0.428 to 0.829 |
+| 1 | tt_cold | 43.2 | 96.8 | 186.7 | 164.4 | 175 | 0.20 | 0.00 | 0.423 to 0.833 |
+| 1 | tt_hot | 59.9 | 126.4 | 251.4 | 217.7 | 253 | 0.47 | 0.00 | 0.434 to 0.833 |
+| 1 | ss_cold | 45.6 | 129.6 | 285.4 | 272.2 | 439 | 0.16 | 0.00 | 0.440 to 0.852 |
+| 1 | ss_hot | 66.0 | 153.7 | 381.8 | 370.3 | 400 | 0.15 | 0.00 | 0.461 to 0.840 |
+| 1 | ff_cold | 41.1 | 83.9 | 73.3 | 51.4 | 247 | 0.78 | 0.87 | 0.389 to 0.853 |
+| 1 | ff_hot | 55.5 | 276.0 | 114.3 | 97.7 | 493 | 1.38 | 0.00 | 0.381 to 0.846 |
+| 2 | tt | 48.0 | 113.5 | 248.1 | 203.2 | 74 | 0.19 | 0.00 | 0.485 to 0.716 |
+| 2 | tt_cold | 42.5 | 108.6 | 249.0 | 216.0 | 305 | 0.17 | 0.00 | 0.472 to 0.721 |
+| 2 | tt_hot | 57.5 | 127.1 | 246.5 | 175.9 | 399 | 0.65 | 0.00 | 0.507 to 0.739 |
+| 2 | ss_cold | 43.9 | 223.4 | 367.7 | 337.0 | 548 | 0.14 | 0.00 | 0.461 to 0.716 |
+| 2 | ss_hot | 61.4 | 160.4 | 419.2 | 376.5 | 376 | 0.15 | 0.00 | 0.499 to 0.718 |
+| 2 | ff_cold | 40.9 | 88.9 | 78.5 | 53.5 | 234 | 0.62 | 0.85 | 0.483 to 0.748 |
+| 2 | ff_hot | 130.2 | 336.9 | 109.8 | 91.7 | 546 | 1.95 | 0.36 | 0.504 to 0.779 |
+| 3 | tt | 35.5 | 71.3 | 122.7 | 113.8 | 41 | 0.27 | 5.78 | 0.352 to 0.749 |
+| 3 | tt_cold | 32.9 | 63.2 | 110.4 | 103.7 | 70 | 0.21 | 6.70 | 0.353 to 0.757 |
+| 3 | tt_hot | 41.1 | 84.8 | 145.6 | 129.3 | 246 | 0.52 | 4.07 | 0.342 to 0.744 |
+| 3 | ss_cold | 33.5 | 72.8 | 187.2 | 172.3 | 336 | 0.18 | 6.10 | 0.368 to 0.775 |
+| 3 | ss_hot | 41.8 | 96.2 | 258.0 | 223.7 | 202 | 0.17 | 3.25 | 0.373 to 0.742 |
+| 3 | ff_cold | 32.2 | 57.8 | 102.1 | 97.1 | 194 | 0.70 | 7.45 | 0.317 to 0.786 |
+| 3 | ff_hot | 40.3 | 201.6 | 93.0 | 86.5 | 425 | 1.33 | 5.04 | 0.285 to 0.762 |
+
+The margins bench gives V3 and VDS less VDSAT of M9 and M12 with OUT at 0.35 V (lo), 0.6 V (mid) and 0.85 V (hi), in the following table.
+
+| variant | corner | V3 lo (V) | V3 mid (V) | V3 hi (V) | M9 lo (mV) | M9 mid (mV) | M9 hi (mV) | M12 lo (mV) | M12 mid (mV) | M12 hi (mV) |
+|---------|--------|-----------|------------|-----------|------------|-------------|------------|-------------|--------------|-------------|
+| 0 | tt | 0.738 | 0.601 | 0.467 | 287 | 422 | 554 | 583 | 440 | 301 |
+| 0 | tt_cold | 0.743 | 0.597 | 0.456 | 310 | 453 | 592 | 615 | 464 | 317 |
+| 0 | tt_hot | 0.751 | 0.622 | 0.495 | 235 | 362 | 488 | 550 | 415 | 282 |
+| 0 | ss_cold | 0.737 | 0.588 | 0.443 | 317 | 465 | 608 | 612 | 457 | 307 |
+| 0 | ss_hot | 0.742 | 0.609 | 0.478 | 245 | 377 | 506 | 544 | 405 | 268 |
+| 0 | ff_cold | 0.755 | 0.613 | 0.476 | 295 | 435 | 571 | 626 | 479 | 336 |
+| 0 | ff_hot | 0.768 | 0.643 | 0.519 | 218 | 340 | 462 | 566 | 435 | 306 |
+| 1 | tt | 0.860 | 0.621 | 0.400 | 165 | 404 | 624 | 704 | 460 | 234 |
+| 1 | tt_cold | 0.869 | 0.624 | 0.397 | 183 | 427 | 654 | 740 | 491 | 258 |
+| 1 | tt_hot | 0.861 | 0.627 | 0.408 | 125 | 359 | 578 | 660 | 421 | 196 |
+| 1 | ss_cold | 0.886 | 0.642 | 0.412 | 167 | 411 | 641 | 761 | 511 | 275 |
+| 1 | ss_hot | 0.881 | 0.649 | 0.426 | 105 | 337 | 560 | 683 | 445 | 216 |
+| 1 | ff_cold | 0.855 | 0.610 | 0.386 | 195 | 440 | 664 | 725 | 475 | 245 |
+| 1 | ff_hot | 0.845 | 0.610 | 0.393 | 141 | 375 | 592 | 643 | 403 | 180 |
+| 2 | tt | 0.738 | 0.601 | 0.467 | 287 | 422 | 554 | 583 | 440 | 301 |
+| 2 | tt_cold | 0.743 | 0.597 | 0.456 | 310 | 454 | 593 | 615 | 463 | 317 |
+| 2 | tt_hot | 0.751 | 0.622 | 0.494 | 235 | 363 | 488 | 550 | 415 | 282 |
+| 2 | ss_cold | 0.737 | 0.588 | 0.443 | 317 | 465 | 608 | 612 | 457 | 307 |
+| 2 | ss_hot | 0.742 | 0.609 | 0.478 | 245 | 377 | 506 | 544 | 405 | 268 |
+| 2 | ff_cold | 0.755 | 0.613 | 0.476 | 295 | 435 | 571 | 625 | 479 | 336 |
+| 2 | ff_hot | 0.768 | 0.643 | 0.519 | 218 | 340 | 462 | 566 | 435 | 306 |
+| 3 | tt | 0.777 | 0.537 | 0.327 | 248 | 487 | 697 | 621 | 376 | 161 |
+| 3 | tt_cold | 0.794 | 0.548 | 0.330 | 258 | 504 | 721 | 666 | 414 | 192 |
+| 3 | tt_hot | 0.766 | 0.531 | 0.327 | 220 | 454 | 659 | 566 | 325 | 114 |
+| 3 | ss_cold | 0.811 | 0.563 | 0.343 | 242 | 490 | 710 | 686 | 432 | 206 |
+| 3 | ss_hot | 0.787 | 0.551 | 0.342 | 199 | 435 | 644 | 589 | 347 | 132 |
+| 3 | ff_cold | 0.782 | 0.537 | 0.322 | 267 | 513 | 728 | 653 | 402 | 182 |
+| 3 | ff_hot | 0.752 | 0.518 | 0.316 | 234 | 468 | 670 | 550 | 310 | 102 |
+
+## 9. Resistance on OUT
+
+### 9.1 Output conductance and R3
+
+The drawn circuit was linearised in the follower with INN driven from OUT through a DC source, so the loop holds OUT at 0.35, 0.6 and 0.85 V. The output pole is given alone and with 100 kohm from OUT to a virtual ground, as in the loaded gain -1 stages, and the tails are the slow pole's share of the gain -1 step with an ideal feedback factor of one half and with the two 100 kohm resistors.
+
+| corner | OUT (V) | V3 (V) | R3 (kohm) | RO (kohm) | R3/RO | gds7 + gds8 (uS) | gds12 (uS) | zero (MHz) | output pole (MHz) | with 100 kohm (MHz) | tail, gain -1 (%) | tail, 100 kohm (%) |
+|--------|---------|--------|-----------|-----------|-------|------------------|------------|------------|-------------------|---------------------|-------------------|--------------------|
+| tt | 0.350 | 0.716 | 43.1 | 18.3 | 2.35 | 54.6 | 9.74 | 0.783 | 0.869 | 1.028 | -1.01 | -2.53 |
+| tt | 0.600 | 0.601 | 41.3 | 19.3 | 2.14 | 51.8 | 11.24 | 0.816 | 0.824 | 0.983 | -0.15 | -1.71 |
+| tt | 0.850 | 0.487 | 38.9 | 16.1 | 2.41 | 62.0 | 13.03 | 0.867 | 0.986 | 1.146 | -1.36 | -2.85 |
+| ss_hot | 0.350 | 0.717 | 49.3 | 21.6 | 2.28 | 46.2 | 8.49 | 0.621 | 0.735 | 0.895 | -1.69 | -3.67 |
+| ss_hot | 0.600 | 0.609 | 47.6 | 23.2 | 2.05 | 43.1 | 9.66 | 0.644 | 0.686 | 0.845 | -0.67 | -2.71 |
+| ss_hot | 0.850 | 0.500 | 45.1 | 18.7 | 2.41 | 53.4 | 11.10 | 0.680 | 0.849 | 1.008 | -2.48 | -4.43 |
+
+### 9.2 Settling against the resistance on OUT
+
+The loaded stages of the step bench were run on the drawn circuit with both resistors at each value below, at tt and ss_hot. The corner ss_hot is that of the greatest ts500_r100k of the drawn circuit in Section 8.
+
+The table gives the 1 % settling of the 500 mV and 50 mV steps, the greater overshoot of the two stages, and the lowest complex pole pair of the loaded stage's linear model in the follower's operating point. The shift is 1/(2 pi R CL), the rise of the output pole that the resistance alone gives.
+
+| R (kohm) | shift (MHz) | ts500, tt (ns) | ts50, tt (ns) | overshoot, tt (%) | lowest pair, tt | ts500, ss_hot (ns) | ts50, ss_hot (ns) | overshoot, ss_hot (%) | lowest pair, ss_hot |
+|----------|-------------|----------------|---------------|-------------------|-----------------|--------------------|-------------------|-----------------------|---------------------|
+| 10 | 1.592 | 617.6 | 577.2 | 0.00 | 20.95 MHz with zeta 0.91 | 848.7 | 825.9 | 0.00 | 16.72 MHz with zeta 0.94 |
+| 30 | 0.531 | 359.6 | 341.5 | 0.00 | 19.82 MHz with zeta 0.79 | 552.6 | 524.1 | 0.00 | 16.06 MHz with zeta 0.86 |
+| 100 | 0.159 | 138.4 | 124.7 | 6.12 | 13.51 MHz with zeta 0.49 | 296.9 | 254.2 | 3.60 | 11.71 MHz with zeta 0.57 |
+| 300 | 0.053 | 292.1 | 288.5 | 27.76 | 8.07 MHz with zeta 0.29 | 323.5 | 324.7 | 23.84 | 7.06 MHz with zeta 0.34 |
+| 1000 | 0.016 | 849.6 | 945.0 | 54.28 | 4.45 MHz with zeta 0.16 | 832.7 | 943.3 | 49.32 | 3.90 MHz with zeta 0.19 |
+
+### 9.3 Discussion
+
+The load adds 1/R to the output conductance, so 100 kohm moves the output pole up by 1/(2 pi R CL) = 0.159 MHz whatever RO is, while the zero cannot see it. Over the levels of Section 9.1 the output pole less the zero, over the zero, is +1 % to +25 % without the load and +20 % to +48 % with it. The slow pole's share of the gain -1 step is -2.48 % to -0.15 % with the ideal feedback factor and -4.43 % to -1.71 % with the two resistors. R3/RO runs from 2.05 at ss_hot with OUT at 0.6 V to 2.41 at tt with OUT at 0.85 V, because gds7, gds8 and gds12 move with their drain voltages (gds7 + gds8 from 43.1 to 62.0 uS, gds12 from 8.49 to 13.03 uS).
+
+What removes the dependence is a loop bandwidth well above the doublet, because a zero that followed the load would need the block to sense its own output conductance. The greatest ts500_r100k over the corners is 296.9 ns in variant 0 against 419.2 ns in variant 2 (least UGF 15.1 and 10.4 MHz), and 258.0 ns in variant 3 against 381.8 ns in variant 1 (least UGF 17.1 and 11.2 MHz).
+
+At tt the loaded 500 mV step settles fastest with 100 kohm (138.4 ns). At 10 kohm the shift of 1.59 MHz is 1.9 times the zero of 0.816 MHz, and ts500 reaches 617.6 ns. At 1 Mohm the shift is 0.016 MHz, but the lowest complex pair of the loaded stage falls from 20.95 MHz with zeta 0.91 at 10 kohm to 4.45 MHz with zeta 0.16, so the overshoot reaches 54.3 % and ts500 849.6 ns.
