@@ -318,6 +318,18 @@ bounding box of 10028 um2 against 6481 um2. The damping study (Sections 8 and
 9) gives the variants that were tried beside the drawn circuit, and the
 mismatch report ``reports/amp3/margins.md`` the 200-sample margins.
 
+The wider input pair has more gate capacitance at INN, so a feedback network
+of large resistors puts a pole in the feedback path. With two 100 kohm the
+500 mV step overshoots by up to 8.7 % at the crossings, and with two 1 Mohm by
+54 % at tt (damping study, Section 9). A user's network above about 100 kohm
+needs a feedback capacitor. No row judges the loaded overshoot.
+
+The linear model takes an rppd as a pure resistor, so the body capacitance of
+the DC path is missing, and the model misses the transistor circuit by about
+0.5 dB near 800 MHz (0.003 dB below 10 MHz). It stands as a listed miss in
+``tests/test_linear.py``, because with that capacitance on every segment
+ngspice ``.pz`` of the closed follower gave up.
+
 The equation model of the proposed scheme leaves the DC path out. With it, pb
 joins the signal loop, and a run of the equation tests had not finished after
 12 minutes and 3.4 GB on one core. This is a listed difference of the model,

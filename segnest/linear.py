@@ -140,10 +140,6 @@ def operating_point(netlist_text, corner, folder, cell="amp3", offset=0.0):
             size = " ".join(f"{key}={value}" for key, value in device.params.items())
             extra.append(f"xr_{device.name} rp_{device.name} 0 0 rppd {size}")
             extra.append(f"vr_{device.name} rp_{device.name} 0 dc 0.1")
-            # both ends driven together, so only the capacitance to the body carries current
-            extra.append(f"xrb_{device.name} rb_{device.name} rb_{device.name} 0 rppd {size}")
-            extra.append(f"vrb_{device.name} rb_{device.name} 0 dc 0 ac 1")
-            prints.append(f"print imag(i(vrb_{device.name}))/(2*pi*1e6)")
     nodes = sorted({node for device in devices for node in device.nodes} - set(ports))
     deck = "\n".join([
         "* operating point for the linear model",
@@ -161,9 +157,9 @@ def operating_point(netlist_text, corner, folder, cell="amp3", offset=0.0):
         "op",
         "print " + " ".join(f"v(xdut.{node})" for node in nodes) + " v(out) i(vdd)",
         *[f"print -i(vr_{device.name})" for device in devices if device.model == "rppd"],
-        *[line for line in prints if "i(vc_" not in line and "i(vrb_" not in line],
+        *[line for line in prints if "i(vc_" not in line],
         "ac lin 1 1e6 1e6",
-        *[line for line in prints if "i(vc_" in line or "i(vrb_" in line],
+        *[line for line in prints if "i(vc_" in line],
         ".endc",
         ".end", ""])
     text = run_ngspice(deck, folder, f"op_{corner.name}")
@@ -189,9 +185,7 @@ def operating_point(netlist_text, corner, folder, cell="amp3", offset=0.0):
             # ngspice counts a source's current into its + terminal, so the charging current reads negative
             result["devices"][device.name] = {"c": -_measured(values, f"imag(i(vc_{device.name}))/(2*pi*1e6)", -1, folder)}
         elif device.model == "rppd":
-            result["devices"][device.name] = {
-                "r": 0.1 / _measured(values, f"-i(vr_{device.name})", 1, folder),
-                "cb": -_measured(values, f"imag(i(vrb_{device.name}))/(2*pi*1e6)", -1, folder)}
+            result["devices"][device.name] = {"r": 0.1 / _measured(values, f"-i(vr_{device.name})", 1, folder)}
     return ports, devices, result
 
 
@@ -245,10 +239,7 @@ def linear_elements(devices, op):
         elif device.model == "cap_cmim":
             elements.append(("C", f"c_{device.name}", tuple(device.nodes[:2]), values["c"]))
         elif device.model == "rppd":
-            # the body capacitance of the poly, half at each end
             elements.append(("R", f"r_{device.name}", tuple(device.nodes[:2]), values["r"]))
-            elements += [("C", f"cr{end}_{device.name}", (device.nodes[end], device.nodes[2]), values["cb"] / 2)
-                         for end in (0, 1)]
         else:
             raise LinearError(f"no linear model for {device.name} ({device.model})")
     return elements

@@ -54,7 +54,7 @@ def saturation_rows(devices, margin=SATURATION_MARGIN_V):
     """(device, vgs, vds, vdsat, headroom, region) of every transistor, in magnitudes."""
     rows = []
     for device, values in devices.items():
-        if set(values) in ({"c"}, {"r", "cb"}):
+        if set(values) in ({"c"}, {"r"}):
             continue
         vgs, vds, vdsat = (magnitude(values, key, device) for key in ("vgs", "vds", "vdss"))
         headroom = vds - vdsat

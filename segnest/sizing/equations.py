@@ -593,9 +593,6 @@ def values_at(topology, operating, variant=None):
             if drain in network.lumps:
                 values[f"g{network.lumps[drain]}"] += op["devices"][device.name]["gds"]
     for kind, name, pair, value in elements:
-        # The body capacitance of the resistors is left out of the model.
-        if kind == "C" and name.startswith(("cr0_", "cr1_")):
-            continue
         if kind == "C":
             owner = name.split("_", 1)[1] if name.startswith("c_x") else None
             if owner is not None and owner[1:] in network.removed:
