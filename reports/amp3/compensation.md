@@ -2,7 +2,7 @@
 
 # amp3 inner-loop damping
 
-Run at commit bb043b469ee8, with ngspice-45, Python 3.11.7, numpy 2.2.6, scipy 1.16.3, sympy 1.14.0, pydantic 2.14.4, jinja2 3.1.6.
+Run at commit eadf2100e3fe, with ngspice-45, Python 3.11.7, numpy 2.2.6, scipy 1.16.3, sympy 1.14.0, pydantic 2.14.4, jinja2 3.1.6.
 
 ## 1. Result
 
@@ -144,11 +144,11 @@ The targets are the settling times of the paper's Table 3 at the seven corners (
 
 ### 8.2 Result
 
-Variant 0 meets every target, with ts50 of 41.0 ns at ss_hot, ts500 of 255.7 ns at ff_hot and a least margin of 218 mV (m9_lo_mv at ff_hot). Variant 1 meets every target, with ts50 of 66.0 ns at ss_hot, ts500 of 276.0 ns at ff_hot and a least margin of 67 mV (m9_lo_mv at seed 1012). Variant 2 meets the margin target with a least margin of 218 mV (m9_lo_mv at ff_hot), and misses ts50 and ts500 with ts50 of 130.2 ns at ff_hot and ts500 of 336.9 ns at ff_hot. Variant 3 meets every target, with ts50 of 41.8 ns at ss_hot, ts500 of 201.6 ns at ff_hot and a least margin of 54 mV (m12_hi_mv at seed 1021).
+Variant 0 meets every target, with ts50 of 41.0 ns at ss_hot, ts500 of 255.7 ns at ff_hot and a least margin of 218 mV (m9_lo_mv at ff_hot). Variant 1 meets every target, with ts50 of 66.0 ns at ss_hot, ts500 of 276.0 ns at ff_hot and a least margin of 66 mV (m9_lo_mv at seed 1012). Variant 2 meets the margin target with a least margin of 218 mV (m9_lo_mv at ff_hot), and misses ts50 and ts500 with ts50 of 130.2 ns at ff_hot and ts500 of 336.9 ns at ff_hot. Variant 3 meets every target, with ts50 of 41.8 ns at ss_hot, ts500 of 201.6 ns at ff_hot and a least margin of 56 mV (m12_hi_mv at seed 1021).
 
 The loaded 500 mV step (ts500_r100k) is not one of these targets. Against the same 297 ns, it is within the limit in variants 0 (296.9 ns at ss_hot) and 3 (258.0 ns at ss_hot), and it is over the limit in variants 1 (381.8 ns at ss_hot) and 2 (419.2 ns at ss_hot).
 
-The wider input pair raises the least UGF over the corners from 10.4 MHz in variant 2 to 15.1 MHz in variant 0, with zeros within 0.00 % of each other, and the greatest ts500 falls from 336.9 ns to 255.7 ns. At ff_hot, the slow pole's share of the gain -1 step is +4.95 % in variant 2 and +2.84 % in variant 0. The DC path holds the sigma of V3 over the samples at OUT 0.35 V to 39.8 mV, against 70.4 mV in variant 3 and 66.7 mV in variant 1 without it, so the least margin over the samples is 225 mV against 54 mV and 67 mV.
+The wider input pair raises the least UGF over the corners from 10.4 MHz in variant 2 to 15.1 MHz in variant 0, with zeros within 0.00 % of each other, and the greatest ts500 falls from 336.9 ns to 255.7 ns. At ff_hot, the slow pole's share of the gain -1 step is +4.95 % in variant 2 and +2.84 % in variant 0. The DC path holds the sigma of V3 over the samples at OUT 0.35 V to 39.8 mV, against 70.4 mV in variant 3 and 66.7 mV in variant 1 without it, so the least margin over the samples is 224 mV against 56 mV and 66 mV.
 
 ### 8.3 Doublet
 
@@ -200,10 +200,10 @@ The V3 levels and saturation margins of each variant are given below. The least 
 
 | variant | least M9 margin (mV) | least M12 margin (mV) | V3 at OUT 0.35 V (V, sigma mV) | V3 at OUT 0.6 V (V, sigma mV) | V3 at OUT 0.85 V (V, sigma mV) | least margin, samples (mV) | figure and seed |
 |---------|----------------------|-----------------------|--------------------------------|-------------------------------|--------------------------------|----------------------------|-----------------|
-| 0 | 218 | 268 | 0.731, 39.8 | 0.593, 39.8 | 0.460, 38.6 | 225 | m9_lo_mv, seed 1012 |
-| 1 | 105 | 180 | 0.845, 66.7 | 0.608, 69.8 | 0.390, 61.2 | 67 | m9_lo_mv, seed 1012 |
-| 2 | 218 | 268 | 0.731, 39.7 | 0.593, 39.8 | 0.460, 38.6 | 225 | m9_lo_mv, seed 1012 |
-| 3 | 199 | 102 | 0.763, 70.4 | 0.526, 67.3 | 0.319, 56.9 | 54 | m12_hi_mv, seed 1021 |
+| 0 | 218 | 268 | 0.731, 39.8 | 0.593, 39.8 | 0.460, 38.6 | 224 | m9_lo_mv, seed 1012 |
+| 1 | 105 | 180 | 0.845, 66.7 | 0.608, 69.8 | 0.390, 61.2 | 66 | m9_lo_mv, seed 1012 |
+| 2 | 218 | 268 | 0.731, 39.7 | 0.593, 39.8 | 0.460, 38.6 | 224 | m9_lo_mv, seed 1012 |
+| 3 | 199 | 102 | 0.763, 70.4 | 0.526, 67.3 | 0.319, 56.9 | 56 | m12_hi_mv, seed 1021 |
 
 The loop figures below are the least over the seven corners of the linear model, and the supply current the greatest. The areas are taken from the drawn w and l of CC, RD and CD, and of RB1 to RB6.
 
@@ -262,8 +262,8 @@ The margins bench gives V3 and VDS less VDSAT of M9 and M12 with OUT at 0.35 V (
 | 0 | ff_hot | 0.768 | 0.643 | 0.519 | 218 | 340 | 462 | 566 | 435 | 306 |
 | 1 | tt | 0.860 | 0.621 | 0.400 | 165 | 404 | 624 | 704 | 460 | 234 |
 | 1 | tt_cold | 0.869 | 0.624 | 0.397 | 183 | 427 | 654 | 740 | 491 | 258 |
-| 1 | tt_hot | 0.861 | 0.627 | 0.408 | 125 | 359 | 578 | 660 | 421 | 196 |
-| 1 | ss_cold | 0.886 | 0.642 | 0.412 | 167 | 411 | 641 | 761 | 511 | 275 |
+| 1 | tt_hot | 0.861 | 0.627 | 0.408 | 125 | 358 | 578 | 660 | 421 | 196 |
+| 1 | ss_cold | 0.886 | 0.642 | 0.412 | 167 | 412 | 641 | 761 | 511 | 275 |
 | 1 | ss_hot | 0.881 | 0.649 | 0.426 | 105 | 337 | 560 | 683 | 445 | 216 |
 | 1 | ff_cold | 0.855 | 0.610 | 0.386 | 195 | 440 | 664 | 725 | 475 | 245 |
 | 1 | ff_hot | 0.845 | 0.610 | 0.393 | 141 | 375 | 592 | 643 | 403 | 180 |

@@ -4,7 +4,7 @@
 
 The extracted netlist `build/signoff/amp3/netlists/amp3.spice`, written by `signoff run signoff/amp3.toml` from the layout of the sizes and generator at commit 63b0357, was simulated with the loop, psrr, step and margins benches at the crossings that the sign-off corners leave out: ss with res and cap at bcs, ff with res and cap at wcs, sf and fs with typical passives, each at -40 and 125 °C, and ff at 125 °C with VDD at 1.14 V. The conditions are otherwise those of the specification (CL 10 pF, VCM 0.6 V, 10 uA into IBIAS).
 
-Run at commit 9566bd90a19b plus uncommitted changes, with ngspice-45, Python 3.11.7, numpy 2.2.6, scipy 1.16.3, sympy 1.14.0, pydantic 2.14.4, jinja2 3.1.6.
+Run at commit eadf2100e3fe, with ngspice-45, Python 3.11.7, numpy 2.2.6, scipy 1.16.3, sympy 1.14.0, pydantic 2.14.4, jinja2 3.1.6.
 
 ## 1. Figures per crossing
 

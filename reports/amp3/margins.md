@@ -2,7 +2,7 @@
 
 ## Margins bench over mismatch samples
 
-Run at commit 9566bd90a19b, with ngspice-45, Python 3.11.7, numpy 2.2.6, scipy 1.16.3, sympy 1.14.0, pydantic 2.14.4, jinja2 3.1.6.
+Run at commit eadf2100e3fe, with ngspice-45, Python 3.11.7, numpy 2.2.6, scipy 1.16.3, sympy 1.14.0, pydantic 2.14.4, jinja2 3.1.6.
 
 The cell amp3 of netlists/amp3.spice was simulated with the margins bench over 200 mismatch samples at each corner, seeds 1001 to 1200. Each sample is a fresh ngspice parse of the netlist and the models. The conditions were CL 10 pF, VCM 0.6 V and 10 uA into IBIAS. The sigma is taken with n - 1, and the seed beside the least and the greatest value is that of its sample.
 

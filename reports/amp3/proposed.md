@@ -2,9 +2,9 @@
 
 # amp3 proposed: figures per corner
 
-The cell amp3 of sizes/amp3.toml was simulated on its schematic netlist at every corner of the specification with the loop, psrr, step, noise, ring and ac benches and the comp bench, CL 10 pF, VCM 0.6 V and 10 uA into IBIAS. A sampled row is taken over fresh mismatch parses at tt, one ngspice process per sample. Extraction is not part of this report.
+The cell amp3 of sizes/amp3.toml was simulated on its schematic netlist at every corner of the specification with the loop, psrr, step, noise, ring, ac and margins benches and the comp bench, CL 10 pF, VCM 0.6 V and 10 uA into IBIAS. A sampled row is taken over fresh mismatch parses at tt, one ngspice process per sample. Extraction is not part of this report.
 
-Run at commit 40d0ba1ca95b, with ngspice-45, Python 3.11.7, numpy 2.2.6, scipy 1.16.3, sympy 1.14.0, pydantic 2.14.4, jinja2 3.1.6.
+Run at commit eadf2100e3fe, with ngspice-45, Python 3.11.7, numpy 2.2.6, scipy 1.16.3, sympy 1.14.0, pydantic 2.14.4, jinja2 3.1.6.
 
 ## 1. Figures per corner
 
@@ -12,30 +12,51 @@ Each figure at each corner is listed in the following table.
 
 | figure | unit | tt | tt_cold | tt_hot | ss_cold | ss_hot | ff_cold | ff_hot |
 |--------|------|----|---------|--------|---------|--------|---------|--------|
-| `ac.a0_ol_db` | dB | 86.08 | 87.32 | 84.47 | 87.17 | 84.24 | 87.5 | 84.57 |
-| `ac.ugf_ol_mhz` | MHz | 14.81 | 17.94 | 11.53 | 17.27 | 11.24 | 18.62 | 11.81 |
-| `comp.cc_total_pf` | pF | 2.716 | 2.716 | 2.716 | 2.987 | 2.987 | 2.446 | 2.446 |
-| `loop.a0_db` | dB | 86.09 | 87.32 | 84.48 | 87.17 | 84.25 | 87.51 | 84.58 |
-| `loop.gm_db` | dB | 20.41 | 21.06 | 19.3 | 22.33 | 20.9 | 19.42 | 17.59 |
-| `loop.idd_ua` | uA | 210.6 | 211.5 | 210.2 | 207.7 | 207 | 215.6 | 213.7 |
-| `loop.pm_deg` | deg | 76.68 | 75.11 | 78.38 | 74.31 | 77.7 | 75.98 | 79 |
-| `loop.ugf_mhz` | MHz | 14.66 | 17.77 | 11.42 | 17.1 | 11.14 | 18.43 | 11.7 |
-| `noise.vn_1k_nv` | nV/rtHz | 474.8 | 382.1 | 615.9 | 398.5 | 637.4 | 365.6 | 593.2 |
-| `noise.vn_int_uv` | uV | 149.1 | 116.5 | 200.9 | 121 | 206.6 | 112.1 | 195.3 |
-| `psrr.psrr_10k_db` | dB | 63.56 | 67.89 | 59.31 | 70.73 | 60.2 | 66.06 | 58.7 |
-| `psrr.psrr_1meg_db` | dB | 29.97 | 32.25 | 27.22 | 30.89 | 26.09 | 33.74 | 28.46 |
-| `ring.ring_v1_mv` | mV | 2.957e-07 | 3.603e-07 | 2.309e-07 | 2.817e-07 | 2.002e-07 | 4.563e-07 | 2.623e-07 |
-| `ring.ring_v2_mv` | mV | 1.021e-05 | 1.222e-05 | 7.832e-06 | 9.468e-06 | 6.229e-06 | 1.591e-05 | 1.016e-05 |
-| `ring.v3_closed_v` | V | 0.6207 | 0.6244 | 0.6271 | 0.6422 | 0.6489 | 0.6102 | 0.61 |
-| `ring.v3_open_v` | V | 0.6207 | 0.6244 | 0.6271 | 0.6422 | 0.6489 | 0.6102 | 0.61 |
-| `step.overshoot_pct` | % | 0.005259 | 2.589e-07 | 0.1689 | 4.525e-06 | 2.51e-05 | 0.4662 | 0.9922 |
-| `step.sr_v_per_us` | V/us | 6.736 | 7.07 | 6.113 | 6.91 | 5.987 | 7.23 | 6.248 |
-| `step.tail_min_v` | V | 0.3006 | 0.2696 | 0.3531 | 0.2338 | 0.317 | 0.3041 | 0.3875 |
-| `step.ts500_ns` | ns | 108.6 | 99.72 | 127.1 | 176.3 | 179 | 82.36 | 109.2 |
-| `step.ts50_fine_ns` | ns | 70.02 | 175 | 253.3 | 439.2 | 399.6 | 247.5 | 493.4 |
-| `step.ts50_ns` | ns | 49.53 | 43.24 | 59.87 | 45.64 | 65.96 | 41.14 | 55.53 |
-| `step.v3_high_v` | V | 0.4313 | 0.426 | 0.4443 | 0.4411 | 0.4633 | 0.4135 | 0.4289 |
-| `step.v3_low_v` | V | 0.8213 | 0.8336 | 0.8184 | 0.8514 | 0.8396 | 0.8197 | 0.8022 |
+| `ac.a0_ol_db` | dB | 86.07 | 87.31 | 84.45 | 87.16 | 84.22 | 87.49 | 84.55 |
+| `ac.ugf_ol_mhz` | MHz | 19.65 | 23.31 | 15.66 | 22.13 | 15.08 | 24.54 | 16.18 |
+| `comp.cc_total_pf` | pF | 4.722 | 4.722 | 4.722 | 5.193 | 5.193 | 4.251 | 4.251 |
+| `loop.a0_db` | dB | 86.08 | 87.31 | 84.47 | 87.16 | 84.24 | 87.49 | 84.57 |
+| `loop.a0_hi_db` | dB | 84.76 | 86.05 | 82.83 | 85.88 | 82.56 | 86.26 | 82.99 |
+| `loop.a0_lo_db` | dB | 85.18 | 86.49 | 83.46 | 86.35 | 83.25 | 86.65 | 83.52 |
+| `loop.gm_db` | dB | 19.25 | 19.25 | 18.8 | 19.84 | 19.82 | 18.39 | 17.43 |
+| `loop.gm_hi_db` | dB | 19.36 | 19.33 | 18.95 | 19.93 | 19.97 | 18.48 | 17.59 |
+| `loop.gm_lo_db` | dB | 19.28 | 19.3 | 18.78 | 19.9 | 19.81 | 18.44 | 17.39 |
+| `loop.idd_ua` | uA | 215.3 | 216 | 215.3 | 211.7 | 211.6 | 220.6 | 219.3 |
+| `loop.pm_deg` | deg | 67.88 | 66.71 | 69.66 | 66.56 | 68.81 | 67.25 | 70.76 |
+| `loop.pm_hi_deg` | deg | 68.31 | 67.03 | 70.33 | 66.9 | 69.5 | 67.56 | 71.41 |
+| `loop.pm_lo_deg` | deg | 68.28 | 67.13 | 70 | 66.95 | 69.15 | 67.69 | 71.08 |
+| `loop.ugf_hi_mhz` | MHz | 19.28 | 22.95 | 15.26 | 21.81 | 14.72 | 24.14 | 15.75 |
+| `loop.ugf_lo_mhz` | MHz | 19.18 | 22.67 | 15.34 | 21.54 | 14.79 | 23.86 | 15.86 |
+| `loop.ugf_mhz` | MHz | 19.38 | 22.99 | 15.44 | 21.84 | 14.88 | 24.19 | 15.95 |
+| `margins.m12_hi_mv` | mV | 301 | 317.1 | 282.1 | 306.8 | 267.6 | 335.6 | 306 |
+| `margins.m12_lo_mv` | mV | 582.9 | 614.6 | 550.4 | 611.8 | 544 | 625.5 | 565.9 |
+| `margins.m12_mid_mv` | mV | 439.9 | 463.5 | 415.3 | 456.6 | 404.6 | 478.6 | 435.4 |
+| `margins.m9_hi_mv` | mV | 553.7 | 592.5 | 487.8 | 607.7 | 505.6 | 570.6 | 461.9 |
+| `margins.m9_lo_mv` | mV | 286.7 | 309.7 | 235.3 | 317.4 | 245 | 295.4 | 217.7 |
+| `margins.m9_mid_mv` | mV | 422.3 | 453.5 | 362.5 | 465.3 | 376.6 | 434.9 | 340.3 |
+| `margins.out_hi_v` | V | 0.8499 | 0.8503 | 0.8492 | 0.8506 | 0.8496 | 0.85 | 0.8488 |
+| `margins.out_lo_v` | V | 0.35 | 0.3504 | 0.3492 | 0.3507 | 0.3497 | 0.3501 | 0.3489 |
+| `margins.out_mid_v` | V | 0.6 | 0.6003 | 0.5992 | 0.6007 | 0.5996 | 0.6 | 0.5988 |
+| `margins.v3_hi_v` | V | 0.4673 | 0.4561 | 0.4945 | 0.4434 | 0.4778 | 0.4757 | 0.5195 |
+| `margins.v3_lo_v` | V | 0.7382 | 0.7427 | 0.751 | 0.7374 | 0.7421 | 0.7549 | 0.7678 |
+| `margins.v3_mid_v` | V | 0.6007 | 0.5969 | 0.6217 | 0.5876 | 0.6086 | 0.6133 | 0.6431 |
+| `noise.vn_1k_nv` | nV/rtHz | 385.7 | 310.3 | 500.4 | 323.6 | 517.9 | 296.9 | 482.1 |
+| `noise.vn_int_uv` | uV | 110.2 | 86.35 | 148.2 | 89.7 | 152.6 | 83.04 | 143.8 |
+| `psrr.psrr_10k_db` | dB | 63.01 | 67.17 | 58.88 | 69.78 | 59.76 | 65.36 | 58.23 |
+| `psrr.psrr_1meg_db` | dB | 29.16 | 31.24 | 26.59 | 29.71 | 25.21 | 33.01 | 28.19 |
+| `ring.ring_v1_mv` | mV | 5.741e-07 | 6.463e-07 | 4.577e-07 | 5.051e-07 | 3.87e-07 | 8.779e-07 | 5.964e-07 |
+| `ring.ring_v2_mv` | mV | 1.998e-05 | 2.251e-05 | 1.683e-05 | 1.682e-05 | 1.286e-05 | 3.064e-05 | 2.277e-05 |
+| `ring.v3_closed_v` | V | 0.6007 | 0.597 | 0.6215 | 0.5878 | 0.6085 | 0.6133 | 0.6428 |
+| `ring.v3_open_v` | V | 0.6007 | 0.597 | 0.6215 | 0.5878 | 0.6085 | 0.6133 | 0.6428 |
+| `step.overshoot_pct` | % | 0.4899 | 0.531 | 0.6551 | 0.4772 | 0.2921 | 0.6454 | 1.737 |
+| `step.overshoot_r100k_pct` | % | 6.116 | 7.127 | 4.356 | 6.581 | 3.604 | 7.892 | 5.414 |
+| `step.sr_v_per_us` | V/us | 8.254 | 8.557 | 7.678 | 8.492 | 7.614 | 8.63 | 7.758 |
+| `step.tail_min_v` | V | 0.3037 | 0.272 | 0.357 | 0.2359 | 0.3208 | 0.3067 | 0.3916 |
+| `step.ts500_ns` | ns | 74.25 | 66.71 | 86.56 | 102.9 | 100.1 | 60.15 | 255.7 |
+| `step.ts500_r100k_ns` | ns | 138.4 | 175 | 154.8 | 257.1 | 296.9 | 111.7 | 103.7 |
+| `step.ts50_fine_ns` | ns | 54.6 | 218.2 | 310.8 | 448.5 | 254.6 | 171.4 | 467.9 |
+| `step.ts50_ns` | ns | 36.02 | 33.64 | 40.37 | 34.25 | 41.03 | 32.96 | 39.51 |
+| `step.ts50_r100k_ns` | ns | 124.7 | 113.6 | 136.8 | 233.3 | 254.2 | 104.5 | 94.68 |
 
 ## 2. Worst corner
 
@@ -43,17 +64,17 @@ The worst corner is the least value for a min row and the greatest for a max row
 
 | row | figure | limit | worst | corner | margin | result |
 |-----|--------|-------|-------|--------|--------|--------|
-| a0 | `loop.a0_db` | >= 75 dB | 84.25 | ss_hot | 9.25 | met |
-| ugf | `loop.ugf_mhz` | >= 5 MHz | 11.14 | ss_hot | 6.138 | met |
-| pm | `loop.pm_deg` | >= 60 deg | 74.31 | ss_cold | 14.31 | met |
-| gm | `loop.gm_db` | >= 10 dB | 17.59 | ff_hot | 7.589 | met |
-| psrr_10k | `psrr.psrr_10k_db` | >= 50 dB | 58.7 | ff_hot | 8.701 | met |
-| idd | `loop.idd_ua` | <= 250 uA | 215.6 | ff_cold | 34.44 | met |
-| a0_stretch (stretch) | `loop.a0_db` | >= 90 dB | 84.25 | ss_hot | -5.75 | missed |
-| cc_total (stretch) | `comp.cc_total_pf` | <= 3 pF | 2.987 | ss_cold | 0.0131 | met |
-| slew (stretch) | `step.sr_v_per_us` | >= 5 V/us | 5.987 | ss_hot | 0.9871 | met |
-| offset (stretch) | `offset.vos_mv` (sigma) | <= 2 mV | 1.638 | tt, 30 samples | 0.3624 | met |
-| psrr_1meg (stretch) | `psrr.psrr_1meg_db` | >= 20 dB | 26.09 | ss_hot | 6.09 | met |
+| a0 | `loop.a0_db` | >= 75 dB | 84.24 | ss_hot | 9.239 | met |
+| ugf | `loop.ugf_mhz` | >= 5 MHz | 14.88 | ss_hot | 9.883 | met |
+| pm | `loop.pm_deg` | >= 60 deg | 66.56 | ss_cold | 6.556 | met |
+| gm | `loop.gm_db` | >= 10 dB | 17.43 | ff_hot | 7.43 | met |
+| psrr_10k | `psrr.psrr_10k_db` | >= 50 dB | 58.23 | ff_hot | 8.232 | met |
+| idd | `loop.idd_ua` | <= 250 uA | 220.6 | ff_cold | 29.38 | met |
+| a0_stretch (stretch) | `loop.a0_db` | >= 90 dB | 84.24 | ss_hot | -5.761 | missed |
+| cc_total (stretch) | `comp.cc_total_pf` | <= 3 pF | 5.193 | ss_cold | -2.193 | missed |
+| slew (stretch) | `step.sr_v_per_us` | >= 5 V/us | 7.614 | ss_hot | 2.614 | met |
+| offset (stretch) | `offset.vos_mv` (sigma) | <= 2 mV | 1.332 | tt, 30 samples | 0.6681 | met |
+| psrr_1meg (stretch) | `psrr.psrr_1meg_db` | >= 20 dB | 25.21 | ss_hot | 5.212 | met |
 
 The rows below are not simulated by this command.
 

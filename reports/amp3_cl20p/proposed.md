@@ -2,9 +2,9 @@
 
 # amp3_cl20p proposed: figures per corner
 
-The cell amp3 of sizes/amp3.toml was simulated on its schematic netlist at every corner of the specification with the loop, psrr, step, noise, ring and ac benches and the comp bench, CL 20 pF, VCM 0.6 V and 10 uA into IBIAS. A sampled row is taken over fresh mismatch parses at tt, one ngspice process per sample. Extraction is not part of this report.
+The cell amp3 of sizes/amp3.toml was simulated on its schematic netlist at every corner of the specification with the loop, psrr, step, noise, ring, ac and margins benches and the comp bench, CL 20 pF, VCM 0.6 V and 10 uA into IBIAS. A sampled row is taken over fresh mismatch parses at tt, one ngspice process per sample. Extraction is not part of this report.
 
-Run at commit 40d0ba1ca95b, with ngspice-45, Python 3.11.7, numpy 2.2.6, scipy 1.16.3, sympy 1.14.0, pydantic 2.14.4, jinja2 3.1.6.
+Run at commit eadf2100e3fe, with ngspice-45, Python 3.11.7, numpy 2.2.6, scipy 1.16.3, sympy 1.14.0, pydantic 2.14.4, jinja2 3.1.6.
 
 ## 1. Figures per corner
 
@@ -12,30 +12,51 @@ Each figure at each corner is listed in the following table.
 
 | figure | unit | tt | tt_cold | tt_hot | ss_cold | ss_hot | ff_cold | ff_hot |
 |--------|------|----|---------|--------|---------|--------|---------|--------|
-| `ac.a0_ol_db` | dB | 86.08 | 87.32 | 84.47 | 87.17 | 84.24 | 87.5 | 84.57 |
-| `ac.ugf_ol_mhz` | MHz | 7.482 | 9.146 | 5.793 | 8.9 | 5.673 | 9.403 | 5.915 |
-| `comp.cc_total_pf` | pF | 2.716 | 2.716 | 2.716 | 2.987 | 2.987 | 2.446 | 2.446 |
-| `loop.a0_db` | dB | 86.09 | 87.32 | 84.48 | 87.17 | 84.25 | 87.51 | 84.58 |
-| `loop.gm_db` | dB | 26.23 | 26.89 | 25.11 | 28.18 | 26.72 | 25.25 | 23.41 |
-| `loop.idd_ua` | uA | 210.6 | 211.5 | 210.2 | 207.7 | 207 | 215.6 | 213.7 |
-| `loop.pm_deg` | deg | 80.27 | 79.7 | 80.73 | 79.49 | 80.85 | 79.79 | 80.46 |
-| `loop.ugf_mhz` | MHz | 7.449 | 9.103 | 5.77 | 8.858 | 5.651 | 9.358 | 5.891 |
-| `noise.vn_1k_nv` | nV/rtHz | 474.8 | 382.1 | 615.9 | 398.5 | 637.4 | 365.6 | 593.2 |
-| `noise.vn_int_uv` | uV | 149.7 | 116.9 | 202 | 121.4 | 207.6 | 112.5 | 196.4 |
-| `psrr.psrr_10k_db` | dB | 63.56 | 67.89 | 59.31 | 70.73 | 60.2 | 66.06 | 58.7 |
-| `psrr.psrr_1meg_db` | dB | 29.71 | 32.03 | 26.91 | 30.68 | 25.8 | 33.51 | 28.14 |
-| `ring.ring_v1_mv` | mV | 1.459e-07 | 1.112e-07 | 3.406e-07 | 8.918e-08 | 2.553e-07 | 1.379e-07 | 4.23e-07 |
-| `ring.ring_v2_mv` | mV | 1.106e-05 | 1.282e-05 | 8.91e-06 | 9.916e-06 | 7.107e-06 | 1.664e-05 | 1.152e-05 |
-| `ring.v3_closed_v` | V | 0.6207 | 0.6244 | 0.6271 | 0.6422 | 0.6489 | 0.6102 | 0.61 |
-| `ring.v3_open_v` | V | 0.6207 | 0.6244 | 0.6271 | 0.6422 | 0.6489 | 0.6102 | 0.61 |
-| `step.overshoot_pct` | % | 6.973 | 6.047 | 8.53 | 4.46 | 6.554 | 8.913 | 11.59 |
-| `step.sr_v_per_us` | V/us | 4.012 | 4.18 | 3.678 | 4.038 | 3.548 | 4.341 | 3.845 |
-| `step.tail_min_v` | V | 0.2988 | 0.2689 | 0.3497 | 0.2333 | 0.3138 | 0.3032 | 0.3838 |
-| `step.ts500_ns` | ns | 506.2 | 448.9 | 567.2 | 475.7 | 608.1 | 391.8 | 505.1 |
-| `step.ts50_fine_ns` | ns | 795.6 | 698.6 | 944.3 | 746.1 | 1016 | 641.9 | 865.6 |
-| `step.ts50_ns` | ns | 370.9 | 307.2 | 464.6 | 294.6 | 465.6 | 306.3 | 451.8 |
-| `step.v3_high_v` | V | 0.4313 | 0.426 | 0.4443 | 0.4411 | 0.4633 | 0.4135 | 0.4289 |
-| `step.v3_low_v` | V | 0.8213 | 0.8336 | 0.8184 | 0.8514 | 0.8396 | 0.8197 | 0.8022 |
+| `ac.a0_ol_db` | dB | 86.07 | 87.31 | 84.45 | 87.16 | 84.22 | 87.49 | 84.55 |
+| `ac.ugf_ol_mhz` | MHz | 10.36 | 12.55 | 8.064 | 12.16 | 7.91 | 12.93 | 8.198 |
+| `comp.cc_total_pf` | pF | 4.722 | 4.722 | 4.722 | 5.193 | 5.193 | 4.251 | 4.251 |
+| `loop.a0_db` | dB | 86.08 | 87.31 | 84.47 | 87.16 | 84.24 | 87.49 | 84.57 |
+| `loop.a0_hi_db` | dB | 84.76 | 86.05 | 82.83 | 85.88 | 82.56 | 86.26 | 82.99 |
+| `loop.a0_lo_db` | dB | 85.18 | 86.49 | 83.46 | 86.35 | 83.25 | 86.65 | 83.52 |
+| `loop.gm_db` | dB | 25.06 | 25.06 | 24.58 | 25.67 | 25.62 | 24.19 | 23.2 |
+| `loop.gm_hi_db` | dB | 25.16 | 25.14 | 24.72 | 25.75 | 25.75 | 24.27 | 23.35 |
+| `loop.gm_lo_db` | dB | 25.08 | 25.12 | 24.56 | 25.73 | 25.61 | 24.24 | 23.16 |
+| `loop.idd_ua` | uA | 215.3 | 216 | 215.3 | 211.7 | 211.6 | 220.6 | 219.3 |
+| `loop.pm_deg` | deg | 75.66 | 74.53 | 76.79 | 73.84 | 76.31 | 75.25 | 77.09 |
+| `loop.pm_hi_deg` | deg | 75.88 | 74.68 | 77.18 | 74.01 | 76.75 | 75.38 | 77.44 |
+| `loop.pm_lo_deg` | deg | 76.07 | 74.96 | 77.17 | 74.27 | 76.7 | 75.67 | 77.44 |
+| `loop.ugf_hi_mhz` | MHz | 10.24 | 12.45 | 7.922 | 12.07 | 7.775 | 12.81 | 8.048 |
+| `loop.ugf_lo_mhz` | MHz | 10.16 | 12.27 | 7.953 | 11.89 | 7.8 | 12.63 | 8.09 |
+| `loop.ugf_mhz` | MHz | 10.29 | 12.47 | 8.013 | 12.08 | 7.861 | 12.84 | 8.145 |
+| `margins.m12_hi_mv` | mV | 301 | 317.1 | 282.1 | 306.8 | 267.6 | 335.6 | 306 |
+| `margins.m12_lo_mv` | mV | 582.9 | 614.6 | 550.4 | 611.8 | 544 | 625.5 | 565.9 |
+| `margins.m12_mid_mv` | mV | 439.9 | 463.5 | 415.3 | 456.6 | 404.6 | 478.6 | 435.4 |
+| `margins.m9_hi_mv` | mV | 553.7 | 592.5 | 487.8 | 607.7 | 505.6 | 570.6 | 461.9 |
+| `margins.m9_lo_mv` | mV | 286.7 | 309.7 | 235.3 | 317.4 | 245 | 295.4 | 217.7 |
+| `margins.m9_mid_mv` | mV | 422.3 | 453.5 | 362.5 | 465.3 | 376.6 | 434.9 | 340.3 |
+| `margins.out_hi_v` | V | 0.8499 | 0.8503 | 0.8492 | 0.8506 | 0.8496 | 0.85 | 0.8488 |
+| `margins.out_lo_v` | V | 0.35 | 0.3504 | 0.3492 | 0.3507 | 0.3497 | 0.3501 | 0.3489 |
+| `margins.out_mid_v` | V | 0.6 | 0.6003 | 0.5992 | 0.6007 | 0.5996 | 0.6 | 0.5988 |
+| `margins.v3_hi_v` | V | 0.4673 | 0.4561 | 0.4945 | 0.4434 | 0.4778 | 0.4757 | 0.5195 |
+| `margins.v3_lo_v` | V | 0.7382 | 0.7427 | 0.751 | 0.7374 | 0.7421 | 0.7549 | 0.7678 |
+| `margins.v3_mid_v` | V | 0.6007 | 0.5969 | 0.6217 | 0.5876 | 0.6086 | 0.6133 | 0.6431 |
+| `noise.vn_1k_nv` | nV/rtHz | 385.7 | 310.3 | 500.4 | 323.6 | 517.9 | 296.9 | 482.1 |
+| `noise.vn_int_uv` | uV | 110.5 | 86.5 | 148.8 | 89.86 | 153.2 | 83.19 | 144.3 |
+| `psrr.psrr_10k_db` | dB | 63.01 | 67.17 | 58.88 | 69.78 | 59.76 | 65.36 | 58.23 |
+| `psrr.psrr_1meg_db` | dB | 28.97 | 31.08 | 26.35 | 29.55 | 24.99 | 32.85 | 27.94 |
+| `ring.ring_v1_mv` | mV | 1.06e-07 | 2.869e-07 | 3.731e-07 | 2.407e-07 | 2.617e-07 | 3.747e-07 | 4.827e-07 |
+| `ring.ring_v2_mv` | mV | 2.107e-05 | 2.324e-05 | 1.837e-05 | 1.733e-05 | 1.412e-05 | 3.161e-05 | 2.477e-05 |
+| `ring.v3_closed_v` | V | 0.6007 | 0.597 | 0.6215 | 0.5878 | 0.6085 | 0.6133 | 0.6428 |
+| `ring.v3_open_v` | V | 0.6007 | 0.597 | 0.6215 | 0.5878 | 0.6085 | 0.6133 | 0.6428 |
+| `step.overshoot_pct` | % | 5.191 | 4.369 | 6.241 | 3.167 | 4.795 | 5.832 | 8.029 |
+| `step.overshoot_r100k_pct` | % | 5.567 | 6.703 | 5.755 | 5.451 | 4.017 | 8.324 | 8.123 |
+| `step.sr_v_per_us` | V/us | 5.123 | 5.347 | 4.694 | 5.255 | 4.597 | 5.445 | 4.82 |
+| `step.tail_min_v` | V | 0.2994 | 0.269 | 0.3512 | 0.2334 | 0.3153 | 0.3033 | 0.3855 |
+| `step.ts500_ns` | ns | 528.4 | 458.4 | 620.7 | 450.1 | 647.6 | 441.2 | 571.8 |
+| `step.ts500_r100k_ns` | ns | 467.6 | 398.3 | 555 | 356.2 | 550.3 | 400 | 523.6 |
+| `step.ts50_fine_ns` | ns | 729.5 | 645.3 | 848.5 | 678.8 | 920.2 | 593 | 763.7 |
+| `step.ts50_ns` | ns | 292 | 228.6 | 378.2 | 187.5 | 365.3 | 245.4 | 372.6 |
+| `step.ts50_r100k_ns` | ns | 400.2 | 326.7 | 499.8 | 278.8 | 489.5 | 336 | 481 |
 
 ## 2. Worst corner
 
@@ -43,17 +64,17 @@ The worst corner is the least value for a min row and the greatest for a max row
 
 | row | figure | limit | worst | corner | margin | result |
 |-----|--------|-------|-------|--------|--------|--------|
-| a0 | `loop.a0_db` | >= 75 dB | 84.25 | ss_hot | 9.25 | met |
-| ugf | `loop.ugf_mhz` | >= 5 MHz | 5.651 | ss_hot | 0.6507 | met |
-| pm | `loop.pm_deg` | >= 60 deg | 79.49 | ss_cold | 19.49 | met |
-| gm | `loop.gm_db` | >= 10 dB | 23.41 | ff_hot | 13.41 | met |
-| psrr_10k | `psrr.psrr_10k_db` | >= 50 dB | 58.7 | ff_hot | 8.701 | met |
-| idd | `loop.idd_ua` | <= 250 uA | 215.6 | ff_cold | 34.44 | met |
-| a0_stretch (stretch) | `loop.a0_db` | >= 90 dB | 84.25 | ss_hot | -5.75 | missed |
-| cc_total (stretch) | `comp.cc_total_pf` | <= 3 pF | 2.987 | ss_cold | 0.0131 | met |
-| slew (stretch) | `step.sr_v_per_us` | >= 5 V/us | 3.548 | ss_hot | -1.452 | missed |
-| offset (stretch) | `offset.vos_mv` (sigma) | <= 2 mV | 1.638 | tt, 30 samples | 0.3624 | met |
-| psrr_1meg (stretch) | `psrr.psrr_1meg_db` | >= 20 dB | 25.8 | ss_hot | 5.802 | met |
+| a0 | `loop.a0_db` | >= 75 dB | 84.24 | ss_hot | 9.239 | met |
+| ugf | `loop.ugf_mhz` | >= 5 MHz | 7.861 | ss_hot | 2.861 | met |
+| pm | `loop.pm_deg` | >= 60 deg | 73.84 | ss_cold | 13.84 | met |
+| gm | `loop.gm_db` | >= 10 dB | 23.2 | ff_hot | 13.2 | met |
+| psrr_10k | `psrr.psrr_10k_db` | >= 50 dB | 58.23 | ff_hot | 8.232 | met |
+| idd | `loop.idd_ua` | <= 250 uA | 220.6 | ff_cold | 29.38 | met |
+| a0_stretch (stretch) | `loop.a0_db` | >= 90 dB | 84.24 | ss_hot | -5.761 | missed |
+| cc_total (stretch) | `comp.cc_total_pf` | <= 3 pF | 5.193 | ss_cold | -2.193 | missed |
+| slew (stretch) | `step.sr_v_per_us` | >= 5 V/us | 4.597 | ss_hot | -0.4026 | missed |
+| offset (stretch) | `offset.vos_mv` (sigma) | <= 2 mV | 1.332 | tt, 30 samples | 0.6681 | met |
+| psrr_1meg (stretch) | `psrr.psrr_1meg_db` | >= 20 dB | 24.99 | ss_hot | 4.991 | met |
 
 The rows below are not simulated by this command.
 

@@ -2,9 +2,9 @@
 
 # amp3_cl5p proposed: figures per corner
 
-The cell amp3 of sizes/amp3.toml was simulated on its schematic netlist at every corner of the specification with the loop, psrr, step, noise, ring and ac benches and the comp bench, CL 5 pF, VCM 0.6 V and 10 uA into IBIAS. A sampled row is taken over fresh mismatch parses at tt, one ngspice process per sample. Extraction is not part of this report.
+The cell amp3 of sizes/amp3.toml was simulated on its schematic netlist at every corner of the specification with the loop, psrr, step, noise, ring, ac and margins benches and the comp bench, CL 5 pF, VCM 0.6 V and 10 uA into IBIAS. A sampled row is taken over fresh mismatch parses at tt, one ngspice process per sample. Extraction is not part of this report.
 
-Run at commit 40d0ba1ca95b, with ngspice-45, Python 3.11.7, numpy 2.2.6, scipy 1.16.3, sympy 1.14.0, pydantic 2.14.4, jinja2 3.1.6.
+Run at commit eadf2100e3fe, with ngspice-45, Python 3.11.7, numpy 2.2.6, scipy 1.16.3, sympy 1.14.0, pydantic 2.14.4, jinja2 3.1.6.
 
 ## 1. Figures per corner
 
@@ -12,30 +12,51 @@ Each figure at each corner is listed in the following table.
 
 | figure | unit | tt | tt_cold | tt_hot | ss_cold | ss_hot | ff_cold | ff_hot |
 |--------|------|----|---------|--------|---------|--------|---------|--------|
-| `ac.a0_ol_db` | dB | 86.08 | 87.32 | 84.47 | 87.17 | 84.24 | 87.5 | 84.57 |
-| `ac.ugf_ol_mhz` | MHz | 28.7 | 33.93 | 22.93 | 31.88 | 21.9 | 36.16 | 23.92 |
-| `comp.cc_total_pf` | pF | 2.716 | 2.716 | 2.716 | 2.987 | 2.987 | 2.446 | 2.446 |
-| `loop.a0_db` | dB | 86.09 | 87.32 | 84.48 | 87.17 | 84.25 | 87.51 | 84.58 |
-| `loop.gm_db` | dB | 14.77 | 15.39 | 13.67 | 16.64 | 15.27 | 13.78 | 11.96 |
-| `loop.idd_ua` | uA | 210.6 | 211.5 | 210.2 | 207.7 | 207 | 215.6 | 213.7 |
-| `loop.pm_deg` | deg | 65.54 | 63.89 | 67.97 | 63.82 | 67.07 | 64.34 | 69.18 |
-| `loop.ugf_mhz` | MHz | 28.16 | 33.3 | 22.48 | 31.32 | 21.49 | 35.44 | 23.43 |
-| `noise.vn_1k_nv` | nV/rtHz | 474.8 | 382.1 | 615.9 | 398.5 | 637.4 | 365.6 | 593.2 |
-| `noise.vn_int_uv` | uV | 148.9 | 116.4 | 200.5 | 120.9 | 206.1 | 112 | 194.9 |
-| `psrr.psrr_10k_db` | dB | 63.56 | 67.89 | 59.31 | 70.73 | 60.2 | 66.06 | 58.7 |
-| `psrr.psrr_1meg_db` | dB | 30.1 | 32.36 | 27.38 | 31 | 26.24 | 33.85 | 28.63 |
-| `ring.ring_v1_mv` | mV | 2.986e-07 | 3.576e-07 | 2.383e-07 | 2.792e-07 | 1.908e-07 | 4.679e-07 | 2.908e-07 |
-| `ring.ring_v2_mv` | mV | 1.023e-05 | 1.223e-05 | 7.814e-06 | 9.458e-06 | 6.25e-06 | 1.592e-05 | 1.01e-05 |
-| `ring.v3_closed_v` | V | 0.6207 | 0.6244 | 0.6271 | 0.6422 | 0.6489 | 0.6102 | 0.61 |
-| `ring.v3_open_v` | V | 0.6207 | 0.6244 | 0.6271 | 0.6422 | 0.6489 | 0.6102 | 0.61 |
-| `step.overshoot_pct` | % | 1.849e-05 | 5.086e-06 | 7.817e-05 | 2.506e-05 | 0.0002482 | 6.802e-07 | 1.788e-05 |
-| `step.sr_v_per_us` | V/us | 9.007 | 9.162 | 8.648 | 9.099 | 8.543 | 9.208 | 8.74 |
-| `step.tail_min_v` | V | 0.3071 | 0.2747 | 0.3614 | 0.2385 | 0.3251 | 0.3095 | 0.396 |
-| `step.ts500_ns` | ns | 383.5 | 341.8 | 451.2 | 410 | 537.4 | 276.1 | 366.5 |
-| `step.ts50_fine_ns` | ns | 668.3 | 604.2 | 775 | 712.2 | 909.3 | 502.5 | 647.3 |
-| `step.ts50_ns` | ns | 204.2 | 181.2 | 243.4 | 228.8 | 307 | 135.4 | 181.2 |
-| `step.v3_high_v` | V | 0.4313 | 0.426 | 0.4443 | 0.4411 | 0.4633 | 0.4135 | 0.4289 |
-| `step.v3_low_v` | V | 0.8213 | 0.8336 | 0.8184 | 0.8514 | 0.8396 | 0.8197 | 0.8022 |
+| `ac.a0_ol_db` | dB | 86.07 | 87.31 | 84.45 | 87.16 | 84.22 | 87.49 | 84.55 |
+| `ac.ugf_ol_mhz` | MHz | 35.08 | 40.93 | 28.76 | 38.46 | 27.05 | 43.92 | 30.72 |
+| `comp.cc_total_pf` | pF | 4.722 | 4.722 | 4.722 | 5.193 | 5.193 | 4.251 | 4.251 |
+| `loop.a0_db` | dB | 86.08 | 87.31 | 84.47 | 87.16 | 84.24 | 87.49 | 84.57 |
+| `loop.a0_hi_db` | dB | 84.76 | 86.05 | 82.83 | 85.88 | 82.56 | 86.26 | 82.99 |
+| `loop.a0_lo_db` | dB | 85.18 | 86.49 | 83.46 | 86.35 | 83.25 | 86.65 | 83.52 |
+| `loop.gm_db` | dB | 13.66 | 13.63 | 13.24 | 14.2 | 14.23 | 12.8 | 11.89 |
+| `loop.gm_hi_db` | dB | 13.79 | 13.73 | 13.42 | 14.29 | 14.41 | 12.9 | 12.09 |
+| `loop.gm_lo_db` | dB | 13.68 | 13.68 | 13.21 | 14.25 | 14.22 | 12.83 | 11.85 |
+| `loop.idd_ua` | uA | 215.3 | 216 | 215.3 | 211.7 | 211.6 | 220.6 | 219.3 |
+| `loop.pm_deg` | deg | 55.76 | 56.33 | 55.78 | 58.18 | 56.61 | 54.66 | 55.35 |
+| `loop.pm_hi_deg` | deg | 56.37 | 56.8 | 56.69 | 58.67 | 57.51 | 55.14 | 56.32 |
+| `loop.pm_lo_deg` | deg | 56.1 | 56.7 | 56.02 | 58.51 | 56.87 | 55.06 | 55.56 |
+| `loop.ugf_hi_mhz` | MHz | 33.98 | 39.78 | 27.7 | 37.4 | 26.08 | 42.62 | 29.5 |
+| `loop.ugf_lo_mhz` | MHz | 33.89 | 39.38 | 27.9 | 37 | 26.24 | 42.26 | 29.77 |
+| `loop.ugf_mhz` | MHz | 34.19 | 39.87 | 28.02 | 37.48 | 26.37 | 42.76 | 29.88 |
+| `margins.m12_hi_mv` | mV | 301 | 317.1 | 282.1 | 306.8 | 267.6 | 335.6 | 306 |
+| `margins.m12_lo_mv` | mV | 582.9 | 614.6 | 550.4 | 611.8 | 544 | 625.5 | 565.9 |
+| `margins.m12_mid_mv` | mV | 439.9 | 463.5 | 415.3 | 456.6 | 404.6 | 478.6 | 435.4 |
+| `margins.m9_hi_mv` | mV | 553.7 | 592.5 | 487.8 | 607.7 | 505.6 | 570.6 | 461.9 |
+| `margins.m9_lo_mv` | mV | 286.7 | 309.7 | 235.3 | 317.4 | 245 | 295.4 | 217.7 |
+| `margins.m9_mid_mv` | mV | 422.3 | 453.5 | 362.5 | 465.3 | 376.6 | 434.9 | 340.3 |
+| `margins.out_hi_v` | V | 0.8499 | 0.8503 | 0.8492 | 0.8506 | 0.8496 | 0.85 | 0.8488 |
+| `margins.out_lo_v` | V | 0.35 | 0.3504 | 0.3492 | 0.3507 | 0.3497 | 0.3501 | 0.3489 |
+| `margins.out_mid_v` | V | 0.6 | 0.6003 | 0.5992 | 0.6007 | 0.5996 | 0.6 | 0.5988 |
+| `margins.v3_hi_v` | V | 0.4673 | 0.4561 | 0.4945 | 0.4434 | 0.4778 | 0.4757 | 0.5195 |
+| `margins.v3_lo_v` | V | 0.7382 | 0.7427 | 0.751 | 0.7374 | 0.7421 | 0.7549 | 0.7678 |
+| `margins.v3_mid_v` | V | 0.6007 | 0.5969 | 0.6217 | 0.5876 | 0.6086 | 0.6133 | 0.6431 |
+| `noise.vn_1k_nv` | nV/rtHz | 385.7 | 310.3 | 500.4 | 323.6 | 517.9 | 296.9 | 482.1 |
+| `noise.vn_int_uv` | uV | 110.2 | 86.33 | 148 | 89.68 | 152.5 | 83.02 | 143.6 |
+| `psrr.psrr_10k_db` | dB | 63.01 | 67.17 | 58.88 | 69.78 | 59.76 | 65.36 | 58.23 |
+| `psrr.psrr_1meg_db` | dB | 29.25 | 31.32 | 26.71 | 29.78 | 25.33 | 33.09 | 28.32 |
+| `ring.ring_v1_mv` | mV | 5.719e-07 | 6.543e-07 | 4.773e-07 | 4.87e-07 | 3.774e-07 | 8.813e-07 | 6.525e-07 |
+| `ring.ring_v2_mv` | mV | 1.998e-05 | 2.249e-05 | 1.681e-05 | 1.683e-05 | 1.292e-05 | 3.064e-05 | 2.264e-05 |
+| `ring.v3_closed_v` | V | 0.6007 | 0.597 | 0.6215 | 0.5878 | 0.6085 | 0.6133 | 0.6428 |
+| `ring.v3_open_v` | V | 0.6007 | 0.597 | 0.6215 | 0.5878 | 0.6085 | 0.6133 | 0.6428 |
+| `step.overshoot_pct` | % | 0.1451 | 0.1521 | 0.1339 | 0.1328 | 0.1111 | 0.1708 | 0.174 |
+| `step.overshoot_r100k_pct` | % | 3.549 | 3.215 | 4.351 | 2.945 | 4.161 | 3.692 | 4.744 |
+| `step.sr_v_per_us` | V/us | 9.642 | 9.675 | 9.561 | 9.665 | 9.56 | 9.671 | 9.549 |
+| `step.tail_min_v` | V | 0.3112 | 0.2782 | 0.3663 | 0.242 | 0.33 | 0.3129 | 0.4009 |
+| `step.ts500_ns` | ns | 302.7 | 285.9 | 329 | 361.8 | 427.6 | 212 | 228.7 |
+| `step.ts500_r100k_ns` | ns | 361.2 | 328.3 | 413.5 | 404.6 | 510.9 | 255.9 | 319.8 |
+| `step.ts50_fine_ns` | ns | 597.3 | 563.6 | 648.5 | 683.1 | 795 | 450.3 | 504.5 |
+| `step.ts50_ns` | ns | 133.1 | 125.5 | 142.9 | 170.5 | 204.9 | 81.75 | 81.37 |
+| `step.ts50_r100k_ns` | ns | 342.1 | 310.2 | 392.6 | 382.7 | 485 | 239.1 | 303.5 |
 
 ## 2. Worst corner
 
@@ -43,17 +64,17 @@ The worst corner is the least value for a min row and the greatest for a max row
 
 | row | figure | limit | worst | corner | margin | result |
 |-----|--------|-------|-------|--------|--------|--------|
-| a0 | `loop.a0_db` | >= 75 dB | 84.25 | ss_hot | 9.25 | met |
-| ugf | `loop.ugf_mhz` | >= 5 MHz | 21.49 | ss_hot | 16.49 | met |
-| pm | `loop.pm_deg` | >= 60 deg | 63.82 | ss_cold | 3.818 | met |
-| gm | `loop.gm_db` | >= 10 dB | 11.96 | ff_hot | 1.965 | met |
-| psrr_10k | `psrr.psrr_10k_db` | >= 50 dB | 58.7 | ff_hot | 8.701 | met |
-| idd | `loop.idd_ua` | <= 250 uA | 215.6 | ff_cold | 34.44 | met |
-| a0_stretch (stretch) | `loop.a0_db` | >= 90 dB | 84.25 | ss_hot | -5.75 | missed |
-| cc_total (stretch) | `comp.cc_total_pf` | <= 3 pF | 2.987 | ss_cold | 0.0131 | met |
-| slew (stretch) | `step.sr_v_per_us` | >= 5 V/us | 8.543 | ss_hot | 3.543 | met |
-| offset (stretch) | `offset.vos_mv` (sigma) | <= 2 mV | 1.638 | tt, 30 samples | 0.3624 | met |
-| psrr_1meg (stretch) | `psrr.psrr_1meg_db` | >= 20 dB | 26.24 | ss_hot | 6.244 | met |
+| a0 | `loop.a0_db` | >= 75 dB | 84.24 | ss_hot | 9.239 | met |
+| ugf | `loop.ugf_mhz` | >= 5 MHz | 26.37 | ss_hot | 21.37 | met |
+| pm | `loop.pm_deg` | >= 60 deg | 54.66 | ff_cold | -5.339 | missed |
+| gm | `loop.gm_db` | >= 10 dB | 11.89 | ff_hot | 1.89 | met |
+| psrr_10k | `psrr.psrr_10k_db` | >= 50 dB | 58.23 | ff_hot | 8.232 | met |
+| idd | `loop.idd_ua` | <= 250 uA | 220.6 | ff_cold | 29.38 | met |
+| a0_stretch (stretch) | `loop.a0_db` | >= 90 dB | 84.24 | ss_hot | -5.761 | missed |
+| cc_total (stretch) | `comp.cc_total_pf` | <= 3 pF | 5.193 | ss_cold | -2.193 | missed |
+| slew (stretch) | `step.sr_v_per_us` | >= 5 V/us | 9.549 | ff_hot | 4.549 | met |
+| offset (stretch) | `offset.vos_mv` (sigma) | <= 2 mV | 1.332 | tt, 30 samples | 0.6681 | met |
+| psrr_1meg (stretch) | `psrr.psrr_1meg_db` | >= 20 dB | 25.33 | ss_hot | 5.328 | met |
 
 The rows below are not simulated by this command.
 

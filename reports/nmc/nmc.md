@@ -2,9 +2,9 @@
 
 # nmc nmc: figures per corner
 
-The cell nmc of sizes/nmc.toml was simulated on its schematic netlist at every corner of the specification with the loop, psrr, step, noise, ring and ac benches and the comp bench, CL 10 pF, VCM 0.6 V and 10 uA into IBIAS. A sampled row is taken over fresh mismatch parses at tt, one ngspice process per sample. Extraction is not part of this report.
+The cell nmc of sizes/nmc.toml was simulated on its schematic netlist at every corner of the specification with the loop, psrr, step, noise, ring, ac and margins benches and the comp bench, CL 10 pF, VCM 0.6 V and 10 uA into IBIAS. A sampled row is taken over fresh mismatch parses at tt, one ngspice process per sample. Extraction is not part of this report.
 
-Run at commit 40d0ba1ca95b, with ngspice-45, Python 3.11.7, numpy 2.2.6, scipy 1.16.3, sympy 1.14.0, pydantic 2.14.4, jinja2 3.1.6.
+Run at commit eadf2100e3fe, with ngspice-45, Python 3.11.7, numpy 2.2.6, scipy 1.16.3, sympy 1.14.0, pydantic 2.14.4, jinja2 3.1.6.
 
 ## 1. Figures per corner
 
@@ -16,10 +16,21 @@ Each figure at each corner is listed in the following table.
 | `ac.ugf_ol_mhz` | MHz | 4.764 | 5.961 | 3.604 | 5.117 | 3.142 | 7.074 | 4.193 |
 | `comp.cc_total_pf` | pF | 5.73 | 5.73 | 5.73 | 6.301 | 6.301 | 5.158 | 5.158 |
 | `loop.a0_db` | dB | 83.31 | 85.03 | 81.25 | 84.74 | 80.91 | 85.37 | 81.45 |
+| `loop.a0_hi_db` | dB | 81.92 | 83.71 | 79.53 | 83.41 | 79.16 | 84.06 | 79.79 |
+| `loop.a0_lo_db` | dB | 82.46 | 84.26 | 80.29 | 83.99 | 79.98 | 84.58 | 80.46 |
 | `loop.gm_db` | dB | 7.097 | 6.393 | 7.97 | 7.217 | 8.671 | 5.508 | 7.206 |
+| `loop.gm_hi_db` | dB | 7.352 | 6.684 | 8.183 | 7.513 | 8.888 | 5.793 | 7.415 |
+| `loop.gm_lo_db` | dB | 6.749 | 5.997 | 7.687 | 6.813 | 8.381 | 5.118 | 6.929 |
 | `loop.idd_ua` | uA | 159.1 | 159 | 159.4 | 156 | 157 | 162.1 | 161.9 |
 | `loop.pm_deg` | deg | 56.81 | 54.19 | 59.81 | 56.07 | 60.77 | 51.79 | 58.63 |
+| `loop.pm_hi_deg` | deg | 57.01 | 54.54 | 59.85 | 56.32 | 60.78 | 52.28 | 58.71 |
+| `loop.pm_lo_deg` | deg | 56.15 | 53.3 | 59.34 | 55.33 | 60.35 | 50.63 | 58.08 |
+| `loop.ugf_hi_mhz` | MHz | 4.722 | 5.899 | 3.576 | 5.071 | 3.118 | 6.991 | 4.157 |
+| `loop.ugf_lo_mhz` | MHz | 4.795 | 6.023 | 3.613 | 5.162 | 3.148 | 7.168 | 4.206 |
 | `loop.ugf_mhz` | MHz | 4.755 | 5.954 | 3.594 | 5.111 | 3.133 | 7.067 | 4.181 |
+| `margins.out_hi_v` | V | 0.8517 | 0.8511 | 0.8529 | 0.8508 | 0.8525 | 0.8513 | 0.8533 |
+| `margins.out_lo_v` | V | 0.3518 | 0.3511 | 0.3531 | 0.3509 | 0.3527 | 0.3514 | 0.3534 |
+| `margins.out_mid_v` | V | 0.6017 | 0.6011 | 0.603 | 0.6008 | 0.6026 | 0.6013 | 0.6034 |
 | `noise.vn_1k_nv` | nV/rtHz | 475 | 382.1 | 616 | 398.6 | 637.7 | 365.6 | 593.2 |
 | `noise.vn_int_uv` | uV | 144.8 | 104.2 | 217.5 | 114.8 | 239 | 94.55 | 196.1 |
 | `psrr.psrr_10k_db` | dB | 52.79 | 54.64 | 50.4 | 53.46 | 49.39 | 55.87 | 51.45 |
@@ -27,20 +38,30 @@ Each figure at each corner is listed in the following table.
 | `ring.ring_v1_mv` | mV | 7.382e-08 | 6.783e-08 | 7.593e-08 | 4.955e-08 | 9.231e-08 | 9.728e-08 | 6.34e-08 |
 | `ring.ring_v2_mv` | mV | 1.295e-06 | 1.557e-06 | 9.354e-07 | 1.266e-06 | 7.861e-07 | 2.047e-06 | 1.125e-06 |
 | `step.overshoot_pct` | % | 10.91 | 11.84 | 8.365 | 10.5 | 6.761 | 12.6 | 10.09 |
-| `step.sr_v_per_us` | V/us | 2.353 | 2.418 | 2.167 | 2.107 | 1.902 | 2.8 | 2.494 |
-| `step.tail_min_v` | V | 0.2997 | 0.2698 | 0.3501 | 0.234 | 0.3143 | 0.3041 | 0.3843 |
-| `step.ts500_ns` | ns | 332.2 | 293.7 | 401.2 | 338.6 | 456.4 | 251.8 | 348.8 |
+| `step.overshoot_r100k_pct` | % | 3.257e-08 | 1.724e-08 | 3.665e-08 | 4.523e-08 | 1.086e-07 | 5.449e-08 | 7.018e-08 |
+| `step.sr_v_per_us` | V/us | 2.292 | 2.375 | 2.082 | 2.073 | 1.832 | 2.753 | 2.392 |
+| `step.tail_min_v` | V | 0.2997 | 0.2698 | 0.3503 | 0.234 | 0.3144 | 0.3041 | 0.3845 |
+| `step.ts500_ns` | ns | 336.8 | 296.7 | 411.3 | 341.9 | 465.1 | 256.2 | 361 |
+| `step.ts500_r100k_ns` | ns | 307.2 | 268.7 | 375.1 | 315.3 | 431.2 | 224.8 | 321.7 |
 | `step.ts50_fine_ns` | ns | 307 | 270.7 | 322.7 | 255.8 | 301.1 | 280.1 | 335 |
 | `step.ts50_ns` | ns | 201.2 | 176.9 | 197.5 | 154.8 | 216.2 | 191.6 | 218.8 |
+| `step.ts50_r100k_ns` | ns | 225.9 | 171.8 | 311.7 | 202.6 | 358.4 | 141 | 267 |
 
 The figures below are not simulated, because they probe a node that nmc lacks.
 
 | figure | reason |
 |--------|--------|
-| `step.v3_low_v` | nmc has no node v3 |
-| `step.v3_high_v` | nmc has no node v3 |
 | `ring.v3_closed_v` | nmc has no node v3 |
 | `ring.v3_open_v` | nmc has no node v3 |
+| `margins.m9_lo_mv` | nmc has no node v3 |
+| `margins.m12_lo_mv` | nmc has no node v3 |
+| `margins.v3_lo_v` | nmc has no node v3 |
+| `margins.m9_mid_mv` | nmc has no node v3 |
+| `margins.m12_mid_mv` | nmc has no node v3 |
+| `margins.v3_mid_v` | nmc has no node v3 |
+| `margins.m9_hi_mv` | nmc has no node v3 |
+| `margins.m12_hi_mv` | nmc has no node v3 |
+| `margins.v3_hi_v` | nmc has no node v3 |
 
 ## 2. Worst corner
 
@@ -56,6 +77,6 @@ The worst corner is the least value for a min row and the greatest for a max row
 | idd | `loop.idd_ua` | <= 250 uA | 162.1 | ff_cold | 87.9 | met |
 | a0_stretch (stretch) | `loop.a0_db` | >= 90 dB | 80.91 | ss_hot | -9.086 | missed |
 | cc_total (stretch) | `comp.cc_total_pf` | <= 3 pF | 6.301 | ss_cold | -3.301 | missed |
-| slew (stretch) | `step.sr_v_per_us` | >= 5 V/us | 1.902 | ss_hot | -3.098 | missed |
+| slew (stretch) | `step.sr_v_per_us` | >= 5 V/us | 1.832 | ss_hot | -3.168 | missed |
 | offset (stretch) | `offset.vos_mv` (sigma) | <= 2 mV | 1.656 | tt, 30 samples | 0.3443 | met |
 | psrr_1meg (stretch) | `psrr.psrr_1meg_db` | >= 20 dB | 9.413 | ss_hot | -10.59 | missed |

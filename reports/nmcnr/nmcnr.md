@@ -2,9 +2,9 @@
 
 # nmcnr nmcnr: figures per corner
 
-The cell nmcnr of sizes/nmcnr.toml was simulated on its schematic netlist at every corner of the specification with the loop, psrr, step, noise, ring and ac benches and the comp bench, CL 10 pF, VCM 0.6 V and 10 uA into IBIAS. A sampled row is taken over fresh mismatch parses at tt, one ngspice process per sample. Extraction is not part of this report.
+The cell nmcnr of sizes/nmcnr.toml was simulated on its schematic netlist at every corner of the specification with the loop, psrr, step, noise, ring, ac and margins benches and the comp bench, CL 10 pF, VCM 0.6 V and 10 uA into IBIAS. A sampled row is taken over fresh mismatch parses at tt, one ngspice process per sample. Extraction is not part of this report.
 
-Run at commit 40d0ba1ca95b, with ngspice-45, Python 3.11.7, numpy 2.2.6, scipy 1.16.3, sympy 1.14.0, pydantic 2.14.4, jinja2 3.1.6.
+Run at commit eadf2100e3fe, with ngspice-45, Python 3.11.7, numpy 2.2.6, scipy 1.16.3, sympy 1.14.0, pydantic 2.14.4, jinja2 3.1.6.
 
 ## 1. Figures per corner
 
@@ -16,10 +16,21 @@ Each figure at each corner is listed in the following table.
 | `ac.ugf_ol_mhz` | MHz | 4.533 | 5.583 | 3.479 | 4.808 | 3.033 | 6.596 | 4.045 |
 | `comp.cc_total_pf` | pF | 5.73 | 5.73 | 5.73 | 6.301 | 6.301 | 5.158 | 5.158 |
 | `loop.a0_db` | dB | 83.31 | 85.03 | 81.25 | 84.74 | 80.91 | 85.37 | 81.45 |
+| `loop.a0_hi_db` | dB | 81.92 | 83.71 | 79.53 | 83.41 | 79.16 | 84.06 | 79.79 |
+| `loop.a0_lo_db` | dB | 82.46 | 84.26 | 80.29 | 83.99 | 79.98 | 84.58 | 80.46 |
 | `loop.gm_db` | dB | 10.04 | 9.792 | 10.44 | 11.01 | 11.42 | 8.522 | 9.399 |
+| `loop.gm_hi_db` | dB | 10.33 | 10.13 | 10.67 | 11.36 | 11.66 | 8.844 | 9.622 |
+| `loop.gm_lo_db` | dB | 9.621 | 9.309 | 10.11 | 10.5 | 11.08 | 8.061 | 9.081 |
 | `loop.idd_ua` | uA | 159.1 | 159 | 159.4 | 156 | 157 | 162.1 | 161.9 |
 | `loop.pm_deg` | deg | 59.12 | 57.45 | 61.32 | 59.08 | 62.26 | 55.43 | 60.17 |
+| `loop.pm_hi_deg` | deg | 59.27 | 57.69 | 61.34 | 59.27 | 62.26 | 55.77 | 60.23 |
+| `loop.pm_lo_deg` | deg | 58.56 | 56.76 | 60.9 | 58.5 | 61.88 | 54.59 | 59.69 |
+| `loop.ugf_hi_mhz` | MHz | 4.499 | 5.538 | 3.454 | 4.773 | 3.012 | 6.536 | 4.015 |
+| `loop.ugf_lo_mhz` | MHz | 4.552 | 5.621 | 3.484 | 4.836 | 3.036 | 6.651 | 4.053 |
 | `loop.ugf_mhz` | MHz | 4.524 | 5.577 | 3.47 | 4.803 | 3.025 | 6.588 | 4.034 |
+| `margins.out_hi_v` | V | 0.8517 | 0.8511 | 0.8529 | 0.8508 | 0.8525 | 0.8513 | 0.8533 |
+| `margins.out_lo_v` | V | 0.3518 | 0.3511 | 0.3531 | 0.3509 | 0.3527 | 0.3514 | 0.3534 |
+| `margins.out_mid_v` | V | 0.6017 | 0.6011 | 0.603 | 0.6008 | 0.6026 | 0.6013 | 0.6034 |
 | `noise.vn_1k_nv` | nV/rtHz | 475 | 382.1 | 616 | 398.6 | 637.7 | 365.6 | 593.2 |
 | `noise.vn_int_uv` | uV | 147.4 | 106 | 220.9 | 117.3 | 243.7 | 95.64 | 198.8 |
 | `psrr.psrr_10k_db` | dB | 52.79 | 54.64 | 50.4 | 53.46 | 49.39 | 55.87 | 51.45 |
@@ -27,20 +38,30 @@ Each figure at each corner is listed in the following table.
 | `ring.ring_v1_mv` | mV | 3.641e-08 | 7.716e-08 | 6.537e-08 | 5.278e-08 | 3.197e-08 | 8.132e-08 | 7.799e-08 |
 | `ring.ring_v2_mv` | mV | 1.271e-06 | 1.576e-06 | 9.221e-07 | 1.263e-06 | 7.76e-07 | 2.072e-06 | 1.17e-06 |
 | `step.overshoot_pct` | % | 7.065 | 7.6 | 5.447 | 6.495 | 4.367 | 8.558 | 6.845 |
-| `step.sr_v_per_us` | V/us | 2.347 | 2.415 | 2.158 | 2.104 | 1.895 | 2.798 | 2.484 |
-| `step.tail_min_v` | V | 0.2997 | 0.2698 | 0.3502 | 0.2341 | 0.3144 | 0.3041 | 0.3844 |
-| `step.ts500_ns` | ns | 329.9 | 291.5 | 398.9 | 336.1 | 453.6 | 249.9 | 346.9 |
+| `step.overshoot_r100k_pct` | % | 2.152e-08 | 2.341e-08 | 3.603e-08 | 4.869e-08 | 5.193e-08 | 4.826e-08 | 1.098e-07 |
+| `step.sr_v_per_us` | V/us | 2.288 | 2.374 | 2.076 | 2.071 | 1.826 | 2.751 | 2.385 |
+| `step.tail_min_v` | V | 0.2998 | 0.2698 | 0.3504 | 0.2341 | 0.3146 | 0.3041 | 0.3846 |
+| `step.ts500_ns` | ns | 334.8 | 294.9 | 408 | 339.9 | 462.8 | 253.9 | 358.4 |
+| `step.ts500_r100k_ns` | ns | 304.3 | 266.7 | 372.1 | 312.7 | 427.7 | 223.5 | 319.1 |
 | `step.ts50_fine_ns` | ns | 234.8 | 202.6 | 275.1 | 215.5 | 265 | 211.5 | 251.4 |
 | `step.ts50_ns` | ns | 164.1 | 142.7 | 149.7 | 122.7 | 173.8 | 128.5 | 179.2 |
+| `step.ts50_r100k_ns` | ns | 219.1 | 159.7 | 306.9 | 192 | 352.8 | 127 | 263.1 |
 
 The figures below are not simulated, because they probe a node that nmcnr lacks.
 
 | figure | reason |
 |--------|--------|
-| `step.v3_low_v` | nmcnr has no node v3 |
-| `step.v3_high_v` | nmcnr has no node v3 |
 | `ring.v3_closed_v` | nmcnr has no node v3 |
 | `ring.v3_open_v` | nmcnr has no node v3 |
+| `margins.m9_lo_mv` | nmcnr has no node v3 |
+| `margins.m12_lo_mv` | nmcnr has no node v3 |
+| `margins.v3_lo_v` | nmcnr has no node v3 |
+| `margins.m9_mid_mv` | nmcnr has no node v3 |
+| `margins.m12_mid_mv` | nmcnr has no node v3 |
+| `margins.v3_mid_v` | nmcnr has no node v3 |
+| `margins.m9_hi_mv` | nmcnr has no node v3 |
+| `margins.m12_hi_mv` | nmcnr has no node v3 |
+| `margins.v3_hi_v` | nmcnr has no node v3 |
 
 ## 2. Worst corner
 
@@ -56,6 +77,6 @@ The worst corner is the least value for a min row and the greatest for a max row
 | idd | `loop.idd_ua` | <= 250 uA | 162.1 | ff_cold | 87.9 | met |
 | a0_stretch (stretch) | `loop.a0_db` | >= 90 dB | 80.91 | ss_hot | -9.086 | missed |
 | cc_total (stretch) | `comp.cc_total_pf` | <= 3 pF | 6.301 | ss_cold | -3.301 | missed |
-| slew (stretch) | `step.sr_v_per_us` | >= 5 V/us | 1.895 | ss_hot | -3.105 | missed |
+| slew (stretch) | `step.sr_v_per_us` | >= 5 V/us | 1.826 | ss_hot | -3.174 | missed |
 | offset (stretch) | `offset.vos_mv` (sigma) | <= 2 mV | 1.656 | tt, 30 samples | 0.3443 | met |
 | psrr_1meg (stretch) | `psrr.psrr_1meg_db` | >= 20 dB | 9.388 | ss_hot | -10.61 | missed |

@@ -2,9 +2,9 @@
 
 # rnmc rnmc: figures per corner
 
-The cell rnmc of sizes/rnmc.toml was simulated on its schematic netlist at every corner of the specification with the loop, psrr, step, noise, ring and ac benches and the comp bench, CL 10 pF, VCM 0.6 V and 10 uA into IBIAS. A sampled row is taken over fresh mismatch parses at tt, one ngspice process per sample. Extraction is not part of this report.
+The cell rnmc of sizes/rnmc.toml was simulated on its schematic netlist at every corner of the specification with the loop, psrr, step, noise, ring, ac and margins benches and the comp bench, CL 10 pF, VCM 0.6 V and 10 uA into IBIAS. A sampled row is taken over fresh mismatch parses at tt, one ngspice process per sample. Extraction is not part of this report.
 
-Run at commit 40d0ba1ca95b, with ngspice-45, Python 3.11.7, numpy 2.2.6, scipy 1.16.3, sympy 1.14.0, pydantic 2.14.4, jinja2 3.1.6.
+Run at commit eadf2100e3fe, with ngspice-45, Python 3.11.7, numpy 2.2.6, scipy 1.16.3, sympy 1.14.0, pydantic 2.14.4, jinja2 3.1.6.
 
 ## 1. Figures per corner
 
@@ -16,10 +16,21 @@ Each figure at each corner is listed in the following table.
 | `ac.ugf_ol_mhz` | MHz | 9.205 | 11.56 | 6.881 | 10.23 | 6.162 | 13.14 | 7.729 |
 | `comp.cc_total_pf` | pF | 3.684 | 3.684 | 3.684 | 4.051 | 4.051 | 3.316 | 3.316 |
 | `loop.a0_db` | dB | 82.59 | 84.73 | 79.75 | 84.66 | 79.67 | 84.84 | 79.79 |
+| `loop.a0_hi_db` | dB | 81.31 | 83.52 | 78.14 | 83.44 | 78.03 | 83.64 | 78.22 |
+| `loop.a0_lo_db` | dB | 81.65 | 83.85 | 78.72 | 83.8 | 78.65 | 83.97 | 78.75 |
 | `loop.gm_db` | dB | 5.694 | 5.011 | 6.589 | 5.411 | 6.869 | 4.594 | 6.278 |
+| `loop.gm_hi_db` | dB | 5.81 | 5.115 | 6.742 | 5.512 | 7.024 | 4.702 | 6.428 |
+| `loop.gm_lo_db` | dB | 5.743 | 5.056 | 6.646 | 5.466 | 6.934 | 4.627 | 6.327 |
 | `loop.idd_ua` | uA | 205.5 | 205.4 | 205.8 | 202.4 | 203.4 | 208.4 | 208.2 |
 | `loop.pm_deg` | deg | 41.67 | 39.65 | 43.34 | 43.48 | 46.38 | 35.47 | 40.02 |
+| `loop.pm_hi_deg` | deg | 43.01 | 41.19 | 44.6 | 45 | 47.63 | 36.98 | 41.25 |
+| `loop.pm_lo_deg` | deg | 40.68 | 38.4 | 42.68 | 42.18 | 45.69 | 34.32 | 39.41 |
+| `loop.ugf_hi_mhz` | MHz | 9.103 | 11.45 | 6.776 | 10.13 | 6.063 | 13.03 | 7.621 |
+| `loop.ugf_lo_mhz` | MHz | 8.981 | 11.25 | 6.724 | 9.988 | 6.03 | 12.76 | 7.544 |
 | `loop.ugf_mhz` | MHz | 9.132 | 11.46 | 6.829 | 10.15 | 6.119 | 13.02 | 7.666 |
+| `margins.out_hi_v` | V | 0.85 | 0.8499 | 0.8503 | 0.8496 | 0.85 | 0.8501 | 0.8507 |
+| `margins.out_lo_v` | V | 0.3501 | 0.3499 | 0.3504 | 0.3497 | 0.3501 | 0.3502 | 0.3508 |
+| `margins.out_mid_v` | V | 0.6 | 0.5999 | 0.6004 | 0.5997 | 0.6 | 0.6001 | 0.6007 |
 | `noise.vn_1k_nv` | nV/rtHz | 474.2 | 381.7 | 614.8 | 398.1 | 636.4 | 365.2 | 592.2 |
 | `noise.vn_int_uv` | uV | 114.3 | 85.67 | 164.7 | 92.12 | 179 | 79.68 | 151.4 |
 | `psrr.psrr_10k_db` | dB | 52.86 | 54.6 | 50.65 | 53.36 | 49.5 | 55.95 | 51.88 |
@@ -27,20 +38,30 @@ Each figure at each corner is listed in the following table.
 | `ring.ring_v1_mv` | mV | 2.45e-07 | 2.692e-07 | 2.23e-07 | 2.093e-07 | 1.777e-07 | 3.578e-07 | 2.856e-07 |
 | `ring.ring_v2_mv` | mV | 6.569e-06 | 7.427e-06 | 5.877e-06 | 5.74e-06 | 4.722e-06 | 9.56e-06 | 7.422e-06 |
 | `step.overshoot_pct` | % | 15.47 | 11.28 | 19.54 | 11.23 | 17.66 | 10.61 | 21.12 |
-| `step.sr_v_per_us` | V/us | 4.976 | 5.053 | 4.713 | 4.396 | 4.127 | 5.756 | 5.327 |
-| `step.tail_min_v` | V | 0.3001 | 0.2699 | 0.351 | 0.2342 | 0.315 | 0.3042 | 0.3853 |
-| `step.ts500_ns` | ns | 139.6 | 120.8 | 178.3 | 144.9 | 187.4 | 123.6 | 174.7 |
+| `step.overshoot_r100k_pct` | % | 8.171 | 9.972 | 6.5 | 6.819 | 3.682 | 13.38 | 9.922 |
+| `step.sr_v_per_us` | V/us | 4.955 | 5.058 | 4.641 | 4.402 | 4.045 | 5.841 | 5.353 |
+| `step.tail_min_v` | V | 0.3002 | 0.2699 | 0.3512 | 0.2342 | 0.3152 | 0.3042 | 0.3856 |
+| `step.ts500_ns` | ns | 138.7 | 123.9 | 162.9 | 147.7 | 194 | 123 | 175.6 |
+| `step.ts500_r100k_ns` | ns | 176.9 | 159.4 | 209.6 | 175.3 | 224.8 | 183.3 | 191.6 |
 | `step.ts50_fine_ns` | ns | 220 | 182.1 | 286.1 | 188.8 | 261.4 | 196.6 | 275.1 |
 | `step.ts50_ns` | ns | 143.7 | 119.2 | 187.4 | 123.2 | 190 | 113.6 | 178.9 |
+| `step.ts50_r100k_ns` | ns | 135.6 | 153.1 | 172.9 | 124 | 184.4 | 149.7 | 203.9 |
 
 The figures below are not simulated, because they probe a node that rnmc lacks.
 
 | figure | reason |
 |--------|--------|
-| `step.v3_low_v` | rnmc has no node v3 |
-| `step.v3_high_v` | rnmc has no node v3 |
 | `ring.v3_closed_v` | rnmc has no node v3 |
 | `ring.v3_open_v` | rnmc has no node v3 |
+| `margins.m9_lo_mv` | rnmc has no node v3 |
+| `margins.m12_lo_mv` | rnmc has no node v3 |
+| `margins.v3_lo_v` | rnmc has no node v3 |
+| `margins.m9_mid_mv` | rnmc has no node v3 |
+| `margins.m12_mid_mv` | rnmc has no node v3 |
+| `margins.v3_mid_v` | rnmc has no node v3 |
+| `margins.m9_hi_mv` | rnmc has no node v3 |
+| `margins.m12_hi_mv` | rnmc has no node v3 |
+| `margins.v3_hi_v` | rnmc has no node v3 |
 
 ## 2. Worst corner
 
@@ -56,6 +77,6 @@ The worst corner is the least value for a min row and the greatest for a max row
 | idd | `loop.idd_ua` | <= 250 uA | 208.4 | ff_cold | 41.62 | met |
 | a0_stretch (stretch) | `loop.a0_db` | >= 90 dB | 79.67 | ss_hot | -10.33 | missed |
 | cc_total (stretch) | `comp.cc_total_pf` | <= 3 pF | 4.051 | ss_cold | -1.051 | missed |
-| slew (stretch) | `step.sr_v_per_us` | >= 5 V/us | 4.127 | ss_hot | -0.8728 | missed |
+| slew (stretch) | `step.sr_v_per_us` | >= 5 V/us | 4.045 | ss_hot | -0.9552 | missed |
 | offset (stretch) | `offset.vos_mv` (sigma) | <= 2 mV | 1.639 | tt, 30 samples | 0.361 | met |
 | psrr_1meg (stretch) | `psrr.psrr_1meg_db` | >= 20 dB | 9.541 | ss_hot | -10.46 | missed |
