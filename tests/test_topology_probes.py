@@ -3,6 +3,7 @@
 # ============================================================================
 import io
 import re
+import subprocess
 from pathlib import Path
 
 import pytest
@@ -298,3 +299,22 @@ def test_compensation_without_v3_file_fails(tmp_path):
     from segnest import compensation, linear
     with pytest.raises(linear.LinearError, match="step_v3.dat is missing"):
         compensation.transient_v3(tmp_path)
+
+
+def test_post_node_that_no_topology_lists_fails():
+    with pytest.raises(batch.BatchError, match="its post script reads v9, which no topology lists"):
+        batch.Bench("step", ("tail_min_v",), "benches/step_post.py", ("ts50_ns",), post_nodes=("v9",))
+
+
+@pytest.mark.parametrize("topology, told", [("nmc", ["--absent", "v3"]), ("proposed", [])])
+def test_post_script_is_told_of_a_missing_post_node(tmp_path, monkeypatch, topology, told):
+    seen = []
+
+    def ran(command, **options):
+        seen.append(command[3:])
+        return subprocess.CompletedProcess(command, 0, "ts50_ns = 1\n", "")
+
+    monkeypatch.setattr(batch.subprocess, "run", ran)
+    bench = batch.Bench("step", ("tail_min_v",), "benches/step_post.py", ("ts50_ns",), post_nodes=("v3",))
+    assert batch.post_figures(bench, tmp_path, topology)[0] == {"ts50_ns": 1.0}
+    assert seen == [told]
