@@ -25,7 +25,8 @@ vdd     vdd     0       {vdd}
 
 * Every source pulses at 200 ns with 50 ns edges and 3 us plateaus. The post
 * script needs the last fifth of each plateau still to a tenth of the 0.1 %
-* band, so the plateaus are long against the slow tail of the first sizing (near 270 ns).
+* band, so the plateaus are long against the slowest tail of the follower
+* (0.1 % settling near 500 ns at ff_hot).
 
 * ----------------------------------------------------------------------------
 * Unity-gain follower, 50 mV at INP

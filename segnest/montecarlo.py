@@ -26,8 +26,6 @@ MARGIN = re.compile(r"m\d+_[a-z]+_mv")
 
 # Typical transistors with the kit's mismatch draws, typical passives, 27 C
 TYPICAL  = parse("tt")
-NOMINAL  = ".lib cornerMOSlv.lib mos_tt"
-MISMATCH = ".lib cornerMOSlv.lib mos_tt_mismatch"
 
 
 class MonteCarloError(runner.SpiceError):

@@ -347,7 +347,7 @@ class Twice:
     name, process, vdd = tt.name, tt.process, tt.vdd
 
     def header(self):
-        return [*self.tt.header(), montecarlo.NOMINAL]
+        return [*self.tt.header(), montecarlo.nominal(self.tt)]
 
 
 class Without:
