@@ -15,7 +15,9 @@ The two commands below cover normal work. Both run from the root of the reposito
 | `make venv run` | sets up the Python environment in `.venv/` and runs `segnest evaluate specs/amp3.toml`, which simulates the current sizes of amp3 with the loop, psrr, step, noise, ring and ac testbenches and the comp bench at the seven corners, takes the offset over 30 mismatch samples at tt of the specification and writes `reports/amp3/proposed.md` (`make run JOBS=2` runs two ngspice processes at once) |
 | `.ci/run` | installs what is missing and runs `make test`, which renders every netlist, builds the layout and the gm/ID tables from source, runs the unit tests, the damping study, the Routh–Hurwitz sample, the equation report, the evaluation and the sign-off with its planted faults, writes the sign-off report of that run to `build/reports/signoff.md`, and prints the pending list |
 
-The specification's VDD, CL, VCM and IBIAS reach every testbench as deck parameters, whose defaults are the sign-off conditions (1.2 V, 10 pF, 0.6 V and 10 uA). A corner without a supply in its name runs at the specification's VDD. Every testbench runs on every topology. A figure that probes an inner node which the topology does not have (V3 exists only in the proposed scheme) is listed in the report as not applicable, with its reason. A row whose figure no testbench prints is refused when the specification is read.
+The specification's VDD, CL, VCM and IBIAS reach every testbench as deck parameters, whose defaults are the sign-off conditions (1.2 V, 10 pF, 0.6 V and 10 uA). amp3 is compensated for CL = 10 pF, and a lighter load must be brought up to 10 pF with a capacitor on OUT. With less load the unity-gain frequency rises toward the poles of the inner nodes and the phase margin falls, to 54.66 deg at ff_cold with 5 pF, below the limit of the pm row. A load of a few picofarads or less leaves little or no phase margin, and the follower can then oscillate. At 20 pF every binding row that the evaluation simulates is met, and the slew stretch row, met at 10 pF, is missed with 4.597 V/us at ss_hot. These figures come from `segnest evaluate` of `tests/cases/spec_cl5p.toml` and `tests/cases/spec_cl20p.toml` on the schematic netlist at commit eadf210.
+
+A corner without a supply in its name runs at the specification's VDD. Every testbench runs on every topology. A figure that probes an inner node which the topology does not have (V3 exists only in the proposed scheme) is listed in the report as not applicable, with its reason. A row whose figure no testbench prints is refused when the specification is read.
 
 The report gives each figure at each corner, then the worst corner of each row: the least value for a min row and the greatest for a max row. It names the commit and the tool versions of the run. One ngspice process per corner and testbench reads the kit's libraries once and runs every candidate of its batch, each set with `alterparam` and `reset`. The processes run in parallel up to the core count, which is the default of `--jobs` in every command. The folder of a mismatch sample is kept only when the sample fails, or with `--keep`.
 
